@@ -1,0 +1,148 @@
+Layout primitives user guide
+============================
+
+``outline_cells`` draws matched layout primitives for the two 5 V devices of
+SKY130, ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``.
+You describe a primitive in a short TOML recipe. The library turns it into
+rectangles on Magic layer names, in integer nanometres on the 5 nm grid, writes
+a Magic Tcl script that paints them and labels the ports, and runs Magic in batch
+with the kit's magicrc to write the ``.mag`` and ``.gds``. Every rule value the
+drawing uses is kept once, beside its rule name, in ``outline_cells/rules.py``.
+
+Building a primitive
+--------------------
+
+You build one or more recipes with::
+
+    python3 -m outline_cells build primitives/pair_abba_n.toml --out build/gds
+
+For each recipe the folder receives ``NAME.tcl``, ``NAME.mag``, ``NAME.gds`` and
+``NAME.magic.log``. Magic runs in a scratch folder, and the files are moved into
+place only when Magic exits cleanly and has written both views, so a failed
+build leaves nothing behind. ``make`` builds every recipe in ``primitives/``.
+
+The library stops with an error that names the value in each of these cases:
+
+* a coordinate off the 5 nm grid, or a layer Magic's sky130A technology does
+  not know
+* a channel length below 0.5 um
+* a device other than the two g5v0d10v5 devices
+* a kit other than ``sky130``
+* a recipe that cannot be read, names another primitive, or has an unknown or
+  missing key
+* Magic missing from ``PATH``, ``PDK_ROOT`` unset, or a Magic run that fails,
+  writes nothing or runs past its time limit (300 s)
+
+Common-centroid pair
+--------------------
+
+The pair splits two equal devices A and B into unit fingers of the recipe's W
+and L. Each row of fingers has a dummy finger at both ends, and the whole pair
+sits inside a closed guard ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Key
+     - Meaning
+   * - ``primitive``
+     - ``"pair"``
+   * - ``name``
+     - cell name, also the name of the files written
+   * - ``device``
+     - ``sky130_fd_pr__nfet_g5v0d10v5`` or ``sky130_fd_pr__pfet_g5v0d10v5``
+   * - ``w``, ``l``
+     - width and length of one finger in um, with L of 0.5 um or more
+   * - ``pattern``
+     - rows of A and B separated by ``/`` (default ``ABBA``)
+   * - ``kit``
+     - ``sky130`` (default)
+
+A pattern is accepted only when its rows are of equal length, A and B have the
+same number of fingers and the same centroid in both directions, and each drain
+is shared by two fingers of one device. Source and drain alternate along a row,
+so ``ABBA``, ``ABBA/BAAB`` and ``ABBAABBA`` can be drawn, and ``AABB`` cannot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Connection
+   * - ``DA``, ``DB``
+     - drains of A and B
+   * - ``GA``, ``GB``
+     - gates of A and B
+   * - ``S``
+     - common source
+   * - ``VSS`` or ``VDD``
+     - the guard ring, which is also the body
+
+The source and drain straps of every finger reach down to buses in second metal
+below each row, and the gates reach up to buses above it. Every strap runs to the
+farthest bus, so A and B see wiring of equal length. Third-metal risers join the
+buses of the rows. An nfet pair sits in a ring of substrate tap labelled
+``VSS``. A pfet pair sits in one n-well with a ring of n-well tap labelled
+``VDD``. Dummies tie gate, source and drain to the ring's net, which is the
+substrate for an nfet pair and the n-well for a pfet pair.
+
+Guard ring
+----------
+
+``GuardRing(kind)`` draws a closed loop of tap (``ptap`` or ``ntap``) 0.29 um
+wide, with a contact row along every side and local interconnect and first metal
+over its whole length. ``around(layout)`` returns a new layout holding the old
+one inside a ring 0.5 um clear of its contents. An n-well tap ring adds the
+n-well that encloses it by 0.33 um. The ring's port label sits on the first
+metal of its bottom side.
+
+Test instances
+--------------
+
+Each instance in ``primitives/`` has a recipe and a SPICE schematic written apart
+from the layout, in which the dummies are devices whose terminals are all on the
+ring's net. Its bench in ``primitives/tb/`` biases A and B alike (gates at 1.5 V,
+drains at VDD/2) and prints the drain-current mismatch of A against B after
+extraction. The specification allows ±0.1%. A 1% wider A finger gives +0.9% to
++1.0% in this bench on the schematic at tt, and a wider B the opposite sign
+(``tests/test_benches.py``).
+
+The figures below come from ``signoff run signoff/primitives.toml`` on
+2026-12-24, which ended in SIGNOFF PASS. The mismatch is the largest magnitude
+over the five corners of the specification. Random mismatch is not part of this
+row, and signoff notes that it was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 15 15 20
+
+   * - Instance
+     - Device, W/L (um)
+     - Pattern
+     - Area (um2)
+     - Mismatch (%)
+   * - ``pair_abba_n``
+     - nfet, 2/1
+     - ABBA
+     - 90.8
+     - -0.0014
+   * - ``pair_abba_baab_n``
+     - nfet, 2/1
+     - ABBA/BAAB
+     - 155.2
+     - 0.0005
+   * - ``pair_abba_p``
+     - pfet, 2/1
+     - ABBA
+     - 94.5
+     - 0.0014
+
+Open items
+----------
+
+The library's GDS checks (centroid, ring and dummy), the interdigitated mirror,
+the MiM unit-capacitor array and the pair in isolated p-wells are not built yet.
+Until the ring check exists, nothing but DRC and LVS judges a ring, and a ring
+with a gap that keeps its net connected would still pass both. ``signoff/pending``
+holds each of these parts.

@@ -1,0 +1,3 @@
+# Recipe with a broken TOML line
+primitive = "pair"
+name = "pair_garbled

@@ -1,0 +1,51 @@
+# outline-cells
+
+outline-cells gives sensor front ends on SKY130 a voltage-controlled floating
+resistor. The resistor is a threshold-independent circuit of 15 devices after
+"CMOS voltage controlled floating resistor" (Elwan, Mahmoud and Soliman), and
+its value is R = 1/(2K(VDD - VC)). It runs from 5 V on
+`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, with
+channels of 0.5 um or longer.
+
+The tile is drawn with `outline_cells`, a Python library that writes Magic Tcl
+for matched layout primitives and builds them with Magic in batch. Today the
+library draws the MOS finger, the closed guard ring and the common-centroid pair
+with dummies. The interdigitated mirror, the MiM unit-capacitor array, the
+library's GDS checks and the floating resistor itself are not built yet.
+`signoff/pending` lists every part and row that is still open, and CI prints it.
+
+## What you need
+
+- Magic, netgen and ngspice on `PATH`, and the sky130A kit under `$PDK_ROOT`
+- Python 3.11 or newer, with the packages pinned in `pyproject.toml`
+- `signoff`, the project's sign-off command. A design is signed off only when
+  the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN`, `PARTIAL`,
+  `FAIL` and `ERROR` are not a sign-off.
+
+## Commands
+
+You build every layout and netlist into `build/` with
+
+    make
+
+and you run the unit tests and `signoff run` on every configuration with
+
+    make test
+
+`make bench` prints, for each primitive, the time to write its Tcl, build it with
+Magic and sign it off alone. `.ci/run` is the CI job. It installs what it needs,
+runs both commands above and prints the open items and the time of each stage.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `outline_cells/` | the library: geometry, Tcl writer, Magic runner, primitives |
+| `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `studies/` | short simulation studies of the plan |
+| `tests/` | unit tests, with inputs written here in `cases/` |
+| `doc/` | the user guide and the design review table |
+
+The user guide is `doc/user_guide.rst`, and `doc/design_review.rst` gives every
+finding of the design review with the test or run that must catch it.
