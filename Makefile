@@ -6,7 +6,7 @@ LAYOUTS := $(RECIPES:primitives/%.toml=build/gds/%.gds)
 LIBRARY := $(wildcard outline_cells/*.py)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts test unit signoff bench clean
+.PHONY: all layouts test unit check signoff bench clean
 
 all: layouts
 
@@ -15,10 +15,16 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: primitives/%.toml $(LIBRARY)
 	$(PYTHON) -m outline_cells build $< --out build/gds
 
-test: unit signoff
+test: unit check signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
+
+# Check every built primitive's centroids, rings and dummies; report them all before failing
+check: layouts
+	@status=0; for recipe in $(RECIPES); do \
+	  $(PYTHON) -m outline_cells check build/gds/$$(basename $$recipe .toml).gds $$recipe || status=1; \
+	done; exit $$status
 
 # Run every configuration whole; a FAIL stops the test
 signoff: layouts
