@@ -20,10 +20,11 @@ in a short study, described under `Second review cases`_, and the figures in
 those sections come from one run of that study on 2026-12-24.
 
 Most tests belong to parts that are not built yet, and such a row says so and
-names the part. The layout primitives library draws the common-centroid pair
-and the guard ring, which are signed off. Its GDS checks (centroid, ring and dummy) come
-in a later issue. Each R2 case stays on the pending list until the part that
-must follow its rule is built.
+names the part. The layout primitives library draws the common-centroid pair,
+in shared wells and across isolated p-wells, and the guard ring, which are
+signed off, and its GDS check judges their centroids, rings and dummies. Each R2
+case stays on the pending list until the part that must follow its rule is
+built.
 
 Findings
 --------
@@ -86,9 +87,12 @@ Findings
      - A dummy in an isolated well ties its gate, source and drain to that
        well's net, and the dummy check defines a dummy as a gate whose three
        terminals are one net.
-     - Not built yet: the library's dummy check (a later issue), with a case
-       tied to its own well that passes and one tied to VSS that fails, and
-       the extracted operating point of the floating resistor layout (below
+     - The library's dummy check (``make check``), with the cases
+       ``tests/cases/check/dummy_own_well.toml`` (the isolated-well pair as
+       built, its dummies on their well's net, passes) and
+       ``tests/cases/check/dummy_at_vss.toml`` (one dummy of that pair wired to
+       VSS, fails), run by ``tests/test_check.py``. Not built yet: the
+       extracted operating point of the floating resistor layout (below
        150 uA, no current from X or Y to VSS at VX = VY).
    * - L1
      - Judging span points by the port currents at ±0.1 V turns the mirror
@@ -111,10 +115,14 @@ Findings
        devices, fingers, rows and rings from the recipe, fail on fewer or
        none, and require every gate to lie inside one closed loop of tap and
        first metal.
-     - Not built yet: the library's centroid, ring and dummy checks, which
-       come in a later issue, with cases for an empty cell, a pair inside a
-       subcell, a cut ring and a one-finger row. The pair and ring they judge
-       are built.
+     - The library's check (``make check`` on every built primitive, and the
+       ``ring_segment_removed`` and ``pair_off_centroid`` faults of
+       ``signoff/primitives.toml``), with the cases ``empty_cell``,
+       ``subcell_pair``, ``subcell_off_centroid``, ``ring_cut_tap``,
+       ``ring_cut_metal``, ``one_finger_row`` and ``wrong_recipe`` in
+       ``tests/cases/check/``, run by ``tests/test_check.py``. Each fails as it
+       states, but ``subcell_pair``, which the check flattens and passes with
+       the same figures as the flat cell.
    * - L minor
      - A signoff fault entry names one item, so a mirror fault entry that
        names the wrong port-mismatch row passes unnoticed. The supply-current

@@ -97,6 +97,82 @@ one inside a ring 0.5 um clear of its contents. An n-well tap ring adds the
 n-well that encloses it by 0.33 um. The ring's port label sits on the first
 metal of its bottom side.
 
+Checking a layout
+-----------------
+
+Extraction sees only resistance and capacitance, so LVS passes a ring that is
+cut open while its net stays connected, and a device that sits off its partner's
+centroid. The library's own check reads the GDS and judges what matching depends
+on. You run it on one layout with::
+
+    python3 -m outline_cells check build/gds/pair_abba_n.gds primitives/pair_abba_n.toml
+
+and on every built primitive with ``make check``, which ``make test`` runs before
+sign-off. The check prints every figure as ``name = value``, a ``FAIL`` line for
+each failure and a last line ``CHECK PASS NAME`` or ``CHECK FAIL NAME``. It exits
+with 0 on a pass, 1 on a failure and 2 when it cannot read its inputs.
+
+The check reads the GDS with gdstk and needs exactly one top cell, which it
+flattens, so shapes inside subcells count like any other. Cell and instance names
+are not used. Every shape is merged by layer, and nets are traced from the port
+labels through contacts and vias, from diffusion, tap and poly up to the fourth
+metal. A gate is poly over diffusion. Its polarity comes from the implant over
+it, its source and drain are the diffusions on its left and right, and its body
+is the isolated p-well (deep n-well less n-well), the substrate or the n-well
+that holds it. A p-tap joins the p-well or substrate it sits in, and an n-tap its
+n-well.
+
+The recipe gives what the layout must hold: the ports, each device with its gate
+port, its two diffusion ports and its number of fingers, the number of rows, of
+dummies and of guard rings. A layout that holds fewer, more or none of any of
+these fails, so an empty cell or a pair drawn against another recipe cannot pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Passes when
+   * - ``gates``, ``rows``
+     - the rows (gates grouped by their vertical extent) number as in the recipe
+   * - ``fingers.A``, ``fingers.B``
+     - each device has the recipe's number of fingers, and no other active gate
+       is found
+   * - ``dummies``, ``dummies.row_ends``, ``dummies.off_body``
+     - the outermost gate at both ends of every row is a dummy, a dummy being a
+       gate whose gate, source and drain are one net. Every dummy is tied to the
+       net of the well it sits in, so a dummy at ``VSS`` inside an isolated p-well
+       fails. The number of dummies is the recipe's.
+   * - ``rings.closed``, ``rings.open``, ``rings.gates_outside``, ``rings.around_all``
+     - the overlap of tap and first metal forms exactly the recipe's number of
+       closed loops and no open piece, every gate lies inside a closed loop, and
+       at least one loop encloses every gate
+   * - ``centroid.A_nm``, ``centroid.B_nm``
+     - each device's centroid, the area-weighted mean of its gates, lies within
+       5 nm of the array's centre (the centre of the box around all gates,
+       dummies included)
+   * - ``centroid.A_B_nm``, ``centroid.worst_nm``
+     - each device's centroid lies within 5 nm of its partner's. The worst of all
+       centroid figures is printed, and every figure past the limit is named.
+
+A port without a label, a label on no shape of its layer, one port labelled on
+two nets and two ports on one net are failures. A gate that is not a rectangle,
+has no implant or both, lacks diffusion on its left or right, or sits in no well
+of its kind is a failure. A missing or truncated GDS, a GDS with more than one
+top cell and a recipe that cannot be read stop the check with exit code 2.
+
+The check does not judge how densely contacts are placed along a ring, the body
+ties of active devices (LVS does) or device sizes (LVS does).
+
+The cases in ``tests/cases/check/`` each name the recipe that is built, the
+edits made to its GDS, the result expected and the figures and messages that
+must appear. ``tests/test_check.py`` runs them all. The centroid cases include
+figures worked out from the geometry, such as one of two equal A fingers moved
+10 nm, which moves A by 5 nm. ``signoff/primitives.toml`` plants two faults in a
+copy of the project, one guard-ring side without tap (``ring_segment_removed``)
+and every A gate drawn 10 nm to the right (``pair_off_centroid``). The check
+passes on the clean copy and must fail on each patched one.
+
 Test instances
 --------------
 

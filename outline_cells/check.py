@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 from . import recipe as recipes
+from . import rules
 from .layout import LayoutError
 from .pair import CommonCentroidPair
 
@@ -36,6 +37,8 @@ CENTROID_LIMIT_NM = 5.0
 
 # Half the 5 nm grid, in um: steps a probe point just off an edge
 NUDGE = 0.0025
+# Growth that joins pieces sharing an edge, in um
+JOIN = 0.001
 
 
 class CheckError(RuntimeError):
@@ -153,7 +156,15 @@ def read_stream(path):
 
 
 def merged(polygons):
-    return gdstk.boolean(polygons, [], "or") if polygons else []
+    """Connected components of the polygons
+
+    A plain union leaves some pieces that only share an edge apart, so the
+    pieces are grown by 1 nm, joined and shrunk back. No drawn gap is that small.
+    """
+    if not polygons:
+        return []
+    grown = gdstk.offset(polygons, JOIN, join="miter", precision=1e-4, use_union=True)
+    return gdstk.offset(grown, -JOIN, join="miter", precision=1e-4, use_union=True)
 
 
 def overlap(a, b, op="and"):
@@ -501,6 +512,9 @@ def check(gds, recipe_path):
         primitive = recipes.load(recipe_path)
     except LayoutError as error:
         raise CheckError(str(error)) from error
+    if primitive.kit != rules.KIT:
+        raise CheckError(f"recipe {recipe_path}: kit {primitive.kit!r} is not supported; "
+                         f"the check reads {rules.KIT!r} layers only")
     expect = expectation(primitive)
     top, polygons, labels = read_stream(gds)
     report = Report(primitive.name)

@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 import gds_edits
+import layout_edits
 from conftest import CASES, ROOT
 from outline_cells import check, magic, recipe
 from outline_cells.__main__ import main
@@ -20,19 +21,24 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
     made = {}
 
-    def gds(recipe_path, into):
-        if recipe_path not in made:
-            print(f"building {recipe_path}")
-            made[recipe_path] = magic.build(recipe.load(ROOT / recipe_path).layout(), folder)
-        copy = into / made[recipe_path].name
-        shutil.copy(made[recipe_path], copy)
+    def gds(recipe_path, into, edit=None):
+        key = (recipe_path, edit)
+        if key not in made:
+            print(f"building {recipe_path}" + (f" with {edit}" if edit else ""))
+            primitive = recipe.load(ROOT / recipe_path)
+            layout = primitive.layout()
+            if edit:
+                layout = layout_edits.apply(edit, primitive, layout)
+            made[key] = magic.build(layout, folder / (edit or "as_built"))
+        copy = into / made[key].name
+        shutil.copy(made[key], copy)
         return copy
     return gds
 
 
 def run_case(path, built, tmp_path):
     case = tomllib.loads(path.read_text())
-    gds = built(case["build"], tmp_path)
+    gds = built(case["build"], tmp_path, case.get("layout_edit"))
     gds_edits.apply(gds, case.get("edit", []))
     recipe_path = ROOT / case.get("recipe", case["build"])
     print(f"case {path.stem}: expect {case['expect']}")

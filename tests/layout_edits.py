@@ -1,0 +1,41 @@
+"""Layout edits made before Magic builds a check case"""
+
+from outline_cells import route
+from outline_cells.ring import TAP
+
+# Room left between a shortened strap and the ring it no longer touches
+STRAP_CLEAR = 300
+
+
+def dummy_to_vss(primitive, layout):
+    """Take the leftmost dummy of an isolated-well pair off its well's ring and wire it to VSS
+
+    The dummy's two metal1 straps are shortened so they stop short of the
+    section's ring, and a metal2 wire at the height of the diffusion joins them
+    to the left side of the outer p-tap ring through via1 at both ends.
+    """
+    section = primitive.sections[0]
+    ring = section.ring
+    straps = section.dummy_straps[:2]
+    for strap in straps:
+        layout.rects.remove(strap)
+        layout.add("metal1", strap.x0, ring[1] + TAP + STRAP_CLEAR, strap.x1, ring[3] - TAP - STRAP_CLEAR)
+
+    # wire from the outer ring's left side to the dummy's left strap
+    column = section.row.straps[0]
+    middle = (column.y0 + column.y1) // 2
+    middle -= middle % 5
+    x_ring = layout.bbox()[0] + TAP // 2
+    x_strap = (straps[0].x0 + straps[0].x1) // 2
+    half = route.TRACK // 2
+    layout.add("metal2", x_ring - route.VIA1 // 2, middle - half, x_strap + route.VIA1 // 2, middle + half)
+    for x in (x_ring, x_strap):
+        route.via1(layout, x, middle - half, middle + half)
+    return layout
+
+
+EDITS = {"dummy_to_vss": dummy_to_vss}
+
+
+def apply(name, primitive, layout):
+    return EDITS[name](primitive, layout)

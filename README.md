@@ -10,8 +10,10 @@ channels of 0.5 um or longer.
 The tile is drawn with `outline_cells`, a Python library that writes Magic Tcl
 for matched layout primitives and builds them with Magic in batch. Today the
 library draws the MOS finger, the closed guard ring and the common-centroid pair
-with dummies. The interdigitated mirror, the MiM unit-capacitor array, the
-library's GDS checks and the floating resistor itself are not built yet.
+with dummies, in a shared well or across isolated p-wells on deep n-well. Its own
+GDS check reads each built layout and judges device centroids, closed guard
+rings and the dummies at the row ends. The interdigitated mirror, the MiM
+unit-capacitor array and the floating resistor itself are not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
@@ -28,7 +30,8 @@ You build every layout and netlist into `build/` with
 
     make
 
-and you run the unit tests and `signoff run` on every configuration with
+and you run the unit tests, the library's GDS check on every built primitive
+(`make check`) and `signoff run` on every configuration with
 
     make test
 
