@@ -36,8 +36,12 @@ class GuardRing:
         margin = self.clearance + TAP
         return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
-    def draw(self, layout, outer, label=True):
-        """Draw the ring with its outer edge on `outer`; return the metal1 inner edge"""
+    def draw(self, layout, outer, label=True, well=True):
+        """Draw the ring with its outer edge on `outer`; return the metal1 inner edge
+
+        An n-tap ring fills its outline with n-well unless `well` is False, for
+        a caller that draws a well with holes of its own.
+        """
         kind = KINDS[self.kind]
         x0, y0, x1, y1 = outer
         if x1 - x0 < 4 * TAP or y1 - y0 < 4 * TAP:
@@ -74,9 +78,9 @@ class GuardRing:
         layout.add("viali", x0 + c0, y0 + gap, x0 + c1, y1 - gap)
         layout.add("viali", x1 - c1, y0 + gap, x1 - c0, y1 - gap)
 
-        if self.kind == "ntap":
-            well = R["difftap.19"]
-            layout.add("nwell", x0 - well, y0 - well, x1 + well, y1 + well)
+        if self.kind == "ntap" and well:
+            margin = R["difftap.19"]
+            layout.add("nwell", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
         if label:
             layout.label(self.net, "metal1", x0 + m0, y0 + m0, x1 - m0, y0 + m1, use=kind["use"])
         return (x0 + m1, y0 + m1, x1 - m1, y1 - m1)

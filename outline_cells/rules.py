@@ -25,8 +25,10 @@ RULE = {
     "difftap.15a": 300,         # MV diffusion spacing
     "difftap.15b": 370,         # MV n-diffusion to MV p-tap spacing
     "difftap.3": 270,           # MV diffusion to MV tap spacing
+    "difftap.11": 130,          # MV p-tap to n-well spacing
     "difftap.17": 330,          # n-well overlap of MV p-diffusion
     "difftap.19": 330,          # n-well overlap of MV n-tap
+    "difftap.20+difftap.19": 760,  # MV n-tap in n-well to MV p-tap spacing
     "poly.1a": 150,             # poly width
     "poly.2": 210,              # poly spacing
     "poly.7": 250,              # diffusion overhang of gate
@@ -64,4 +66,6 @@ RULE = {
     "met3.2": 300,              # metal3 spacing
     "nwell.1": 840,             # n-well width
     "nwell.2a": 1270,           # n-well spacing
+    "nwell.5a": 400,            # n-well overlap of deep n-well, outside its edge
+    "nwell.6": 1030,            # deep n-well enclosure of an n-well hole
 }
