@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 
-PAIRS = ["pair_abba_n", "pair_abba_baab_n", "pair_abba_p"]
+PAIRS = ["pair_abba_n", "pair_abba_baab_n", "pair_abba_p", "pair_isolated_n"]
 
 
 def mismatch(tmp_path, cell, scale_a=1.0, scale_b=1.0):
