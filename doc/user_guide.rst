@@ -55,7 +55,8 @@ sits inside a closed guard ring.
    * - ``w``, ``l``
      - width and length of one finger in um, with L of 0.5 um or more
    * - ``pattern``
-     - rows of A and B separated by ``/`` (default ``ABBA``)
+     - rows of A and B separated by ``/`` (default ``ABBA``), or well
+       sections of one row separated by ``|``
    * - ``kit``
      - ``sky130`` (default)
 
@@ -87,6 +88,97 @@ buses of the rows. An nfet pair sits in a ring of substrate tap labelled
 ``VDD``. Dummies tie gate, source and drain to the ring's net, which is the
 substrate for an nfet pair and the n-well for a pfet pair.
 
+Pair in isolated p-wells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the two sources of an nfet pair are different nets and each body must
+follow its own source, you split the row into wells with ``|``. Each section
+between bars sits in an isolated p-well of its own on one deep n-well and holds
+fingers of one device only. ``A|BB|A`` puts one A finger in each outer well and
+both B fingers in the middle well, and ``AA|BBBB|AA`` does the same with twice
+the fingers. Split wells are drawn for ``sky130_fd_pr__nfet_g5v0d10v5`` only,
+and a split pattern is accepted only when A and B have the same number of
+fingers and the sections read the same backwards, so that both centroids lie on
+the centre of the row. ``A|B``, ``AB|BA`` and ``A|BB`` are refused, as are a
+pfet and a pattern that also contains ``/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Connection
+   * - ``DA``, ``DB``
+     - drains of A and B
+   * - ``GA``, ``GB``
+     - gates of A and B
+   * - ``SA``, ``SB``
+     - sources of A and B, each also the body of its own device's wells
+   * - ``VDD``
+     - n-well and deep n-well around the p-wells
+   * - ``VSS``
+     - substrate
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Region
+     - Net
+     - Contents
+   * - p-well of an A section
+     - ``SA``
+     - the section's A fingers, its two dummies and its p-tap ring
+   * - p-well of a B section
+     - ``SB``
+     - the section's B fingers, its two dummies and its p-tap ring
+   * - n-well on the deep n-well
+     - ``VDD``
+     - the strips between the p-wells and the n-tap ring around them
+   * - substrate
+     - ``VSS``
+     - the outer p-tap ring around everything
+
+Every section reads dummy, fingers, dummy, and sits inside a closed p-tap ring
+that is the body tap of its p-well. The ring carries the section's source net,
+and the dummies tie gate, source and drain to it. A dummy at ``VSS`` inside an
+isolated p-well would forward-bias the well junction as soon as the source
+rises, so the dummies in these wells never connect to ``VSS``.
+
+Drain and source alternate in each section as in a shared row, starting with a
+drain, and the sections right of the centre are mirrored, so the layout is
+symmetric in its nets as well as its shapes. A one-finger section has a source
+column of its own, while an even section that starts with a drain shares each
+source column between two fingers. Where a row mixes the two, mirrored pairs of
+even sections start with a source instead, so that A and B have as many
+fingers on a source column of their own. ``A|BB|A`` is therefore drawn as
+``DA SA | SB DB SB | SA DA``. Drawn drain-first, its extracted A fingers saw
+about 10 ohm more source resistance than the B fingers, and the bench below
+read -0.19%.
+
+The buses in second metal are the same as in a shared row, with separate
+source buses ``SA`` and ``SB`` below the row and the gate buses above it. They
+run over every section at the same height. Each source bus is tied by a via
+to its own sections' rings where it crosses their vertical sides.
+
+The wells are drawn with these margins, which meet both Magic's full rules and
+the kit's KLayout deck:
+
+* each p-well hole extends 0.13 um beyond its section ring (MV p-tap to n-well)
+* the n-well strips between holes are 1.0 um wide. Magic rebuilds p-well
+  around every tap when it reads the GDS and closes gaps up to 0.84 um, so a
+  strip of the bare n-well width would join the two p-wells in the extracted
+  netlist.
+* the deep n-well extends 1.03 um beyond the holes, and the n-well 0.4 um
+  beyond the deep n-well
+* the n-tap ring lies 0.63 um outside the holes, inside the deep n-well, which
+  keeps it 0.76 um from every p-tap
+* the outer p-tap ring lies 0.25 um outside the n-well
+
+After ``layout()`` the pair's
+``sections`` list holds, for each well, its row, the outline of its ring, its
+p-well hole and the dummies' metal1 straps.
+
 Guard ring
 ----------
 
@@ -94,7 +186,8 @@ Guard ring
 wide, with a contact row along every side and local interconnect and first metal
 over its whole length. ``around(layout)`` returns a new layout holding the old
 one inside a ring 0.5 um clear of its contents. An n-well tap ring adds the
-n-well that encloses it by 0.33 um. The ring's port label sits on the first
+n-well that encloses it by 0.33 um, unless you draw it with ``well=False`` and
+draw the well yourself, as the pair in isolated p-wells does. The ring's port label sits on the first
 metal of its bottom side.
 
 Test instances
@@ -104,7 +197,9 @@ Each instance in ``primitives/`` has a recipe and a SPICE schematic written apar
 from the layout, in which the dummies are devices whose terminals are all on the
 ring's net. Its bench in ``primitives/tb/`` biases A and B alike (gates at 1.5 V,
 drains at VDD/2) and prints the drain-current mismatch of A against B after
-extraction. The specification allows ±0.1%. A 1% wider A finger gives +0.9% to
+extraction. The bench of ``pair_isolated_n`` raises both sources and their wells
+to 1.0 V, as in the floating resistor, with the gates at 2.5 V and the drains at
+VDD/2 + 0.5 V, which keeps both halves in saturation at every corner. The specification allows ±0.1%. A 1% wider A finger gives +0.9% to
 +1.0% in this bench on the schematic at tt, and a wider B the opposite sign
 (``tests/test_benches.py``).
 
@@ -137,12 +232,17 @@ row, and signoff notes that it was not simulated.
      - ABBA
      - 94.5
      - 0.0014
+   * - ``pair_isolated_n``
+     - nfet, 2/1
+     - A|BB|A
+     - 370.1
+     - -0.0347
 
 Open items
 ----------
 
-The library's GDS checks (centroid, ring and dummy), the interdigitated mirror,
-the MiM unit-capacitor array and the pair in isolated p-wells are not built yet.
+The library's GDS checks (centroid, ring and dummy), the interdigitated mirror
+and the MiM unit-capacitor array are not built yet.
 Until the ring check exists, nothing but DRC and LVS judges a ring, and a ring
 with a gap that keeps its net connected would still pass both. ``signoff/pending``
 holds each of these parts.
