@@ -175,9 +175,8 @@ the kit's KLayout deck:
   keeps it 0.76 um from every p-tap
 * the outer p-tap ring lies 0.25 um outside the n-well
 
-After ``layout()`` the pair's
-``sections`` list holds, for each well, its row, the outline of its ring, its
-p-well hole and the dummies' metal1 straps.
+After ``layout()`` the pair's ``sections`` list holds, for each well, its row,
+the outline of its ring, its p-well hole and the dummies' metal1 straps.
 
 Guard ring
 ----------
@@ -187,8 +186,8 @@ wide, with a contact row along every side and local interconnect and first metal
 over its whole length. ``around(layout)`` returns a new layout holding the old
 one inside a ring 0.5 um clear of its contents. An n-well tap ring adds the
 n-well that encloses it by 0.33 um, unless you draw it with ``well=False`` and
-draw the well yourself, as the pair in isolated p-wells does. The ring's port label sits on the first
-metal of its bottom side.
+draw the well yourself, as the pair in isolated p-wells does. The ring's port
+label sits on the first metal of its bottom side.
 
 Checking a layout
 -----------------
@@ -275,8 +274,9 @@ ring's net. Its bench in ``primitives/tb/`` biases A and B alike (gates at 1.5 V
 drains at VDD/2) and prints the drain-current mismatch of A against B after
 extraction. The bench of ``pair_isolated_n`` raises both sources and their wells
 to 1.0 V, as in the floating resistor, with the gates at 2.5 V and the drains at
-VDD/2 + 0.5 V, which keeps both halves in saturation at every corner. The specification allows ±0.1%. A 1% wider A finger gives +0.9% to
-+1.0% in this bench on the schematic at tt, and a wider B the opposite sign
+VDD/2 + 0.5 V, which keeps both halves in saturation at every corner. The
+specification allows ±0.1%. A 1% wider A finger gives +0.9% to +1.0% in this
+bench on the schematic at tt, and a wider B the opposite sign
 (``tests/test_benches.py``).
 
 The figures below come from ``signoff run signoff/primitives.toml`` on
@@ -317,8 +317,8 @@ row, and signoff notes that it was not simulated.
 Open items
 ----------
 
-The library's GDS checks (centroid, ring and dummy), the interdigitated mirror
-and the MiM unit-capacitor array are not built yet.
-Until the ring check exists, nothing but DRC and LVS judges a ring, and a ring
-with a gap that keeps its net connected would still pass both. ``signoff/pending``
-holds each of these parts.
+The interdigitated mirror and the MiM unit-capacitor array are not built yet,
+and ``signoff/pending`` holds both. The library's check does not judge how
+densely contacts are placed along a ring, so a ring that keeps its tap and first
+metal closed but loses a stretch of contacts still passes it, as well as DRC and
+LVS.

@@ -43,11 +43,11 @@ runs both commands above and prints the open items and the time of each stage.
 
 | Folder | Contents |
 |---|---|
-| `outline_cells/` | the library: geometry, Tcl writer, Magic runner, primitives |
+| `outline_cells/` | the library: geometry, Tcl writer, Magic runner, primitives, GDS check |
 | `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `studies/` | short simulation studies of the plan |
-| `tests/` | unit tests, with inputs written here in `cases/` |
+| `tests/` | unit tests, with inputs written here in `cases/` and planted faults in `faults/` |
 | `doc/` | the user guide and the design review table |
 
 The user guide is `doc/user_guide.rst`, and `doc/design_review.rst` gives every
