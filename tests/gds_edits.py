@@ -114,6 +114,9 @@ def apply(path, edits):
             subcell(library, cell, *edit["subcell"])
         elif "truncate" in edit:
             tail = edit["truncate"]
+        elif "garble" in edit:
+            path.write_text(edit["garble"])
+            return
         elif "delete" in edit:
             path.unlink()
             return
