@@ -1,5 +1,5 @@
 # One of the four A fingers of the ABBA/BAAB pair moved 20 nm right
-# By hand: 20 nm x 1/4 = 5 nm, on the limit.
+# From the geometry: 20 nm x 1/4 = 5 nm, on the limit.
 build = "primitives/pair_abba_baab_n.toml"
 expect = "pass"
 

@@ -1,5 +1,5 @@
 # One of the four A fingers of the ABBA/BAAB pair moved 25 nm right
-# By hand: 25 nm x 1/4 = 6.25 nm, the smallest step past the limit on the 5 nm grid.
+# From the geometry: 25 nm x 1/4 = 6.25 nm, the smallest step past the limit on the 5 nm grid.
 build = "primitives/pair_abba_baab_n.toml"
 expect = "fail"
 says = ["A is 6.250 nm from the array's centre"]

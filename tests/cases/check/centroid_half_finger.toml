@@ -1,5 +1,5 @@
 # One of the two equal A fingers moved 10 nm right
-# By hand: A's centroid moves 10 nm x 1/2 = 5 nm, B stays, so A lies 5 nm from B.
+# From the geometry: A's centroid moves 10 nm x 1/2 = 5 nm, B stays, so A lies 5 nm from B.
 build = "primitives/pair_abba_n.toml"
 expect = "pass"
 
