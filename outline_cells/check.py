@@ -66,7 +66,6 @@ class Expectation:
 
 @dataclass
 class Gate:
-    polygon: object
     box: tuple
     area: float
     centre: tuple
@@ -106,21 +105,21 @@ def expectation(primitive):
     if not isinstance(primitive, CommonCentroidPair):
         raise CheckError(f"the check has no expectation for {type(primitive).__name__}")
     pattern = primitive.pattern
-    fingers = {device: pattern.count(device) for device in "AB"}
     if "|" in pattern:
-        sections = pattern.split("|")
-        return Expectation(
-            ports=["DA", "DB", "GA", "GB", "SA", "SB", "VDD", "VSS"],
-            devices=[Device("A", "GA", frozenset({"DA", "SA"}), fingers["A"]),
-                     Device("B", "GB", frozenset({"DB", "SB"}), fingers["B"])],
-            partners=[("A", "B")], rows=1, dummies=2 * len(sections), rings=len(sections) + 2)
-    rows = pattern.split("/")
-    body = "VDD" if "pfet" in primitive.device else "VSS"
-    return Expectation(
-        ports=["DA", "DB", "GA", "GB", "S", body],
-        devices=[Device("A", "GA", frozenset({"DA", "S"}), fingers["A"]),
-                 Device("B", "GB", frozenset({"DB", "S"}), fingers["B"])],
-        partners=[("A", "B")], rows=len(rows), dummies=2 * len(rows), rings=1)
+        # one row of wells, each in its own ring, inside an n-tap and a p-tap ring
+        sources = {"A": "SA", "B": "SB"}
+        bodies = ["VDD", "VSS"]
+        wells = len(pattern.split("|"))
+        rows, dummies, rings = 1, 2 * wells, wells + 2
+    else:
+        sources = {"A": "S", "B": "S"}
+        bodies = ["VDD" if "pfet" in primitive.device else "VSS"]
+        rows = len(pattern.split("/"))
+        dummies, rings = 2 * rows, 1
+    devices = [Device(name, "G" + name, frozenset({"D" + name, sources[name]}), pattern.count(name))
+               for name in "AB"]
+    ports = ["DA", "DB", "GA", "GB"] + sorted(set(sources.values())) + bodies
+    return Expectation(ports, devices, [("A", "B")], rows, dummies, rings)
 
 
 def read_stream(path):
@@ -292,7 +291,7 @@ def connect(stream):
 
 
 def name_nets(stream, nets, report, ports):
-    """Map each net root to its port label, and each port to its net root"""
+    """Map each net root to its port label"""
     names, roots = {}, {}
     for label in stream.labels:
         layer = LABEL_LAYERS[label.layer]
@@ -312,7 +311,7 @@ def name_nets(stream, nets, report, ports):
     for port in ports:
         if port not in roots:
             report.fail("labels", f"port {port} has no label")
-    return names, roots
+    return names
 
 
 def fmt(point):
@@ -325,7 +324,7 @@ def read_gates(stream, nets, report):
     for polygon in stream.gate_polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
         centre = ((x0 + x1) / 2, (y0 + y1) / 2)
-        gate = Gate(polygon, (x0, y0, x1, y1), polygon.area(), centroid(polygon))
+        gate = Gate((x0, y0, x1, y1), polygon.area(), centroid(polygon))
         if not is_rectangle(polygon):
             report.fail("gates", f"gate at {fmt(centre)} is not a rectangle")
             continue
@@ -522,7 +521,7 @@ def check(gds, recipe_path):
     if stream.untyped_tap:
         report.fail("gates", f"tap at {fmt(stream.untyped_tap[0].bounding_box()[0])} has no implant")
     nets = connect(stream)
-    names, _ = name_nets(stream, nets, report, expect.ports)
+    names = name_nets(stream, nets, report, expect.ports)
     gates = read_gates(stream, nets, report)
     rows = rows_of(gates)
 

@@ -79,7 +79,7 @@ def drop_label(cell, text):
         cell.remove(label)
 
 
-def empty(library, cell):
+def empty(cell):
     for item in list(cell.polygons) + list(cell.labels) + list(cell.paths):
         cell.remove(item)
 
@@ -109,7 +109,7 @@ def apply(path, edits):
         elif "drop_label" in edit:
             drop_label(cell, edit["drop_label"])
         elif "empty" in edit:
-            empty(library, cell)
+            empty(cell)
         elif "subcell" in edit:
             subcell(library, cell, *edit["subcell"])
         elif "truncate" in edit:

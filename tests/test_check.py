@@ -115,10 +115,9 @@ def test_worst_is_picked_in_either_order():
         report = check.Report("order")
         gates = []
         for name, dx in zip("AB", offsets):
-            polygon = gdstk.rectangle((dx, 0), (dx + 1, 1))
-            gates.append((name, check.Gate(polygon, (dx, 0, dx + 1, 1), 1.0, (dx + 0.5, 0.5))))
+            gates.append((name, check.Gate((dx, 0, dx + 1, 1), 1.0, (dx + 0.5, 0.5))))
         found = {name: [gate] for name, gate in gates}
-        frame = [check.Gate(None, (0, 0, 1, 1), 1.0, (0.5, 0.5))]
+        frame = [check.Gate((0, 0, 1, 1), 1.0, (0.5, 0.5))]
         expect = check.Expectation([], [check.Device(n, "", frozenset(), 1) for n in "AB"], [], 1, 0, 0)
         check.check_centroids(frame, found, expect, report)
         figures = dict(report.figures)
