@@ -35,6 +35,9 @@ CUTS = {
 
 CENTROID_LIMIT_NM = 5.0
 
+# Primitives the check knows
+CHECKED = (CommonCentroidPair,)
+
 # Half the 5 nm grid, in um: steps a probe point just off an edge
 NUDGE = 0.0025
 # Growth that joins pieces sharing an edge, in um
@@ -102,8 +105,6 @@ class Report:
 
 def expectation(primitive):
     """Ports, devices, rows, dummies and rings that the recipe asks for"""
-    if not isinstance(primitive, CommonCentroidPair):
-        raise CheckError(f"the check has no expectation for {type(primitive).__name__}")
     pattern = primitive.pattern
     if "|" in pattern:
         # one row of wells, each in its own ring, inside an n-tap and a p-tap ring
@@ -505,22 +506,9 @@ def check_rings(stream, gates, expect, report):
         report.fail("ring", "no closed ring encloses every gate")
 
 
-def check(gds, recipe_path):
-    """Check one GDS against its recipe; return a Report"""
-    try:
-        primitive = recipes.load(recipe_path)
-    except LayoutError as error:
-        raise CheckError(str(error)) from error
-    if primitive.kit != rules.KIT:
-        raise CheckError(f"recipe {recipe_path}: kit {primitive.kit!r} is not supported; "
-                         f"the check reads {rules.KIT!r} layers only")
+def check_transistors(stream, nets, primitive, top, report):
+    """Devices, rows, dummies, rings and centroids of a finger array"""
     expect = expectation(primitive)
-    top, polygons, labels = read_stream(gds)
-    report = Report(primitive.name)
-    stream = Stream(polygons, labels)
-    if stream.untyped_tap:
-        report.fail("gates", f"tap at {fmt(stream.untyped_tap[0].bounding_box()[0])} has no implant")
-    nets = connect(stream)
     names = name_nets(stream, nets, report, expect.ports)
     gates = read_gates(stream, nets, report)
     rows = rows_of(gates)
@@ -536,4 +524,24 @@ def check(gds, recipe_path):
         check_dummies(gates, rows, names, expect, report)
     check_rings(stream, gates, expect, report)
     check_centroids(gates, found, expect, report)
+
+
+def check(gds, recipe_path):
+    """Check one GDS against its recipe; return a Report"""
+    try:
+        primitive = recipes.load(recipe_path)
+    except LayoutError as error:
+        raise CheckError(str(error)) from error
+    if primitive.kit != rules.KIT:
+        raise CheckError(f"recipe {recipe_path}: kit {primitive.kit!r} is not supported; "
+                         f"the check reads {rules.KIT!r} layers only")
+    if not isinstance(primitive, CHECKED):
+        raise CheckError(f"the check has no expectation for {type(primitive).__name__}")
+    top, polygons, labels = read_stream(gds)
+    report = Report(primitive.name)
+    stream = Stream(polygons, labels)
+    if stream.untyped_tap:
+        report.fail("gates", f"tap at {fmt(stream.untyped_tap[0].bounding_box()[0])} has no implant")
+    nets = connect(stream)
+    check_transistors(stream, nets, primitive, top, report)
     return report
