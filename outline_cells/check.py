@@ -9,6 +9,7 @@ import gdstk
 from . import recipe as recipes
 from . import rules
 from .layout import LayoutError
+from .mirror import InterdigitatedMirror
 from .pair import CommonCentroidPair
 
 # GDS layers of the sky130 stack as Magic writes them
@@ -36,7 +37,7 @@ CUTS = {
 CENTROID_LIMIT_NM = 5.0
 
 # Primitives the check knows
-CHECKED = (CommonCentroidPair,)
+CHECKED = (CommonCentroidPair, InterdigitatedMirror)
 
 # Half the 5 nm grid, in um: steps a probe point just off an edge
 NUDGE = 0.0025
@@ -105,6 +106,19 @@ class Report:
 
 def expectation(primitive):
     """Ports, devices, rows, dummies and rings that the recipe asks for"""
+    body = "VDD" if rules.DEVICES.get(primitive.device, {}).get("polarity") == "p" else "VSS"
+    if isinstance(primitive, InterdigitatedMirror):
+        # the reference's drain is every finger's gate; every output shares the source
+        try:
+            rows = primitive.arrange()
+        except LayoutError as error:
+            raise CheckError(str(error)) from error
+        letters = primitive.letters()
+        counts = [count * len(rows) for count in primitive.counts()]
+        devices = [Device(name, "DA", frozenset({"D" + name, "S"}), count) for name, count in zip(letters, counts)]
+        partners = [("A", name) for name in letters[1:]]
+        return Expectation(primitive.ports() + [body], devices, partners, len(rows), 2 * len(rows), 1)
+
     pattern = primitive.pattern
     if "|" in pattern:
         # one row of wells, each in its own ring, inside an n-tap and a p-tap ring
@@ -114,7 +128,7 @@ def expectation(primitive):
         rows, dummies, rings = 1, 2 * wells, wells + 2
     else:
         sources = {"A": "S", "B": "S"}
-        bodies = ["VDD" if "pfet" in primitive.device else "VSS"]
+        bodies = [body]
         rows = len(pattern.split("/"))
         dummies, rings = 2 * rows, 1
     devices = [Device(name, "G" + name, frozenset({"D" + name, sources[name]}), pattern.count(name))

@@ -4,18 +4,14 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import mos, route, rules
+from .rows import TRACK_DROP, diffusion_nets, draw_rows, join_tracks, label_buses, wire_row
 from .layout import Layout, LayoutError, nm
-from .ring import METAL_IN, TAP, GuardRing
+from .ring import TAP, GuardRing
 
 R = rules.RULE
 
 SD_NETS = ("DA", "S", "DB")
 GATE_NETS = ("GA", "GB")
-# Room between the diffusion's bottom edge and the first source/drain track
-TRACK_DROP = 300
-# Room between one row's top track and the next row's first track
-ROW_SPACE = 300
-
 # Split wells: the only device drawn in isolated p-wells, and its buses below the row
 ISOLATED_DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 ISOLATED_SD_NETS = ("DA", "SA", "DB", "SB")
@@ -122,42 +118,6 @@ def grow(box, margin):
     return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
-def wire_row(layout, finger_row, low, high, outer):
-    """Drop straps and pads to their buses and tie the dummies to the ring on `outer`
-
-    Returns the dummies' metal1 straps, which run from the ring's bottom side to its top side.
-    """
-    far_low = min(t[0] for t in low.values()) - (route.TRACK - route.VIA1) // 2 - R["via.5a-via.4a"]
-    far_high = max(t[1] for t in high.values()) + (route.TRACK - route.VIA1) // 2 + R["via.5a-via.4a"]
-    dummies = []
-    for strap in finger_row.straps:
-        if strap.dummy:
-            dummies.append(layout.add("metal1", strap.x0, outer[1] + METAL_IN, strap.x1, outer[3] - METAL_IN))
-        else:
-            route.drop(layout, strap, low[strap.net], far_low)
-    for pad in finger_row.pads:
-        if pad.dummy:
-            # join the dummy gate's pad to the straps either side of it
-            left = max(s.x1 for s in finger_row.straps if s.x1 <= pad.x0)
-            right = min(s.x0 for s in finger_row.straps if s.x0 >= pad.x1)
-            layout.add("metal1", left, pad.y0, right, pad.y1)
-        else:
-            route.drop(layout, pad, high[pad.net], far_high)
-    return dummies
-
-
-def diffusion_nets(row):
-    """Drain, source, drain ... along a row of gates"""
-    nets = []
-    for k in range(len(row) + 1):
-        if k % 2:
-            nets.append("S")
-        else:
-            neighbour = row[k - 1] if k else row[0]
-            nets.append("D" + neighbour)
-    return nets
-
-
 @dataclass
 class Section:
     """One well section of a split pair
@@ -202,56 +162,15 @@ class CommonCentroidPair:
             return self.isolated_layout(w, l)
         rows = parse_pattern(self.pattern)
         ring = GuardRing("ntap" if rules.DEVICES[self.device]["polarity"] == "p" else "ptap")
-        body = ring.net
         layout = Layout(self.name, self.kit)
-
-        drawn = []
-        y = 0
-        for row in rows:
-            # draw the row: dummy, the pattern's fingers, dummy
-            tracks_low = route.tracks_below(y - TRACK_DROP, SD_NETS)
-            y_diff = y
-            islands = [([body], [body, body], True),
-                       (["G" + c for c in row], diffusion_nets(row), False),
-                       ([body], [body, body], True)]
-            finger_row = mos.draw_row(layout, self.device, w, l, islands, 0, y_diff)
-            tracks_high = route.tracks_above(finger_row.y1 + TRACK_DROP, GATE_NETS)
-            drawn.append((finger_row, tracks_low, tracks_high))
-            top = max(t[1] for t in tracks_high.values())
-            low_next = top + ROW_SPACE + TRACK_DROP + route.TRACK * len(SD_NETS) + route.TRACK_SPACE * (len(SD_NETS) - 1)
-            y = low_next
-
-        # span of every bus: from the first to the last strap of the row, dummies included
-        first = drawn[0][0]
-        x0 = min(s.x0 for s in first.straps)
-        x1 = max(s.x1 for s in first.straps)
-        bottom = min(t[0] for t in drawn[0][1].values())
-        top = max(t[1] for t in drawn[-1][2].values())
-        outer = ring.outline((x0, bottom - route.TRACK_SPACE, x1, top + route.TRACK_SPACE))
-
-        for finger_row, low, high in drawn:
-            wire_row(layout, finger_row, low, high, outer)
-            for track in list(low.values()) + list(high.values()):
-                route.bus(layout, x0, x1, track)
+        drawn, span, outer = draw_rows(layout, self.device, w, l,
+                                       [(["G" + c for c in row], diffusion_nets(row)) for row in rows],
+                                       SD_NETS, GATE_NETS, ring)
 
         # join each net's buses on every row with a metal3 riser
         if len(rows) > 1:
-            nets = SD_NETS + GATE_NETS
-            pitch = route.STRAP3 + R["met3.2"]
-            if len(nets) * pitch > x1 - x0:
-                raise LayoutError(f"pattern {self.pattern!r} is too narrow for {len(nets)} risers")
-            for k, net in enumerate(nets):
-                xr = x0 + route.STRAP3 // 2 + k * pitch + (x1 - x0 - len(nets) * pitch) // 2
-                xr -= xr % rules.GRID
-                tracks = [(low if net in low else high)[net] for _, low, high in drawn]
-                route.riser(layout, xr, tracks)
-
-        # label the ports on the first row's buses
-        finger_row, low, high = drawn[0]
-        for net in ("DA", "DB", "GA", "GB", "S"):
-            track = (low if net in low else high)[net]
-            layout.label(net, "metal2", x0, track[0], x1, track[1])
-
+            join_tracks(layout, drawn, [(net,) for net in SD_NETS + GATE_NETS], span, f"pattern {self.pattern!r}")
+        label_buses(layout, drawn, span, ("DA", "DB", "GA", "GB", "S"))
         ring.draw(layout, outer)
         return layout
 

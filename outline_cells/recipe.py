@@ -4,10 +4,13 @@ import tomllib
 from pathlib import Path
 
 from .layout import LayoutError
+from .mirror import InterdigitatedMirror
 from .pair import CommonCentroidPair
 
 PRIMITIVES = {
     "pair": (CommonCentroidPair, {"name", "kit", "device", "w", "l", "pattern"}, {"kit", "pattern"}),
+    "mirror": (InterdigitatedMirror, {"name", "kit", "device", "w", "l", "ratio", "fingers", "pattern"},
+               {"kit", "fingers", "pattern"}),
 }
 
 

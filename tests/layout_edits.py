@@ -34,7 +34,21 @@ def dummy_to_vss(primitive, layout):
     return layout
 
 
-EDITS = {"dummy_to_vss": dummy_to_vss}
+def reference_at_left_end(primitive, layout):
+    """Redraw a one-row 1:4 mirror of two fingers a step as AABBBBBBBB
+
+    The library's own arrangement is BBBBAABBBB. With the reference's two
+    fingers at the left end, the output's mean position moves one finger pitch
+    right of the row's centre and the reference's four pitches left.
+    """
+    def arrange():
+        primitive.rows, primitive.orders = ["AABBBBBBBB"], ["source"]
+        return primitive.rows
+    primitive.arrange = arrange
+    return primitive.layout()
+
+
+EDITS = {"dummy_to_vss": dummy_to_vss, "reference_at_left_end": reference_at_left_end}
 
 
 def apply(name, primitive, layout):

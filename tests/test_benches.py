@@ -1,4 +1,4 @@
-"""Sense and size of the pair mismatch bench"""
+"""Sense and size of the pair and mirror benches"""
 
 import os
 import re
@@ -9,9 +9,10 @@ import pytest
 from conftest import ROOT
 
 PAIRS = ["pair_abba_n", "pair_abba_baab_n", "pair_abba_p", "pair_isolated_n"]
+MIRRORS = ["mirror_1to1_n", "mirror_1to4_n", "mirror_2to3_n", "mirror_1to2_p"]
 
 
-def mismatch(tmp_path, cell, scale_a=1.0, scale_b=1.0):
+def run(tmp_path, cell, bench, figure, scale_a=1.0, scale_b=1.0):
     # widen the A or B fingers of the schematic, then run the bench at tt
     schematic = (ROOT / "primitives" / f"{cell}.spice").read_text()
     lines = []
@@ -21,16 +22,24 @@ def mismatch(tmp_path, cell, scale_a=1.0, scale_b=1.0):
             width = float(re.search(r"w=([\d.]+)", line).group(1)) * scale
             line = re.sub(r"w=[\d.]+", f"w={width:.4f}", line)
         lines.append(line)
-    bench = (ROOT / "primitives" / "tb" / f"match_{cell.removeprefix('pair_')}.sp").read_text()
+    deck = (ROOT / "primitives" / "tb" / f"{bench}.sp").read_text()
     library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    title, body = bench.split("\n", 1)
-    deck = f"{title}\n.param vdd=5.0\n.lib {library} tt\n" + "\n".join(lines) + "\n" + body
-    (tmp_path / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = re.findall(r"^mismatch_pct = (\S+)", run.stdout, re.M)
-    assert run.returncode == 0 and len(found) == 1, run.stdout + run.stderr
+    title, body = deck.split("\n", 1)
+    text = f"{title}\n.param vdd=5.0\n.lib {library} tt\n" + "\n".join(lines) + "\n" + body
+    (tmp_path / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = re.findall(rf"^{figure} = (\S+)", result.stdout, re.M)
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
     return float(found[0])
+
+
+def mismatch(tmp_path, cell, **scales):
+    return run(tmp_path, cell, f"match_{cell.removeprefix('pair_')}", "mismatch_pct", **scales)
+
+
+def ratio_error(tmp_path, cell, **scales):
+    return run(tmp_path, cell, f"ratio_{cell.removeprefix('mirror_')}", "ratio_error_pct", **scales)
 
 
 @pytest.mark.parametrize("cell", PAIRS)
@@ -48,3 +57,21 @@ def test_wider_half_sets_the_sign(cell, tmp_path):
     print(f"{cell}: A wider {wider_a:.3f} %, B wider {wider_b:.3f} %")
     assert 0.7 < wider_a < 1.3
     assert -1.3 < wider_b < -0.7
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_schematic_mirror_copies_its_ratio(cell, tmp_path):
+    value = ratio_error(tmp_path, cell)
+    print(f"{cell}: {value:.5f} %")
+    assert abs(value) < 0.01
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_wider_output_sets_the_sign(cell, tmp_path):
+    # at equal drain voltages the output current scales with W of the output
+    # and inversely with W of the reference, to first order
+    wider_out = ratio_error(tmp_path, cell, scale_b=1.01)
+    wider_ref = ratio_error(tmp_path, cell, scale_a=1.01)
+    print(f"{cell}: output wider {wider_out:.3f} %, reference wider {wider_ref:.3f} %")
+    assert 0.7 < wider_out < 1.3
+    assert -1.3 < wider_ref < -0.7

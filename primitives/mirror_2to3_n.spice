@@ -1,0 +1,20 @@
+* 2:3 nfet mirror in two rows, BAABB over BBAAB
+* Each row holds the ratio once and the second row is the first mirrored: four
+* fingers of the reference A and six of the output B. A is diode-connected.
+* Each row ends in two dummies at VSS.
+.subckt mirror_2to3_n DA DB S VSS
+XA1 DA DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XA2 DA DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XA3 DA DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XA4 DA DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XB1 DB DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XB2 DB DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XB3 DB DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XB4 DB DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XB5 DB DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XB6 DB DA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XD1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XD2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XD3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XD4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+.ends

@@ -1,0 +1,7 @@
+# Mirror recipe with a negative output
+primitive = "mirror"
+name = "mirror_negative"
+device = "sky130_fd_pr__nfet_g5v0d10v5"
+w = 2.0
+l = 1.0
+ratio = "1:-2"
