@@ -178,6 +178,110 @@ the kit's KLayout deck:
 After ``layout()`` the pair's ``sections`` list holds, for each well, its row,
 the outline of its ring, its p-well hole and the dummies' metal1 straps.
 
+Interdigitated mirror
+---------------------
+
+The mirror copies the current of a reference A into one or more outputs B, C
+and so on, in the ratio that you give. A is diode-connected inside the cell, so
+its drain ``DA`` is also the gate of every finger. A 1:4 nfet mirror reads::
+
+    primitive = "mirror"
+    name = "mirror_1to4_n"
+    device = "sky130_fd_pr__nfet_g5v0d10v5"
+    w = 2.0
+    l = 1.0
+    ratio = "1:4"
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Meaning
+   * - ``ratio``
+     - whole numbers of unit fingers separated by ``:``, the reference first,
+       such as ``"1:4"`` or ``"1:2:2"``. Each number must be 1 or more.
+   * - ``fingers``
+     - optional, 1 by default. Multiplies every number of the ratio, so
+       ``ratio = "1:4"`` with ``fingers = 2`` draws 2 and 8 fingers.
+   * - ``pattern``
+     - optional. Your own arrangement in rows of group letters separated by
+       ``/``, used in place of the library's. It may not be given with
+       ``fingers``.
+   * - ``w``, ``l``, ``device``
+     - as for the pair
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Net
+   * - ``DA``
+     - drain of the reference, and the gate of every finger
+   * - ``DB``, ``DC`` ...
+     - drain of each output, in the order of the ratio
+   * - ``S``
+     - the common source
+   * - ``VSS`` or ``VDD``
+     - the guard ring: the substrate under an nfet mirror, the n-well of a pfet
+       mirror. The dummies tie to it.
+
+All fingers of a row share one diffusion, and drain and source alternate along
+it. Two neighbouring fingers that share a drain must belong to one group, so a
+row is made of single fingers at its ends and pairs of fingers between them. The
+library first looks for one row that reads the same backwards, because such a
+row puts every group's centroid on its centre and cancels a linear gradient
+finger by finger. Every group then needs an even number of fingers. Among the
+rows that qualify it keeps the one in which the groups spread most alike about
+the centre. ``1:1`` with two fingers a step gives ``ABBA``, and ``1:4`` with two
+fingers a step gives ``BBBBAABBBB``, whose row starts with a source.
+
+Where no such row exists, the library draws the ratio twice, in two rows, the
+second the mirror image of the first. Every group then has its centroid on the
+centre in both directions, whatever the first row holds, and each group has
+twice the fingers of the ratio. A group with an odd count needs a single finger
+at a row end, so at most two groups may have odd counts. ``1:1:1`` stops with a
+message that asks for ``fingers = 2``. The shipped instances draw these rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 45
+
+   * - Instance
+     - Ratio
+     - Fingers
+     - Rows, bottom first
+   * - ``mirror_1to1_n``
+     - 1:1
+     - 2
+     - ``ABBA``
+   * - ``mirror_1to4_n``
+     - 1:4
+     - 1
+     - ``ABBBB`` / ``BBBBA``
+   * - ``mirror_2to3_n``
+     - 2:3
+     - 1
+     - ``BAABB`` / ``BBAAB``
+   * - ``mirror_1to2_p``
+     - 1:2
+     - 1
+     - ``ABB`` / ``BBA``
+
+A given pattern is accepted only when its rows are of equal length, its group
+counts are in the recipe's ratio, no drain is shared by two groups in either
+starting order, and every group's mean finger position is the same in both
+directions. A ratio of zero, a negative or fractional number, a pattern that
+cannot be centred and a channel shorter than 0.5 um stop the build with a
+message that names the fault. After ``arrange()`` or ``layout()`` the mirror's
+``rows`` and ``orders`` hold the rows drawn and whether each starts with a drain
+or a source.
+
+The buses are those of the pair: every drain bus and ``S`` below each row, and
+one gate bus above it. A third-metal riser joins the gate bus to ``DA``, and in
+two rows further risers join each net's buses.
+
 Guard ring
 ----------
 
@@ -218,6 +322,10 @@ The recipe gives what the layout must hold: the ports, each device with its gate
 port, its two diffusion ports and its number of fingers, the number of rows, of
 dummies and of guard rings. A layout that holds fewer, more or none of any of
 these fails, so an empty cell or a pair drawn against another recipe cannot pass.
+For a mirror, every group is a device whose gate port is ``DA``. Its number of
+fingers is the ratio times ``fingers``, times two when the library needs two
+rows, so a mirror drawn in one row where its recipe needs two fails on its rows
+and dummies.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +335,9 @@ these fails, so an empty cell or a pair drawn against another recipe cannot pass
      - Passes when
    * - ``gates``, ``rows``
      - the rows (gates grouped by their vertical extent) number as in the recipe
-   * - ``fingers.A``, ``fingers.B``
-     - each device has the recipe's number of fingers, and no other active gate
-       is found
+   * - ``fingers.A``, ``fingers.B`` ...
+     - each device or mirror group has the recipe's number of fingers, and no
+       other active gate is found
    * - ``dummies``, ``dummies.row_ends``, ``dummies.off_body``
      - the outermost gate at both ends of every row is a dummy, a dummy being a
        gate whose gate, source and drain are one net. Every dummy is tied to the
@@ -239,12 +347,13 @@ these fails, so an empty cell or a pair drawn against another recipe cannot pass
      - the overlap of tap and first metal forms exactly the recipe's number of
        closed loops and no open piece, every gate lies inside a closed loop, and
        at least one loop encloses every gate
-   * - ``centroid.A_nm``, ``centroid.B_nm``
+   * - ``centroid.A_nm``, ``centroid.B_nm`` ...
      - each device's centroid, the area-weighted mean of its gates, lies within
        5 nm of the array's centre (the centre of the box around all gates,
        dummies included)
-   * - ``centroid.A_B_nm``, ``centroid.worst_nm``
-     - each device's centroid lies within 5 nm of its partner's. The worst of all
+   * - ``centroid.A_B_nm`` ..., ``centroid.worst_nm``
+     - each device's centroid lies within 5 nm of its partner's. In a mirror
+       the reference A is the partner of every output. The worst of all
        centroid figures is printed, and every figure past the limit is named.
 
 A port without a label, a label on no shape of its layer, one port labelled on
@@ -260,10 +369,17 @@ The cases in ``tests/cases/check/`` each name the recipe that is built, the
 edits made to its GDS, the result expected and the figures and messages that
 must appear. ``tests/test_check.py`` runs them all. The centroid cases include
 figures worked out from the geometry, such as one of two equal A fingers moved
-10 nm, which moves A by 5 nm. ``signoff/primitives.toml`` plants two faults in a
-copy of the project, one guard-ring side without tap (``ring_segment_removed``)
-and every A gate drawn 10 nm to the right (``pair_off_centroid``). The check
-passes on the clean copy and must fail on each patched one.
+10 nm, which moves A by 5 nm. For the mirror, the three lower-row output
+fingers of ``mirror_2to3_n`` moved 10 nm put the output 5 nm off the centre
+(passes) and moved 15 nm put it 7.5 nm off (fails). A 1:4 mirror of two
+fingers a step redrawn as ``AABBBBBBBB`` puts the output exactly one finger
+pitch, 1.29 um, right of the centre and fails.
+
+``signoff/primitives.toml`` plants faults in a copy of the project: one
+guard-ring side without tap (``ring_segment_removed``), every A gate drawn 10 nm
+to the right (``pair_off_centroid``) and a two-row mirror whose second row
+repeats the first instead of mirroring it (``mirror_unmirrored_row``). The
+check passes on the clean copy and must fail on each patched one.
 
 Test instances
 --------------
@@ -314,11 +430,75 @@ row, and signoff notes that it was not simulated.
      - 370.1
      - -0.0347
 
+Each mirror instance has its own bench, ``primitives/tb/ratio_*.sp``. A current
+source feeds 10 uA into the reference for each of its fingers, and the output
+drain is held at the diode's voltage, so that the output current differs from
+the ratio only through the layout's wiring and diffusions. The bench prints that
+error as ``ratio_error_pct``, which the specification limits to ±0.1%. A 1%
+wider output gives close to +1% and a 1% wider reference close to -1% on the
+schematic at tt (``tests/test_benches.py``). The bench then holds the output
+1 V and 4 V from the source and prints the error there, which is the mirror's
+output conductance and is not a row of the specification.
+
+The ratio errors below are the largest magnitude over the five corners in a
+``signoff run signoff/primitives.toml`` on 2026-12-24 that ended in SIGNOFF
+PASS. The errors at 1 V and 4 V come from ``signoff sim
+signoff/primitives.toml BENCH --corner tt`` on the extracted netlist, on the
+same day. At L = 1 um the output current rises by about 11% from 1.1 V to 4 V of
+drain voltage, which is why the floating resistor balances the drain voltages
+of its mirrors rather than lengthening them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 14 12 12 12
+
+   * - Instance
+     - Device, W/L (um)
+     - Ratio
+     - Area (um2)
+     - Error (%)
+     - At 1 V (%)
+     - At 4 V (%)
+   * - ``mirror_1to1_n``
+     - nfet, 2/1
+     - 1:1
+     - 84.0
+     - -0.0033
+     - -0.68
+     - 10.8
+   * - ``mirror_1to4_n``
+     - nfet, 2/1
+     - 1:4
+     - 157.8
+     - -0.0201
+     - -0.70
+     - 10.8
+   * - ``mirror_2to3_n``
+     - nfet, 2/1
+     - 2:3
+     - 157.8
+     - -0.0334
+     - -0.71
+     - 10.8
+   * - ``mirror_1to2_p``
+     - pfet, 2/1
+     - 1:2
+     - 129.8
+     - 0.0454
+     - -3.80
+     - 10.5
+
+``make bench`` prints, for every shipped primitive, the time to write its Tcl,
+build it with Magic and sign it off alone. It then grows an nfet mirror from 1:1
+to 1:8, each with a schematic and a bench that it writes into
+``build/bench/growth/``, and prints the time to write, build, check and sign off
+each size. These growth cells are not shipped and are not part of CI.
+
 Open items
 ----------
 
-The interdigitated mirror and the MiM unit-capacitor array are not built yet,
-and ``signoff/pending`` holds both. The library's check does not judge how
+The MiM unit-capacitor array is not built yet, and ``signoff/pending`` holds it.
+Random mismatch of the pairs and mirrors is not simulated. The library's check does not judge how
 densely contacts are placed along a ring, so a ring that keeps its tap and first
 metal closed but loses a stretch of contacts still passes it, as well as DRC and
 LVS.
