@@ -34,44 +34,27 @@ def run(tmp_path, cell, bench, figure, scale_a=1.0, scale_b=1.0):
     return float(found[0])
 
 
-def mismatch(tmp_path, cell, **scales):
-    return run(tmp_path, cell, f"match_{cell.removeprefix('pair_')}", "mismatch_pct", **scales)
-
-
-def ratio_error(tmp_path, cell, **scales):
+def figure(tmp_path, cell, **scales):
+    """The pair's mismatch of A against B, or the mirror's error against its ratio"""
+    if cell.startswith("pair_"):
+        return run(tmp_path, cell, f"match_{cell.removeprefix('pair_')}", "mismatch_pct", **scales)
     return run(tmp_path, cell, f"ratio_{cell.removeprefix('mirror_')}", "ratio_error_pct", **scales)
 
 
-@pytest.mark.parametrize("cell", PAIRS)
-def test_equal_halves_match(cell, tmp_path):
-    value = mismatch(tmp_path, cell)
+@pytest.mark.parametrize("cell", PAIRS + MIRRORS)
+def test_schematic_reads_zero(cell, tmp_path):
+    value = figure(tmp_path, cell)
     print(f"{cell}: {value:.5f} %")
     assert abs(value) < 0.01
 
 
-@pytest.mark.parametrize("cell", PAIRS)
-def test_wider_half_sets_the_sign(cell, tmp_path):
-    # a 1% wider half carries close to 1% more current, to first order
-    wider_a = mismatch(tmp_path, cell, scale_a=1.01)
-    wider_b = mismatch(tmp_path, cell, scale_b=1.01)
+@pytest.mark.parametrize("cell", PAIRS + MIRRORS)
+def test_wider_fingers_set_the_sign(cell, tmp_path):
+    # a 1% wider A raises the pair's A current by close to 1%, and lowers a
+    # mirror's output by as much, because A is the mirror's reference
+    wider_a = figure(tmp_path, cell, scale_a=1.01)
+    wider_b = figure(tmp_path, cell, scale_b=1.01)
+    sense = 1 if cell in PAIRS else -1
     print(f"{cell}: A wider {wider_a:.3f} %, B wider {wider_b:.3f} %")
-    assert 0.7 < wider_a < 1.3
-    assert -1.3 < wider_b < -0.7
-
-
-@pytest.mark.parametrize("cell", MIRRORS)
-def test_schematic_mirror_copies_its_ratio(cell, tmp_path):
-    value = ratio_error(tmp_path, cell)
-    print(f"{cell}: {value:.5f} %")
-    assert abs(value) < 0.01
-
-
-@pytest.mark.parametrize("cell", MIRRORS)
-def test_wider_output_sets_the_sign(cell, tmp_path):
-    # at equal drain voltages the output current scales with W of the output
-    # and inversely with W of the reference, to first order
-    wider_out = ratio_error(tmp_path, cell, scale_b=1.01)
-    wider_ref = ratio_error(tmp_path, cell, scale_a=1.01)
-    print(f"{cell}: output wider {wider_out:.3f} %, reference wider {wider_ref:.3f} %")
-    assert 0.7 < wider_out < 1.3
-    assert -1.3 < wider_ref < -0.7
+    assert 0.7 < sense * wider_a < 1.3
+    assert -1.3 < sense * wider_b < -0.7

@@ -9,11 +9,12 @@ channels of 0.5 um or longer.
 
 The tile is drawn with `outline_cells`, a Python library that writes Magic Tcl
 for matched layout primitives and builds them with Magic in batch. Today the
-library draws the MOS finger, the closed guard ring and the common-centroid pair
-with dummies, in a shared well or across isolated p-wells on deep n-well. Its own
-GDS check reads each built layout and judges device centroids, closed guard
-rings and the dummies at the row ends. The interdigitated mirror, the MiM
-unit-capacitor array and the floating resistor itself are not built yet.
+library draws the MOS finger, the closed guard ring, the common-centroid pair
+with dummies (in a shared well or across isolated p-wells on deep n-well) and
+the interdigitated current mirror of any integer ratio. Its own GDS check reads
+each built layout and judges device centroids, closed guard rings and the
+dummies at the row ends. The MiM unit-capacitor array and the floating resistor
+itself are not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
@@ -36,7 +37,7 @@ and you run the unit tests, the library's GDS check on every built primitive
     make test
 
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
-Magic and sign it off alone. `.ci/run` is the CI job. It installs what it needs,
+Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror. `.ci/run` is the CI job. It installs what it needs,
 runs both commands above and prints the open items and the time of each stage.
 
 ## Layout
