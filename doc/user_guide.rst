@@ -397,38 +397,44 @@ bench on the schematic at tt, and a wider B the opposite sign
 
 The figures below come from ``signoff run signoff/primitives.toml`` on
 2026-12-24, which ended in SIGNOFF PASS. The mismatch is the largest magnitude
-over the five corners of the specification. Random mismatch is not part of this
-row, and signoff notes that it was not simulated.
+over the five corners of the specification. Random mismatch is printed by a
+stretch row of each bench, which gates nothing: one sigma over 30 fixed-seed
+samples of the kit's mismatch models at tt, on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 15 15 20
+   :widths: 22 20 14 14 15 15
 
    * - Instance
      - Device, W/L (um)
      - Pattern
      - Area (um2)
      - Mismatch (%)
+     - Random sigma (%)
    * - ``pair_abba_n``
      - nfet, 2/1
      - ABBA
      - 90.8
      - -0.0014
+     - 1.70
    * - ``pair_abba_baab_n``
      - nfet, 2/1
      - ABBA/BAAB
      - 155.2
      - 0.0005
+     - 1.00
    * - ``pair_abba_p``
      - pfet, 2/1
      - ABBA
      - 94.5
      - 0.0014
+     - 3.48
    * - ``pair_isolated_n``
      - nfet, 2/1
      - A|BB|A
      - 370.1
      - -0.0347
+     - 2.21
 
 Each mirror instance has its own bench, ``primitives/tb/ratio_*.sp``. A current
 source feeds 10 uA into the reference for each of its fingers, and the output
@@ -446,11 +452,16 @@ PASS. The errors at 1 V and 4 V come from ``signoff sim
 signoff/primitives.toml BENCH --corner tt`` on the extracted netlist, on the
 same day. At L = 1 um the output current rises by about 11% from 1.1 V to 4 V of
 drain voltage, which is why the floating resistor balances the drain voltages
-of its mirrors rather than lengthening them.
+of its mirrors rather than lengthening them. The random sigma follows the gate
+area of the two groups: against the 1:1 mirror's 4.09%, the square root of
+(1/2 + 1/8) / (1/2 + 1/2) predicts 3.23% for 1:4 and that of (1/4 + 1/6) / 1
+predicts 2.64% for 2:3, where the runs gave 3.01% and 2.45%. The pair's
+benches bias at a larger overdrive, so their sigma is smaller for the same
+area.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 12 14 12 12 12
+   :widths: 20 15 10 12 11 11 11 10
 
    * - Instance
      - Device, W/L (um)
@@ -459,6 +470,7 @@ of its mirrors rather than lengthening them.
      - Error (%)
      - At 1 V (%)
      - At 4 V (%)
+     - Random sigma (%)
    * - ``mirror_1to1_n``
      - nfet, 2/1
      - 1:1
@@ -466,6 +478,7 @@ of its mirrors rather than lengthening them.
      - -0.0033
      - -0.68
      - 10.8
+     - 4.09
    * - ``mirror_1to4_n``
      - nfet, 2/1
      - 1:4
@@ -473,6 +486,7 @@ of its mirrors rather than lengthening them.
      - -0.0201
      - -0.70
      - 10.8
+     - 3.01
    * - ``mirror_2to3_n``
      - nfet, 2/1
      - 2:3
@@ -480,6 +494,7 @@ of its mirrors rather than lengthening them.
      - -0.0334
      - -0.71
      - 10.8
+     - 2.45
    * - ``mirror_1to2_p``
      - pfet, 2/1
      - 1:2
@@ -487,6 +502,7 @@ of its mirrors rather than lengthening them.
      - 0.0454
      - -3.80
      - 10.5
+     - 3.05
 
 ``make bench`` prints, for every shipped primitive, the time to write its Tcl,
 build it with Magic and sign it off alone. It then grows an nfet mirror from 1:1
@@ -498,7 +514,8 @@ Open items
 ----------
 
 The MiM unit-capacitor array is not built yet, and ``signoff/pending`` holds it.
-Random mismatch of the pairs and mirrors is not simulated. The library's check does not judge how
+Random mismatch of the pairs and mirrors is printed at tt only and has no limit
+of its own. The library's check does not judge how
 densely contacts are placed along a ring, so a ring that keeps its tap and first
 metal closed but loses a stretch of contacts still passes it, as well as DRC and
 LVS.
