@@ -4,10 +4,12 @@ import tomllib
 from pathlib import Path
 
 from .layout import LayoutError
+from .mim import MimArray
 from .pair import CommonCentroidPair
 
 PRIMITIVES = {
     "pair": (CommonCentroidPair, {"name", "kit", "device", "w", "l", "pattern"}, {"kit", "pattern"}),
+    "mim": (MimArray, {"name", "kit", "ratio", "w", "l", "rows", "pattern"}, {"kit", "rows", "pattern"}),
 }
 
 

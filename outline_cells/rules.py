@@ -69,3 +69,20 @@ RULE = {
     "nwell.5a": 400,            # n-well overlap of deep n-well, outside its edge
     "nwell.6": 1030,            # deep n-well enclosure of an n-well hole
 }
+
+# MiM capacitor and the metals above it, as Magic's sky130A rule deck gives them, in nm
+# but for the ratio capm.6. Contact values are Magic's drawn sizes, which hold the via3
+# cut and its 60 nm border.
+MIM_RULE = {
+    "capm.1": 1000,             # MiM cap width
+    "capm.2a": 840,             # MiM cap spacing
+    "capm.3": 140,              # metal3 surround of MiM cap
+    "capm.4-via3.4": 80,        # MiM cap surround of its contact
+    "capm.5-via3.4": 80,        # MiM cap to via3
+    "capm.6": 20,               # longest to shortest side of a MiM cap
+    "via3.1+2*via3.4": 320,     # via3 and MiM cap contact as Magic draws them
+    "via3.5-via3.4": 30,        # metal3 overlap of drawn via3, one direction
+    "met4.3-via3.4": 5,         # metal4 overlap of drawn via3 and MiM cap contact
+    "met4.1": 300,              # metal4 width
+    "met4.5b": 400,             # metal4 spacing to metal4 wider than 3 um
+}
