@@ -9,6 +9,7 @@ import gdstk
 from . import recipe as recipes
 from . import rules
 from .layout import LayoutError
+from .mim import MimArray
 from .pair import CommonCentroidPair
 
 # GDS layers of the sky130 stack as Magic writes them
@@ -16,7 +17,7 @@ LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20),
 }
 
@@ -36,7 +37,7 @@ CUTS = {
 CENTROID_LIMIT_NM = 5.0
 
 # Primitives the check knows
-CHECKED = (CommonCentroidPair,)
+CHECKED = (CommonCentroidPair, MimArray)
 
 # Half the 5 nm grid, in um: steps a probe point just off an edge
 NUDGE = 0.0025
@@ -65,6 +66,7 @@ class Expectation:
     rows: int
     dummies: int
     rings: int
+    columns: int = 0
 
 
 @dataclass
@@ -76,6 +78,16 @@ class Gate:
     gate: object = -1
     terminals: tuple = ()
     body: object = -1
+
+
+@dataclass
+class Unit:
+    """One MiM cap: its box, area and centroid, and the nets of its two plates"""
+    box: tuple
+    area: float
+    centre: tuple
+    top: object = -1
+    bottom: object = -1
 
 
 @dataclass
@@ -244,7 +256,7 @@ class Stream:
             "ptap": merged(overlap(tap, shapes["psdm"])),
             "ntap": merged(overlap(tap, shapes["nsdm"])),
             "li": merged(shapes["li"]),
-            **{name: merged(shapes[name]) for name in ("met1", "met2", "met3", "met4")},
+            **{name: merged(shapes[name]) for name in ("met1", "met2", "met3", "met4", "capm")},
         }
         self.untyped_tap = overlap(overlap(tap, shapes["psdm"], "not"), shapes["nsdm"], "not")
         self.nwell = merged(shapes["nwell"])
@@ -264,10 +276,13 @@ def connect(stream):
     nets.root(("substrate", 0))
 
     # join lower and upper layers through each cut
-    for cut, (lowers, uppers) in CUTS.items():
+    for cut, (below, uppers) in CUTS.items():
         for shape in stream.shapes[cut]:
             (x0, y0), (x1, y1) = shape.bounding_box()
             point = ((x0 + x1) / 2, (y0 + y1) / 2)
+            # a via3 on a MiM cap joins its top plate, not the metal3 under it
+            on_cap = cut == "via3" and where(stream.layers["capm"], point) >= 0
+            lowers = ("capm",) if on_cap else below
             found = [(name, where(stream.layers[name], point)) for name in lowers + uppers]
             found = [node for node in found if node[1] >= 0]
             for node in found[1:]:
@@ -480,8 +495,8 @@ def inside(holes, gate):
     return any(hole.contain_all(*corners) for hole in holes)
 
 
-def check_rings(stream, gates, expect, report):
-    """Every ring a closed loop of tap and first metal, and every gate inside one"""
+def check_rings(stream, gates, expect, report, what="gate"):
+    """Every ring a closed loop of tap and first metal, and every gate (or unit) inside one"""
     closed, broken = [], 0
     for loop in stream.loops:
         holes = holes_of(loop)
@@ -493,7 +508,7 @@ def check_rings(stream, gates, expect, report):
     around_all = sum(1 for holes in closed if gates and all(inside(holes, gate) for gate in gates))
     report.figure("rings.closed", len(closed))
     report.figure("rings.open", broken)
-    report.figure("rings.gates_outside", len(outside))
+    report.figure(f"rings.{what}s_outside", len(outside))
     report.figure("rings.around_all", around_all)
     if len(closed) != expect.rings:
         report.fail("ring", f"found {len(closed)} closed rings of tap and first metal, the recipe asks for {expect.rings}")
@@ -501,9 +516,9 @@ def check_rings(stream, gates, expect, report):
         report.fail("ring", f"{broken} {'pieces' if broken > 1 else 'piece'} of tap and first metal"
                     f" {'do' if broken > 1 else 'does'} not close a loop")
     for gate in outside:
-        report.fail("ring", f"gate at {fmt(gate.centre)} lies inside no closed ring")
+        report.fail("ring", f"{what} at {fmt(gate.centre)} lies inside no closed ring")
     if gates and not around_all:
-        report.fail("ring", "no closed ring encloses every gate")
+        report.fail("ring", f"no closed ring encloses every {what}")
 
 
 def check_transistors(stream, nets, primitive, top, report):
@@ -526,6 +541,122 @@ def check_transistors(stream, nets, primitive, top, report):
     check_centroids(gates, found, expect, report)
 
 
+def capacitor_expectation(primitive):
+    """Ports, units of A and B, rows, columns and dummies that a MiM array's recipe asks for
+
+    Each group stands as a device whose gate is its top-plate port.
+    """
+    counts = primitive.unit_counts()
+    rows, columns = primitive.active_rows() + 2, len(primitive.columns()) + 2
+    devices = [Device(group, "T" + group, frozenset({"BOT"}), counts[group]) for group in "AB"]
+    dummies = rows * columns - sum(counts.values())
+    return Expectation(["TA", "TB", "BOT", "VSS"], devices, [("A", "B")], rows, dummies, 1, columns)
+
+
+def read_units(stream, nets, report):
+    """MiM caps with the nets of their top plate and of the metal3 under them"""
+    units = []
+    for index, polygon in enumerate(stream.layers["capm"]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        unit = Unit((x0, y0, x1, y1), polygon.area(), centroid(polygon))
+        if not is_rectangle(polygon):
+            report.fail("units", f"MiM cap at {fmt(unit.centre)} is not a rectangle")
+            continue
+        plate = where(stream.layers["met3"], unit.centre)
+        if plate < 0:
+            report.fail("units", f"MiM cap at {fmt(unit.centre)} has no metal3 under it")
+            continue
+        unit.top = nets.root(("capm", index))
+        unit.bottom = nets.root(("met3", plate))
+        units.append(unit)
+    return units
+
+
+def bands(units, axis):
+    """Units in rows (axis 1) or columns (axis 0), each a run of overlapping extents, in order"""
+    lines = []
+    for unit in sorted(units, key=lambda u: u.box[axis]):
+        if lines and unit.box[axis] < max(u.box[axis + 2] for u in lines[-1]):
+            lines[-1].append(unit)
+        else:
+            lines.append([unit])
+    return [sorted(line, key=lambda u: u.box[1 - axis]) for line in lines]
+
+
+def is_tied(unit):
+    return unit.top == unit.bottom
+
+
+def check_groups(units, names, expect, size, report):
+    """Sort the units into groups by their top plate's port, and match them to the recipe"""
+    tops = {device.gate: device.name for device in expect.devices}
+    found = {device.name: [] for device in expect.devices}
+    for unit in units:
+        width, height = unit.box[2] - unit.box[0], unit.box[3] - unit.box[1]
+        if abs(width - size[0]) > 5e-4 or abs(height - size[1]) > 5e-4:
+            report.fail("units", f"MiM cap at {fmt(unit.centre)} is {width:.3f} x {height:.3f} um, "
+                        f"the recipe asks for {size[0]:.3f} x {size[1]:.3f} um")
+        if names.get(unit.bottom) != "BOT":
+            report.fail("units", f"MiM cap at {fmt(unit.centre)} has its bottom plate on "
+                        f"{net_name(names, unit.bottom)}, not BOT")
+        if is_tied(unit):
+            continue
+        group = tops.get(names.get(unit.top))
+        if group is None:
+            report.fail("units", f"MiM cap at {fmt(unit.centre)} has its top plate on "
+                        f"{net_name(names, unit.top)}, which is no group's port and not its bottom plate")
+            continue
+        found[group].append(unit)
+    for device in expect.devices:
+        count = len(found[device.name])
+        report.figure(f"units.{device.name}", count)
+        if count != device.fingers:
+            report.fail("units", f"group {device.name} has {count} units, the recipe asks for {device.fingers}")
+    return {name: members for name, members in found.items() if members}
+
+
+def check_array_dummies(units, rows, columns, names, expect, report):
+    """Every row and column starts and ends with a dummy, and the dummies number as asked"""
+    dummies = [unit for unit in units if is_tied(unit)]
+    report.figure("dummies", len(dummies))
+    for kind, lines in (("row", rows), ("column", columns)):
+        ends = [unit for line in lines for unit in {id(line[0]): line[0], id(line[-1]): line[-1]}.values()]
+        report.figure(f"dummies.{kind}_ends", sum(1 for unit in ends if is_tied(unit)))
+        for unit in ends:
+            if not is_tied(unit):
+                report.fail("dummy", f"{kind} end at {fmt(unit.centre)} is not a dummy: its top plate is on "
+                            f"{net_name(names, unit.top)}")
+    if len(dummies) != expect.dummies:
+        report.fail("dummy", f"found {len(dummies)} dummies, the recipe asks for {expect.dummies}")
+
+
+def check_capacitors(stream, nets, primitive, top, report):
+    """Groups, dummies, ring and centroids of a MiM unit array"""
+    try:
+        expect = capacitor_expectation(primitive)
+        size = tuple(value / 1000 for value in primitive.size())
+    except LayoutError as error:
+        raise CheckError(f"recipe for {primitive.name}: {error}") from error
+    names = name_nets(stream, nets, report, expect.ports)
+    units = read_units(stream, nets, report)
+    rows, columns = bands(units, 1), bands(units, 0)
+
+    report.figure("units", len(units))
+    report.figure("rows", len(rows))
+    report.figure("columns", len(columns))
+    if not units:
+        report.fail("units", f"top cell {top} holds no MiM cap")
+    if len(rows) != expect.rows:
+        report.fail("rows", f"found {len(rows)} rows of units, the recipe asks for {expect.rows}")
+    if len(columns) != expect.columns:
+        report.fail("columns", f"found {len(columns)} columns of units, the recipe asks for {expect.columns}")
+    found = check_groups(units, names, expect, size, report)
+    if units:
+        check_array_dummies(units, rows, columns, names, expect, report)
+    check_rings(stream, units, expect, report, what="unit")
+    check_centroids(units, found, expect, report)
+
+
 def check(gds, recipe_path):
     """Check one GDS against its recipe; return a Report"""
     try:
@@ -543,5 +674,8 @@ def check(gds, recipe_path):
     if stream.untyped_tap:
         report.fail("gates", f"tap at {fmt(stream.untyped_tap[0].bounding_box()[0])} has no implant")
     nets = connect(stream)
-    check_transistors(stream, nets, primitive, top, report)
+    if isinstance(primitive, MimArray):
+        check_capacitors(stream, nets, primitive, top, report)
+    else:
+        check_transistors(stream, nets, primitive, top, report)
     return report

@@ -3,6 +3,7 @@
 import gdstk
 
 DIFF, POLY = (65, 20), (66, 20)
+CAPM = (89, 44)
 LAYERS = {"tap": (65, 44), "met1": (68, 20), "met2": (69, 20)}
 
 
@@ -29,6 +30,24 @@ def move_gates(cell, row, gates, dx=0, dy=0):
     for gate in chosen:
         for polygon in poly_over(cell, gate):
             polygon.translate(dx / 1000, dy / 1000)
+
+
+def unit_rows(cell):
+    """MiM caps in rows from the bottom, each row left to right"""
+    rows = {}
+    for cap in gdstk.boolean(on(cell, CAPM), [], "or"):
+        (x0, y0), _ = cap.bounding_box()
+        rows.setdefault(round(y0 * 1000), []).append(cap)
+    return [sorted(row, key=lambda c: c.bounding_box()[0][0]) for _, row in sorted(rows.items())]
+
+
+def move_units(cell, row, units, dx=0, dy=0):
+    # move the capm of each chosen unit, which moves the cap over its plates
+    chosen = [unit_rows(cell)[row][index] for index in units]
+    for cap in chosen:
+        for polygon in on(cell, CAPM):
+            if gdstk.boolean(polygon, cap, "and"):
+                polygon.translate(dx / 1000, dy / 1000)
 
 
 def keep_gate(cell, row, index, reach=290):
@@ -100,6 +119,8 @@ def apply(path, edits):
     for edit in edits:
         if "move_gates" in edit:
             move_gates(cell, edit.get("row", 0), edit["move_gates"], edit.get("dx", 0), edit.get("dy", 0))
+        elif "move_units" in edit:
+            move_units(cell, edit.get("row", 0), edit["move_units"], edit.get("dx", 0), edit.get("dy", 0))
         elif "keep_gate" in edit:
             keep_gate(cell, edit.get("row", 0), edit["keep_gate"])
         elif "cut" in edit:

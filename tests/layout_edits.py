@@ -34,7 +34,18 @@ def dummy_to_vss(primitive, layout):
     return layout
 
 
-EDITS = {"dummy_to_vss": dummy_to_vss}
+def mim_dummy_untied(primitive, layout):
+    """Drop the via3 that ties the left dummy of the first active row to the bottom plate
+
+    The dummy keeps its contact and metal4 strap, so its top plate floats on a net of its own.
+    """
+    tie = next(tie for tie in primitive.ties if tie.unit.column == 0 and tie.unit.row == 1)
+    layout.rects = [rect for rect in layout.rects
+                    if not (rect.layer == "via3" and (rect.x0, rect.y0, rect.x1, rect.y1) == tie.via)]
+    return layout
+
+
+EDITS = {"dummy_to_vss": dummy_to_vss, "mim_dummy_untied": mim_dummy_untied}
 
 
 def apply(name, primitive, layout):

@@ -287,3 +287,19 @@ def test_wider_b_sets_the_sign(tmp_path):
     value = ratio_bench(tmp_path, scale_b=1.01)["ratio_error_pct"]
     print(f"B wider: {value:.3f} %")
     assert -1.1 < value < -0.9
+
+
+@pytest.mark.parametrize("dx", [0.005, -0.005])
+def test_check_flags_a_unit_of_another_size(dx):
+    # a cap 5 nm wider or narrower than the recipe's unit fails, an exact one passes
+    from outline_cells import check
+    array = MimArray("mim", "2:1", 10.0, 10.0)
+    expect = check.capacitor_expectation(array)
+    names = {"top": "TA", "bottom": "BOT"}
+    exact = check.Unit((0, 0, 10.0, 10.0), 100.0, (5.0, 5.0), "top", "bottom")
+    other = check.Unit((20.0, 0, 30.0 + dx, 10.0), 100.0, (25.0, 5.0), "top", "bottom")
+    report = check.Report("mim")
+    check.check_groups([exact, other], names, expect, (10.0, 10.0), report)
+    sizes = [message for what, message in report.failures if "the recipe asks for 10.000 x 10.000" in message]
+    print(report.failures)
+    assert len(sizes) == 1 and "(25.000, 5.000)" in sizes[0]
