@@ -2,8 +2,8 @@ Layout primitives user guide
 ============================
 
 ``outline_cells`` draws matched layout primitives for the two 5 V devices of
-SKY130, ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``.
-You describe a primitive in a short TOML recipe. The library turns it into
+SKY130, ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``,
+and arrays of its MiM capacitor ``sky130_fd_pr__cap_mim_m3_1``. You describe a primitive in a short TOML recipe. The library turns it into
 rectangles on Magic layer names, in integer nanometres on the 5 nm grid, writes
 a Magic Tcl script that paints them and labels the ports, and runs Magic in batch
 with the kit's magicrc to write the ``.mag`` and ``.gds``. Every rule value the
@@ -177,6 +177,188 @@ the kit's KLayout deck:
 
 After ``layout()`` the pair's ``sections`` list holds, for each well, its row,
 the outline of its ring, its p-well hole and the dummies' metal1 straps.
+
+MiM unit-capacitor array
+------------------------
+
+The MiM array builds two capacitors A and B in a whole-number ratio from equal
+units of ``sky130_fd_pr__cap_mim_m3_1``. Each group takes whole columns of units,
+the column pattern reads the same backwards, and every column holds the same
+number of active rows, so the centroids of A and B both lie on the centre of the
+array. One ring of dummy units surrounds the active units, so every row and every
+column starts and ends with a dummy, and a p-tap guard ring surrounds the whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Key
+     - Meaning
+   * - ``primitive``
+     - ``"mim"``
+   * - ``name``
+     - cell name, also the name of the files written
+   * - ``ratio``
+     - columns of A and of B, as a string of two positive whole numbers (``"2:1"``)
+   * - ``w``, ``l``
+     - width (along x) and length (along y) of one unit in um, each 1 um or more,
+       the longer at most 20 times the shorter
+   * - ``rows``
+     - number of active rows (default 1)
+   * - ``pattern``
+     - the columns as letters, such as ``"ABA"`` (default: built from the ratio)
+   * - ``kit``
+     - ``sky130`` (default)
+
+The numbers of the ratio are column counts, so ``"4:2"`` draws twice the columns
+of ``"2:1"``. Unless you give a pattern, the library builds one. A group with an
+odd number of columns takes the centre column, and the other columns are spread
+evenly over the left half and mirrored into the right. ``"2:1"`` gives ``ABA``,
+``"2:2"`` gives ``ABBA``, ``"3:2"`` gives ``ABABA`` and ``"4:2"`` gives
+``ABAABA``. When both counts are odd, as in ``"1:1"`` or ``"3:1"``, no pattern
+reads the same backwards, and the library stops and asks you to double the ratio
+(``"2:2"``) or give a pattern. A pattern you give must hold A and B columns in
+the ratio and read the same backwards. The library also stops on a ratio with a
+zero, negative or fractional number, one with one group or more than two, a unit
+under 1 um (capm.1) or longer than 20 times its width (capm.6), and a number of
+rows that is not a positive whole number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Connection
+   * - ``TA``
+     - top plates of the A units, on the fourth-metal bus above the array
+   * - ``TB``
+     - top plates of the B units, on the fourth-metal bus below the array
+   * - ``BOT``
+     - the shared bottom plate, one third-metal plate under every unit
+   * - ``VSS``
+     - the p-tap guard ring
+
+Units are spaced 0.95 um apart in x and 0.84 um (capm.2a) in y. Each active unit
+has a contact over all of its area but a 0.08 um border, and a fourth-metal plate
+over the contact. A stub 1 um high joins that plate to a 0.3 um track in the
+channel on the unit's left, 0.4 um clear of the plates either side, which is the
+spacing next to fourth metal wider than 3 um. The tracks of A rise past the top
+row of dummies to the ``TA`` bus, and the tracks of B fall past the bottom row to
+the ``TB`` bus, so no track crosses another and every track runs the same length
+over the bottom plate. Both buses are 0.5 um wide and as long as the plate.
+
+A dummy has both plates on ``BOT``, so it adds nothing to any port. Its top
+plate is tied through one contact at its outer edge, a fourth-metal strap and a
+via3 on the bottom plate 0.08 um beyond the cap. The corner dummies are tied
+sideways. The bottom plate extends 0.43 um beyond the outer caps to hold these
+vias. After ``layout()`` the array's ``units`` list holds every unit with its
+column, row, group (``D`` for a dummy) and box, and ``ties`` holds each dummy's
+contact, via and strap. ``columns()`` returns the pattern drawn.
+
+``capacitance()`` returns the capacitance of each group in fF at the typical
+corner, computed as the kit's model of the device does. Each unit contributes
+``Ca*wc*lc + Cp*2*(wc + lc)``, where ``wc`` and ``lc`` are the unit's width and
+length plus ``m3_dw`` (-0.025 um, from ``sky130_fd_pr__model__r+c.model.spice``),
+and ``Ca`` (``camimc``, 2.00 fF/um2) and ``Cp`` (``cpmimc``, 0.19 fF/um) come
+from ``r+c/res_typical__cap_typical__lin.spice``. Both files are read under
+``PDK_ROOT``, and a missing file or a value that cannot be read stops with an
+error. For ``mim_2to1`` this gives 826.33 fF for A and 413.16 fF for B.
+
+Note that the combined model library that sign-off simulates with describes the
+device as 2.00 fF/um2 over ``(w + 0.15) x (l + 0.15)`` with no edge term. On the
+schematic it reads 824.18 fF and 412.09 fF, 0.26% below the library's figures.
+
+Checking the array
+~~~~~~~~~~~~~~~~~~
+
+``python3 -m outline_cells check`` and ``make check`` judge a MiM array as well.
+The check reads the MiM cap layer (89/44) and takes every piece of it as one unit.
+A via3 whose centre lies on a cap joins the cap (the top plate) to fourth metal,
+and any other via3 joins third metal to fourth metal. A unit's top net is its
+cap's net, and its bottom net is the third metal under it. A dummy is a unit whose
+top net equals its bottom net, and an active unit belongs to A or B by the port on
+its top plate. Rows and columns of units are runs of overlapping vertical and
+horizontal extents, so a unit moved by a few nanometres stays in its row and column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Passes when
+   * - ``units``, ``rows``, ``columns``
+     - the rows and columns of units, dummies included, number as in the recipe
+   * - ``units.A``, ``units.B``
+     - each group has the recipe's number of units, every unit has the recipe's
+       size and its bottom plate on ``BOT``, and no top plate is on another net
+   * - ``dummies``, ``dummies.row_ends``, ``dummies.column_ends``
+     - both ends of every row and every column are dummies, and the number of
+       dummies is the recipe's
+   * - ``rings.closed``, ``rings.open``, ``rings.units_outside``, ``rings.around_all``
+     - one closed ring of tap and first metal holds every unit
+   * - ``centroid.A_nm``, ``centroid.B_nm``, ``centroid.A_B_nm``, ``centroid.worst_nm``
+     - the centroid of each group (the area-weighted mean of its caps) lies within
+       5 nm of the array's centre (the centre of the box around all caps) and of
+       the other group's centroid
+
+The cases named ``mim_*`` in ``tests/cases/check/`` move one or both B units,
+one A unit up, or an A and a B unit by unequal amounts in both orders, untie a
+dummy, cut the ring, drop the ``TA`` label, empty the cell, truncate the GDS and
+check the array against a one-row recipe and against a ratio with no pattern.
+One of the two B units moved 10 nm moves B by 5 nm and passes, and moved 11 nm
+fails. ``signoff/primitives.toml`` also plants ``mim_off_centroid``, which draws
+every B unit 10 nm to the right.
+
+Ratio of the test instance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``mim_2to1`` has a ratio of ``"2:1"``, two active rows and units of 10 um by
+10 um. Its columns read ``D A B A D`` over four rows, so A holds four units, B
+two, and fourteen dummies surround them. The cell measures 56.8 um by 47.2 um
+(2678.8 um2). Its schematic leaves the dummies out, because LVS drops a device
+whose two terminals are one net.
+
+The bench ``primitives/tb/ratio_mim_2to1.sp`` drives ``TA`` with 1 V AC at
+1 MHz while ``TB`` and ``BOT`` are held at AC ground, then drives ``TB`` in the
+same way. The capacitance of each group is the current into ``BOT`` over
+2πf, so wiring that couples one top plate to the other or to ``VSS`` is not
+counted. It prints ``c_a_ff``, ``c_b_ff`` and ``ratio_error_pct``, which is
+100 (C_A / (2 C_B) - 1). The specification allows ±0.5%. A 1% wider B unit in
+the schematic reads close to -1% in this bench at tt (``tests/test_mim.py``).
+
+The figures below come from ``signoff run signoff/primitives.toml`` on
+2026-12-24, which ended in SIGNOFF PASS. The sf and fs corners use the typical
+capacitor models, so they read as tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - C_A (fF)
+     - C_B (fF)
+     - Ratio error (%)
+   * - tt, sf, fs
+     - 874.65
+     - 438.12
+     - -0.181
+   * - ss
+     - 986.72
+     - 494.15
+     - -0.160
+   * - ff
+     - 770.33
+     - 385.96
+     - -0.205
+
+Extraction adds 50.5 fF between ``TA`` and ``BOT`` and 26.0 fF between ``TB``
+and ``BOT``. Most of it, about 8 fF a unit and alike in both groups, is the
+fourth-metal plate over each cap, which Magic counts as fourth metal over third
+metal because it does not take the cap as a shield between them. The buses are
+as long for B as for A, so B, with half the units, carries the same bus
+capacitance, which accounts for about -0.34%. With both buses 8 um farther from
+the plate the figure was +0.16%, from the outer A columns, whose wiring passes
+the dummies beside them.
 
 Guard ring
 ----------
