@@ -499,8 +499,8 @@ row, and signoff notes that it was not simulated.
 Open items
 ----------
 
-The interdigitated mirror and the MiM unit-capacitor array are not built yet,
-and ``signoff/pending`` holds both. The library's check does not judge how
+The interdigitated mirror is not built yet, and ``signoff/pending`` holds it.
+The library's check does not judge how
 densely contacts are placed along a ring, so a ring that keeps its tap and first
 metal closed but loses a stretch of contacts still passes it, as well as DRC and
 LVS.
