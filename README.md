@@ -9,11 +9,12 @@ channels of 0.5 um or longer.
 
 The tile is drawn with `outline_cells`, a Python library that writes Magic Tcl
 for matched layout primitives and builds them with Magic in batch. Today the
-library draws the MOS finger, the closed guard ring and the common-centroid pair
-with dummies, in a shared well or across isolated p-wells on deep n-well. Its own
-GDS check reads each built layout and judges device centroids, closed guard
-rings and the dummies at the row ends. The interdigitated mirror, the MiM
-unit-capacitor array and the floating resistor itself are not built yet.
+library draws the MOS finger, the closed guard ring, the common-centroid pair
+with dummies, in a shared well or across isolated p-wells on deep n-well, and the
+MiM unit-capacitor array in a ring of dummy units. Its own GDS check reads each
+built layout and judges the centroids of devices and capacitor groups, closed
+guard rings and the dummies at the row and column ends. The interdigitated
+mirror and the floating resistor itself are not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
