@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from outline_cells import LayoutError, recipe, rules
+from outline_cells import LayoutError, check, recipe, rules
 from outline_cells.__main__ import main
 from outline_cells.mim import MimArray, column_pattern, parse_ratio
 
@@ -292,7 +292,6 @@ def test_wider_b_sets_the_sign(tmp_path):
 @pytest.mark.parametrize("dx", [0.005, -0.005])
 def test_check_flags_a_unit_of_another_size(dx):
     # a cap 5 nm wider or narrower than the recipe's unit fails, an exact one passes
-    from outline_cells import check
     array = MimArray("mim", "2:1", 10.0, 10.0)
     expect = check.capacitor_expectation(array)
     names = {"top": "TA", "bottom": "BOT"}
