@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 from .layout import LayoutError
+from .mim import MimArray
 from .mirror import InterdigitatedMirror
 from .pair import CommonCentroidPair
 
@@ -11,6 +12,7 @@ PRIMITIVES = {
     "pair": (CommonCentroidPair, {"name", "kit", "device", "w", "l", "pattern"}, {"kit", "pattern"}),
     "mirror": (InterdigitatedMirror, {"name", "kit", "device", "w", "l", "ratio", "fingers", "pattern"},
                {"kit", "fingers", "pattern"}),
+    "mim": (MimArray, {"name", "kit", "ratio", "w", "l", "rows", "pattern"}, {"kit", "rows", "pattern"}),
 }
 
 
