@@ -464,6 +464,12 @@ capacitance, which accounts for about -0.34%. With both buses 8 um farther from
 the plate the figure was +0.16%, from the outer A columns, whose wiring passes
 the dummies beside them.
 
+A stretch row prints the random ratio error, one sigma over 30 fixed-seed
+samples at tt: 0.032% in the same run. The combined model library gives each
+unit a sigma of 0.47% um over the square root of its area, which for 10.15 um
+by 10.15 um is 0.046%. Four units of A and two of B then predict
+0.046% x sqrt(1/4 + 1/2) = 0.040%, and 30 samples estimate a sigma to about 13%.
+
 Guard ring
 ----------
 

@@ -4,9 +4,9 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import mos, route, rules
-from .rows import TRACK_DROP, diffusion_nets, draw_rows, join_tracks, label_buses, wire_row
 from .layout import Layout, LayoutError, nm
 from .ring import TAP, GuardRing
+from .rows import TRACK_DROP, diffusion_nets, draw_rows, join_tracks, label_buses, wire_row
 
 R = rules.RULE
 

@@ -1,6 +1,7 @@
 """Recipes, the command line and the Magic runner"""
 
 import os
+import re
 import stat
 
 import gdstk
@@ -19,7 +20,30 @@ BAD_RECIPES = {
     "short_channel.toml": "0.5",
     "wrong_kit.toml": "nokit",
     "no_such_recipe.toml": "not found",
+    "mirror_ratio_zero.toml": re.escape("ratio '0:4': 0 must be 1 or more"),
+    "mirror_ratio_negative.toml": re.escape("ratio '1:-2': -2 must be 1 or more"),
+    "mirror_ratio_fraction.toml": re.escape("ratio '1:1.5': 1.5 is not a whole number"),
+    "mirror_ratio_number.toml": re.escape("ratio 4 must be whole numbers separated by :"),
+    "mirror_ratio_text.toml": re.escape("'four' is not a number"),
+    "mirror_three_odd.toml": re.escape("cannot be centred: 3 groups have an odd number of fingers"),
+    "mirror_pattern_off_centre.toml": re.escape("pattern 'ABBBB' cannot be centred"),
+    "mirror_pattern_shared_drain.toml": re.escape("row 'ABAB' puts two groups on one drain"),
+    "mirror_pattern_wrong_ratio.toml": re.escape("holds 2:2 fingers, not the ratio 1:2"),
+    "mirror_fingers_zero.toml": re.escape("fingers = 0 must be a whole number, 1 or more"),
+    "mirror_short_channel.toml": re.escape("L = 0.495 um is below"),
+    "mim_ratio_zero.toml": "a group of zero columns",
+    "mim_ratio_negative.toml": "-1 is negative",
+    "mim_ratio_fraction.toml": "'1.5' is not a whole number",
+    "mim_three_groups.toml": "exactly two groups",
+    "mim_one_group.toml": "exactly two groups",
+    "mim_ratio_odd.toml": r"double it \(\"2:2\"\) or give a pattern",
+    "mim_pattern_off_centre.toml": "'AAB' does not put both groups on the array's centre",
+    "mim_narrow_unit.toml": "below the MiM cap width 1 um",
 }
+
+
+# Recipes in tests/cases that must build
+GOOD_RECIPES = {"good_pair.toml", "mirror_1to4_wide.toml", "mim_one_row.toml"}
 
 
 def fake_magic(folder, body):
@@ -43,6 +67,11 @@ def test_bad_recipe_leaves_no_output(name, tmp_path, capsys):
     assert main(["build", str(CASES / name), "--out", str(out)]) == 1
     assert "outline_cells:" in capsys.readouterr().err
     assert not out.exists() or not any(out.iterdir())
+
+
+def test_every_recipe_case_is_listed():
+    found = {path.name for path in CASES.glob("*.toml")}
+    assert found - GOOD_RECIPES == set(BAD_RECIPES) - {"no_such_recipe.toml"}
 
 
 def test_shipped_recipes_load():

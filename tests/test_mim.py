@@ -6,24 +6,11 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 from outline_cells import LayoutError, check, recipe, rules
-from outline_cells.__main__ import main
 from outline_cells.mim import MimArray, column_pattern, parse_ratio
 
 M = rules.MIM_RULE
-
-BAD_RECIPES = {
-    "mim_ratio_zero.toml": "a group of zero columns",
-    "mim_ratio_negative.toml": "-1 is negative",
-    "mim_ratio_fraction.toml": "'1.5' is not a whole number",
-    "mim_three_groups.toml": "exactly two groups",
-    "mim_one_group.toml": "exactly two groups",
-    "mim_ratio_odd.toml": r"double it \(\"2:2\"\) or give a pattern",
-    "mim_pattern_off_centre.toml": "'AAB' does not put both groups on the array's centre",
-    "mim_narrow_unit.toml": "below the MiM cap width 1 um",
-}
-
 
 def shapes(layout, layer):
     return [r for r in layout.rects if r.layer == layer]
@@ -31,21 +18,6 @@ def shapes(layout, layer):
 
 def centre(rect):
     return ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2)
-
-
-@pytest.mark.parametrize("name", sorted(BAD_RECIPES))
-def test_bad_recipe_is_refused(name):
-    print(f"loading {name}")
-    with pytest.raises(LayoutError, match=BAD_RECIPES[name]):
-        recipe.load(CASES / name).layout()
-
-
-@pytest.mark.parametrize("name", sorted(BAD_RECIPES))
-def test_bad_recipe_leaves_no_output(name, tmp_path, capsys):
-    out = tmp_path / "gds"
-    assert main(["build", str(CASES / name), "--out", str(out)]) == 1
-    assert "outline_cells:" in capsys.readouterr().err
-    assert not out.exists() or not any(out.iterdir())
 
 
 @pytest.mark.parametrize("ratio, message", [

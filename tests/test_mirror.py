@@ -4,28 +4,12 @@ from fractions import Fraction
 
 import pytest
 
-from conftest import CASES
-from outline_cells import LayoutError, recipe
-from outline_cells.__main__ import main
+from outline_cells import LayoutError
 from outline_cells.mirror import InterdigitatedMirror, parse_pattern, parse_ratio
 from outline_cells.rows import diffusion_nets, valid_order
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-
-BAD_MIRRORS = {
-    "mirror_ratio_zero.toml": "ratio '0:4': 0 must be 1 or more",
-    "mirror_ratio_negative.toml": "ratio '1:-2': -2 must be 1 or more",
-    "mirror_ratio_fraction.toml": "ratio '1:1.5': 1.5 is not a whole number",
-    "mirror_ratio_number.toml": "ratio 4 must be whole numbers separated by :",
-    "mirror_ratio_text.toml": "'four' is not a number",
-    "mirror_three_odd.toml": "cannot be centred: 3 groups have an odd number of fingers",
-    "mirror_pattern_off_centre.toml": "pattern 'ABBBB' cannot be centred",
-    "mirror_pattern_shared_drain.toml": "row 'ABAB' puts two groups on one drain",
-    "mirror_pattern_wrong_ratio.toml": "holds 2:2 fingers, not the ratio 1:2",
-    "mirror_fingers_zero.toml": "fingers = 0 must be a whole number, 1 or more",
-    "mirror_short_channel.toml": "L = 0.495 um is below",
-}
 
 
 def mirror(ratio, fingers=1, pattern="", device=NFET):
@@ -40,20 +24,6 @@ def means(rows):
             places.setdefault(letter, []).append((x, y))
     return {letter: (Fraction(sum(p[0] for p in spots), len(spots)), Fraction(sum(p[1] for p in spots), len(spots)))
             for letter, spots in places.items()}
-
-
-@pytest.mark.parametrize("name", sorted(BAD_MIRRORS))
-def test_bad_mirror_recipe_stops(name, tmp_path, capsys):
-    print(f"loading {name}")
-    with pytest.raises(LayoutError, match=BAD_MIRRORS[name].replace("(", r"\(")):
-        recipe.load(CASES / name).layout()
-    assert main(["build", str(CASES / name), "--out", str(tmp_path / "gds")]) == 1
-    assert "outline_cells:" in capsys.readouterr().err
-    assert not (tmp_path / "gds").exists() or not any((tmp_path / "gds").iterdir())
-
-
-def test_every_bad_mirror_case_is_listed():
-    assert {p.name for p in CASES.glob("mirror_*.toml")} - {"mirror_1to4_wide.toml"} == set(BAD_MIRRORS)
 
 
 def test_ratio_of_one_is_the_least():
