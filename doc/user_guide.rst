@@ -698,6 +698,14 @@ to 1:8, each with a schematic and a bench that it writes into
 ``build/bench/growth/``, and prints the time to write, build, check and sign off
 each size. These growth cells are not shipped and are not part of CI.
 
+In the ``make bench`` run of 2026-12-25, which took 103 s in all, writing the
+Tcl of any primitive took 3 ms or less and Magic built each in 0.4 s to 0.6 s.
+Signing off one primitive alone took 4.5 s to 5.8 s. Over the growth series from
+1:1 (4 fingers) to 1:8 (18 fingers) the build stayed between 0.4 s and 0.6 s,
+the library's check rose from 0.01 s to 0.03 s and sign-off stayed between
+4.0 s and 6.2 s without a trend, so at these sizes the fixed cost of starting
+Magic, netgen and ngspice outweighs the size of the cell.
+
 Open items
 ----------
 

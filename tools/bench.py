@@ -23,6 +23,17 @@ def quoted(value):
     return '"' + value + '"'
 
 
+def toml_value(value):
+    """A TOML literal of a configuration value"""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return quoted(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(value)
+
+
 def one_cell_config(name, config):
     # keep the cell's own rows of the library configuration
     specs = [spec for spec in config["spec"] if spec.get("cell") == name]
@@ -33,13 +44,13 @@ def one_cell_config(name, config):
              f"schematic = {quoted(config['library']['schematic'])}"]
     for cell in config["cell"]:
         if cell["name"] == name:
-            lines += ["", "[[cell]]"] + [f"{key} = {quoted(value)}" for key, value in cell.items()]
+            lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     for bench in config["bench"]:
         if bench["name"] in benches:
-            lines += ["", "[[bench]]"] + [f"{key} = {quoted(value)}" for key, value in bench.items()]
+            lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in bench.items()]
     for spec in specs:
         lines += ["", "[[spec]]"]
-        lines += [f"{key} = {quoted(value) if isinstance(value, str) else value}" for key, value in spec.items()]
+        lines += [f"{key} = {toml_value(value)}" for key, value in spec.items()]
     path = OUT / f"bench_{name}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
