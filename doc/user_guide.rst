@@ -709,8 +709,20 @@ Magic, netgen and ngspice outweighs the size of the cell.
 Open items
 ----------
 
-Random mismatch of the pairs and mirrors is printed at tt only and has no limit
-of its own. The library's check does not judge how
-densely contacts are placed along a ring, so a ring that keeps its tap and first
-metal closed but loses a stretch of contacts still passes it, as well as DRC and
-LVS.
+Random mismatch of the pairs, mirrors and the MiM array is printed at tt only
+and has no limit of its own. The library's check does not judge how densely
+contacts are placed along a ring, so a ring that keeps its tap and first metal
+closed but loses a stretch of contacts still passes it, as well as DRC and LVS.
+
+The mirror's arrangement keeps the two rows of a ratio that cannot be centred in
+one row even where a wider multiple would fit one row, so ``1:4`` draws
+``ABBBB`` over ``BBBBA`` with the reference at the row ends, and you get
+``BBBBAABBBB`` only by asking for ``fingers = 2``. The mirror's output
+conductance is characterised at tt only.
+
+Magic's extraction counts the fourth-metal plate over each MiM cap as fourth
+metal over third metal, because its rules do not treat the cap as a shield.
+That adds about 8 fF per unit between each top plate and ``BOT`` alike in both
+groups, so the ratio is not changed, but with the wiring the extracted
+capacitances read about 6% above those of the schematic (874.65 fF against
+824.18 fF for A at tt).
