@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from . import mos, route, rules
 from .layout import Layout, LayoutError, nm
 from .ring import TAP, GuardRing
-from .rows import TRACK_DROP, diffusion_nets, draw_rows, join_tracks, label_buses, wire_row
+from .rows import TRACK_DROP, diffusion_nets, draw_rows, join_tracks, label_buses, shared_drains, wire_row
 
 R = rules.RULE
 
@@ -41,9 +41,9 @@ def parse_pattern(pattern):
         if len(row) != len(rows[0]):
             raise LayoutError(f"pattern {pattern!r} has rows of unequal length")
         # source and drain alternate along a row, so a shared drain needs one device on both sides
-        for k in range(2, len(row), 2):
-            if row[k - 1] != row[k]:
-                raise LayoutError(f"pattern {pattern!r}: gates {k} and {k + 1} of row {row!r} would share a drain")
+        for a, b in shared_drains(row):
+            if row[a] != row[b]:
+                raise LayoutError(f"pattern {pattern!r}: gates {a + 1} and {b + 1} of row {row!r} would share a drain")
     cells = [(x, y, c) for y, row in enumerate(rows) for x, c in enumerate(row)]
     count = {d: sum(1 for *_, c in cells if c == d) for d in "AB"}
     if count["A"] != count["B"]:
