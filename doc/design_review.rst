@@ -103,9 +103,11 @@ Findings
        each from its own port currents at +0.1 V and -0.1 V, within 2%. The
        limits are unchanged. R2-1 shows that this condition alone never
        rejects a nominal point.
-     - Not built yet: the unit cases of the span post script of the tune
-       bench. Synthetic currents with e = 2% and a = 1.25 V must be counted,
-       and slopes 3% apart must not.
+     - The unit cases of the tune post script in
+       ``tests/test_tune_post.py``. Synthetic currents with e = 2% and
+       a = 1.25 V pass the slope condition and are then rejected by the port
+       condition of R2-1 (2.9% at +0.5 V). With e = 1% they are counted, and
+       slopes 3% apart are not. Not built yet: the deck of the tune bench.
    * - L2
      - A check phrased over "every device" or "every ring" passes when it
        finds nothing, so an empty cell, an unflattened pair or a cut ring
@@ -188,8 +190,9 @@ Findings
      - A counted point must also have I_X and I_Y within 2% of each other at
        +0.5 V and, separately, at -0.5 V.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 1
-       (tt, 5.0 V, 27 C). Not built yet: the tune bench of the floating
-       resistor and its span post script.
+       (tt, 5.0 V, 27 C), and the unit case ``port_mismatch_6pct`` of
+       ``tests/test_tune_post.py`` (equal slopes, 6% port mismatch, not
+       counted). Not built yet: the deck of the tune bench.
    * - R2-2
      - Every row drives X and Y balanced about VDD/2. Holding one port at
        VDD/2 and moving the other by 0.5 V raises the source of the

@@ -46,6 +46,7 @@ runs both commands above and prints the open items and the time of each stage.
 | Folder | Contents |
 |---|---|
 | `outline_cells/` | the library: geometry, Tcl writer, Magic runner, primitives, GDS check |
+| `floating_resistor/` | the floating resistor's benches and their post scripts in `tb/` |
 | `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `studies/` | short simulation studies of the plan |
