@@ -1,0 +1,67 @@
+"""Operating-point bench: M15's current against the sizing's design"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from outline_cells import sizing  # noqa: E402
+
+
+class BenchError(RuntimeError):
+    """The bench's output is missing or unreadable"""
+
+
+def read_named(path):
+    """A one-row wrdata file as a dict, by its header's names"""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise BenchError(f"{path.name} must hold a header and one row, not {len(lines)} lines")
+    names, fields = lines[0].split(), lines[1].split()
+    if len(names) != len(fields):
+        raise BenchError(f"{path.name}: {len(names)} names against {len(fields)} values")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"{path.name}: a value is not numeric: {lines[1].strip()!r}") from None
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path.name}: a value is not finite")
+    return dict(zip(names, values))
+
+
+def figures(folder, kit, w15):
+    row = read_named(Path(folder, "op_m15.txt"))
+    for name in ("vc_v", "m15_id_ua"):
+        if name not in row:
+            raise BenchError(f"op_m15.txt has no column {name}")
+    _, designed = kit.shift(row["vc_v"], w15)
+    designed_ua = designed * 1e6
+    if designed_ua <= 0:
+        raise BenchError(f"the sizing gives M15 no current at VC = {row['vc_v']:g} V")
+    return {"m15_id_design_ua": designed_ua, "m15_id_error_pct": 100 * (row["m15_id_ua"] / designed_ua - 1)}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        print("op: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        sizes = sizing.load_sizes()
+        print(f"op: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+        results = figures(folder, sizing.characterise(sizing.corner_from_env(), sizes), sizes["w15"])
+    except (BenchError, sizing.SizingError) as error:
+        print(f"op: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,513 @@
+"""Floating resistor sizing"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .layout import LayoutError
+from .mirror import InterdigitatedMirror
+from .pair import CommonCentroidPair
+
+LIMITS = "signoff/floating_resistor.limits.toml"
+CHOSEN = "floating_resistor/sizing.toml"
+SIZE_KEYS = ("w1", "l1", "w3", "l3", "wp", "lp", "wn", "ln", "w15", "w16", "l16")
+KIT_MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
+              "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5"}
+GRID = 0.05
+
+# the design's own choices; every other size follows from these and the kit
+DESIGN = {
+    "r_mid": 50e3,       # the setting that linearity, offset and mismatch are judged at
+    "a_mid": 0.5,        # overdrive at r_mid at the reference corner, so that M1 and M2 both conduct over +-0.5 V
+    "reference": "tt",
+    "l1": 17.0,          # M1, M2 and M15
+    "w3": 2.0, "l3": 20.0,         # the equal bias pairs M3/M4 and M5/M6
+    "wp": 30.0, "lp": 18.0,        # the PMOS mirrors M7/M8 and M11/M12
+    "ln": 18.0,                    # the NMOS mirrors M9/M10 and M13/M14
+    "w16": 0.42, "l16": 20.0,      # M16, the bias of M15: gate at VSS, the longest channel the kit bins
+    "r_top": 125e3,      # R that VC = VDD must reach at every corner, a quarter above the span's 100 kOhm
+    "u_max": 0.5,        # largest VX - VY
+    "routing": 1.3,      # area factor for wiring between the primitives
+}
+SETTINGS = (25e3, 50e3, 100e3)
+
+
+class SizingError(RuntimeError):
+    """The sizing cannot run: a corner, a device or a simulation is missing"""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    d: str
+    g: str
+    s: str
+    b: str
+
+    def spice(self):
+        return f"x{self.name.lower()} {self.d} {self.g} {self.s} {self.b} {KIT_MODELS[self.model]} w={self.w:g} l={self.l:g}"
+
+
+def corners(limits=LIMITS):
+    """The specification's corners, by name"""
+    path = Path(limits)
+    if not path.is_file():
+        raise SizingError(f"{path}: the limits file is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: corner {entry!r} lacks a name, process, vdd or temp") from None
+    if not found:
+        raise SizingError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def limits(path=LIMITS):
+    """The limits the sizing judges: span, supply current and area"""
+    data = tomllib.loads(Path(path).read_text())
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    try:
+        return {"r_low": rows["span_low"]["max"] * 1e3, "r_high": rows["span_high"]["min"] * 1e3,
+                "idd": rows["supply_current"]["max"] * 1e-6, "area": rows["area"]["max"]}
+    except KeyError as error:
+        raise SizingError(f"{path}: row or bound {error} is missing") from None
+
+
+def pick(names, known):
+    """The named corners, or all of them"""
+    if not names:
+        return list(known.values())
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise SizingError(f"corner {', '.join(missing)} is not in the specification (it has {', '.join(known)})")
+    return [known[name] for name in names]
+
+
+def snap(value, up=True):
+    """A size on the 0.05 um grid, rounded up or down"""
+    steps = math.ceil(value / GRID - 1e-9) if up else math.floor(value / GRID + 1e-9)
+    return round(steps * GRID, 2)
+
+
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise SizingError(f"{path}: the kit's model library is missing")
+    return path
+
+
+# Device sweeps, one probe each: the swept source, the current's source, and how the sweep becomes a bias
+PROBES = [
+    # name, model, size keys, d g s b, fixed sources, swept source, current source, bias
+    ("n1", "nfet_g5v0d10v5", ("w1", "l1"), "d1 g1 0 0", ["vd1 d1 0 2"], "vg1 g1 0", "vd1", "up"),
+    ("n15", "nfet_g5v0d10v5", ("w15", "l1"), "d15 g15 0 0", ["vd15 d15 0 2"], "vg15 g15 0", "vd15", "up"),
+    ("nm_15v", "nfet_g5v0d10v5", ("wn", "ln"), "dm1 gm1 0 0", ["vdm1 dm1 0 1.5"], "vgm1 gm1 0", "vdm1", "up"),
+    ("nm_35v", "nfet_g5v0d10v5", ("wn", "ln"), "dm3 gm3 0 0", ["vdm3 dm3 0 3.5"], "vgm3 gm3 0", "vdm3", "up"),
+    ("n_diode", "nfet_g5v0d10v5", ("wn", "ln"), "dn dn 0 0", [], "vdn dn 0", "vdn", "up"),
+    ("p3", "pfet_g5v0d10v5", ("w3", "l3"), "d3 g3 vdd vdd", ["vd3 d3 0 {drain2}"], "vg3 g3 0", "vd3", "down"),
+    ("pm_15v", "pfet_g5v0d10v5", ("wp", "lp"), "dp1 gp1 vdd vdd", ["vdp1 dp1 0 {drain15}"], "vgp1 gp1 0", "vdp1", "down"),
+    ("pm_35v", "pfet_g5v0d10v5", ("wp", "lp"), "dp3 gp3 vdd vdd", ["vdp3 dp3 0 {drain35}"], "vgp3 gp3 0", "vdp3", "down"),
+    ("p_diode", "pfet_g5v0d10v5", ("wp", "lp"), "dp dp vdd vdd", [], "vdp dp 0", "vdp", "down"),
+    ("p16", "pfet_g5v0d10v5", ("w16", "l16"), "0 0 s16 vdd", [], "vs16 s16 0", "vs16", "up"),
+]
+
+
+@dataclass
+class Curve:
+    """Drain current against a bias voltage, both as magnitudes"""
+    volts: np.ndarray
+    amps: np.ndarray
+
+    def threshold(self):
+        """Threshold and K of the square law, from the tangent of sqrt(Id) at its steepest point"""
+        root = np.sqrt(np.clip(self.amps, 0, None))
+        slope = np.gradient(root, self.volts)
+        k = int(np.argmax(slope))
+        if slope[k] <= 0:
+            raise SizingError("a device curve never rises; its sweep did not turn the device on")
+        return float(self.volts[k] - root[k] / slope[k]), float(2 * slope[k] ** 2)
+
+    def volts_at(self, amps):
+        """The bias that gives this current"""
+        if not self.amps[0] < amps < self.amps[-1]:
+            raise SizingError(f"{amps * 1e6:.3g} uA lies outside the swept {self.amps[0] * 1e6:.3g} to {self.amps[-1] * 1e6:.3g} uA")
+        rising = np.maximum.accumulate(self.amps)
+        return float(np.interp(amps, rising, self.volts))
+
+    def amps_at(self, volts):
+        return float(np.interp(volts, self.volts, self.amps))
+
+
+def read_curve(path, vdd, bias):
+    """One wrdata sweep as a Curve; a pfet's gate or diode sweep becomes its source-gate voltage"""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise SizingError(f"{path}: not a two-column sweep")
+    volts = vdd - data[:, 0] if bias == "down" else data[:, 0]
+    order = np.argsort(volts)
+    return Curve(volts[order], np.abs(data[order, 1]))
+
+
+def characterise(corner, sizes, workdir=None):
+    """Sweep one probe of each device kind at this corner on the kit's models"""
+    vdd = corner.vdd
+    lines, control = [f"vdd vdd 0 {vdd:g}"], ["set num_threads=1", "set wr_singlescale"]
+    for name, model, (w, l), pins, fixed, swept, current, bias in PROBES:
+        if model not in KIT_MODELS:
+            raise SizingError(f"device {model!r} is unknown; the sizing knows {', '.join(KIT_MODELS)}")
+        lines.append(f"x{name} {pins} {KIT_MODELS[model]} w={sizes[w]:g} l={sizes[l]:g}")
+        lines += [source.format(drain2=vdd - 2.0, drain15=vdd - 1.5, drain35=vdd - 3.5) for source in fixed]
+        lines.append(f"{swept} {0 if bias == 'up' else vdd:g}")
+        control += [f"dc {swept.split()[0]} 0 {vdd:g} 0.005", f"wrdata {name}.txt i({current})"]
+    deck = "\n".join([f"* device sweeps at {corner.name}", f".lib {library()} {corner.process}",
+                      f".temp {corner.temp:g}", ".option reltol=1e-5", *lines,
+                      ".control", *control, ".endc", ".end", ""])
+    with tempfile.TemporaryDirectory(dir=workdir) as folder:
+        Path(folder, "sweeps.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            raise SizingError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"ngspice took over 300 s at corner {corner.name}") from None
+        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+        if result.returncode or errors:
+            raise SizingError(f"ngspice failed at corner {corner.name}: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+        curves = {name: read_curve(Path(folder, f"{name}.txt"), vdd, bias) for name, *_, bias in PROBES}
+    return Kit(corner, curves, sizes["w15"])
+
+
+@dataclass
+class Kit:
+    """The kit's operating point of each device kind at one corner"""
+    corner: Corner
+    curves: dict
+    w15_probe: float
+
+    def __post_init__(self):
+        self.vt1, self.k1 = self.curves["n1"].threshold()
+        self.vt15, _ = self.curves["n15"].threshold()
+        self.vtp3, self.k3 = self.curves["p3"].threshold()
+        self.vtn_mirror, _ = self.curves["nm_35v"].threshold()
+        self.vtp16, _ = self.curves["p16"].threshold()
+
+    def vgs15(self, amps, w15):
+        """VGS of M15 at this current, from the probe's curve scaled to width w15"""
+        curve = self.curves["n15"]
+        scaled = amps * self.w15_probe / w15
+        return float(curve.volts[0]) if scaled <= curve.amps[0] else curve.volts_at(scaled)
+
+    def shift(self, vc, w15):
+        """The shifted control vcs and M16's current, where M15 and M16 carry one current"""
+        low, high = 0.0, vc
+        for _ in range(60):
+            vcs = (low + high) / 2
+            if vcs + self.vgs15(self.curves["p16"].amps_at(vcs), w15) > vc:
+                high = vcs
+            else:
+                low = vcs
+        return vcs, self.curves["p16"].amps_at(vcs)
+
+    def vov15(self, vc, w15):
+        """M15's overdrive against the threshold of M1 and M2, which it cancels"""
+        vcs, _ = self.shift(vc, w15)
+        return vc - vcs - self.vt1
+
+    def lam(self, kind, volts):
+        """Channel-length modulation per volt between VDS of 1.5 V and 3.5 V"""
+        return (self.curves[f"{kind}_35v"].amps_at(volts) / self.curves[f"{kind}_15v"].amps_at(volts) - 1) / 2.0
+
+
+def control_for(kit, r, w15):
+    """VC that sets R by the hand equation a = VDD - VC + Vov15, R = 1/(2 K a)"""
+    a = 1 / (2 * kit.k1 * r)
+    vc = kit.corner.vdd - a
+    for _ in range(30):
+        vc = kit.corner.vdd - a + kit.vov15(vc, w15)
+    return vc, a
+
+
+def r_hand(kit, vc, w15):
+    """R of the hand equation at this VC"""
+    a = kit.corner.vdd - vc + kit.vov15(vc, w15)
+    return 1 / (2 * kit.k1 * a) if a > 0 else math.inf
+
+
+def square_law(k, vov, vds):
+    if vov <= 0:
+        return 0.0
+    if vds >= vov:
+        return k / 2 * vov ** 2
+    return k * (vov * vds - vds ** 2 / 2)
+
+
+def bisect(function, low, high, steps=80):
+    """Root of a function that is positive at low and negative at high"""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def supply_at_zero(kit):
+    """Supply current at VC = 0 and VX = VY = VDD/2, where M1 and M2 are driven hardest"""
+    vdd, vx = kit.corner.vdd, kit.corner.vdd / 2
+    k3 = kit.k3
+    # M15 is off, so M16 pulls the shifted control down to its own threshold
+    vcs = kit.vtp16
+    vsg3 = vdd - vcs
+
+    def bias(v2):
+        return square_law(k3, vsg3 - kit.vtp3, vdd - v2) - square_law(k3, v2 - vx - kit.vtp3, vdd)
+    v2 = bisect(bias, vx + kit.vtp3, vdd)
+    i3 = square_law(k3, v2 - vx - kit.vtp3, vdd)
+
+    # M1's drain sits one diode below VDD, and the diode carries M1's own current
+    vov1 = v2 - vx - kit.vt1
+    if vov1 <= 0:
+        return 2 * i3
+
+    def port(amps):
+        return square_law(kit.k1, vov1, vdd - kit.curves["p_diode"].volts_at(amps) - vx) - amps
+    top = kit.k1 / 2 * vov1 ** 2
+    i1 = bisect(port, kit.curves["p_diode"].amps[1], min(top, kit.curves["p_diode"].amps[-2]))
+    return 4 * i1 + 2 * i3 + kit.curves["p16"].amps_at(vcs)
+
+
+
+def area_estimate(sizes):
+    """Layout area from the library's own primitives at these sizes, times a wiring factor"""
+    half = lambda w: max(round(w / 2 / 0.005) * 0.005, 0.42)
+    blocks = [
+        CommonCentroidPair("m1_m2", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["w1"]), sizes["l1"], "A|BB|A"),
+        CommonCentroidPair("m3_m5", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["w3"]), sizes["l3"], "ABBA"),
+        CommonCentroidPair("m4_m6", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["w3"]), sizes["l3"], "ABBA"),
+        InterdigitatedMirror("m7_m8", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["wp"]), sizes["lp"], "1:1", fingers=2),
+        InterdigitatedMirror("m11_m12", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["wp"]), sizes["lp"], "1:1", fingers=2),
+        InterdigitatedMirror("m9_m10", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["wn"]), sizes["ln"], "1:1", fingers=2),
+        InterdigitatedMirror("m13_m14", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["wn"]), sizes["ln"], "1:1", fingers=2),
+        CommonCentroidPair("m15", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["w15"] / 2), sizes["l1"], "A|BB|A"),
+    ]
+    total = 0.0
+    for block in blocks:
+        try:
+            x0, y0, x1, y1 = block.layout().bbox()
+        except LayoutError as error:
+            raise SizingError(f"area estimate of {block.name}: {error}") from None
+        total += (x1 - x0) * (y1 - y0) * 1e-6
+    # M16 is one narrow finger: its gate with a well margin of 2 um each side
+    total += (sizes["w16"] + 4) * (sizes["l16"] + 4)
+    return total * DESIGN["routing"]
+
+
+def characterise_all(chosen, sizes):
+    """The kit at every chosen corner, one ngspice run each, in parallel"""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=min(len(chosen), os.cpu_count() or 1)) as pool:
+        return dict(zip([c.name for c in chosen], pool.map(lambda corner: characterise(corner, sizes), chosen)))
+
+
+def design(limits_path=LIMITS, log=print):
+    """Size the devices over every corner of the specification; returns the sizes and the kit at each corner"""
+    known = corners(limits_path)
+    chosen = list(known.values())
+    if DESIGN["reference"] not in known:
+        raise SizingError(f"the reference corner {DESIGN['reference']} is not in the specification")
+    sizes = {key: DESIGN[key] for key in ("l1", "w3", "l3", "wp", "lp", "ln", "w16", "l16")}
+    sizes.update(w1=4.0, wn=1.0, w15=20.0)
+
+    # size M1 and M2 for K = 1/(2 R a) at the reference corner
+    log(f"sizing: characterising {DESIGN['reference']} for K")
+    reference = characterise(known[DESIGN["reference"]], sizes)
+    k_target = 1 / (2 * DESIGN["r_mid"] * DESIGN["a_mid"])
+    # round W1 down, so that the overdrive at R_mid stays at or above a_mid
+    sizes["w1"] = snap(k_target / (reference.k1 / sizes["w1"]), up=False)
+    log(f"sizing: characterising {', '.join(c.name for c in chosen)} at W1 = {sizes['w1']:g} um")
+    kits = characterise_all(chosen, sizes)
+
+    # widen M15 until VC = VDD reaches r_top at every corner
+    for step in range(1, 401):
+        w15 = step * 0.5
+        if all(kit.vov15(kit.corner.vdd, w15) <= 1 / (2 * kit.k1 * DESIGN["r_top"]) for kit in kits.values()):
+            break
+    sizes["w15"] = w15
+
+    # balance the mirrors' drain voltages at R_mid and +u_max at the reference corner
+    kit = kits[DESIGN["reference"]]
+    vdd, vx = kit.corner.vdd, kit.corner.vdd / 2
+    amps = kit.k1 / 2 * (DESIGN["a_mid"] + DESIGN["u_max"]) ** 2
+    vsg = kit.curves["p_diode"].volts_at(amps)
+    lam_p = kit.lam("pm", vsg)
+    vgs = vx
+    for _ in range(20):
+        lam_n = kit.lam("nm", vgs)
+        vgs = (lam_p * (vdd - vsg) + lam_n * vx) / (lam_p + lam_n)
+    sizes["wn"] = max(snap(sizes["wn"] * amps / kit.curves["n_diode"].amps_at(vgs)), 0.42)
+
+    log(f"sizing: characterising again at the chosen sizes")
+    kits = characterise_all(chosen, sizes)
+    return sizes, kits
+
+
+def study(kit, sizes, bounds):
+    """Every figure of one corner, and the inequalities it breaks"""
+    vdd, u = kit.corner.vdd, DESIGN["u_max"]
+    figures = {"k_ua": kit.k1 * 1e6, "vt1": kit.vt1, "vt15_gap_mv": (kit.vt15 - kit.vt1) * 1e3,
+               "vtp": kit.vtp3, "settings": {}}
+    fails = []
+    for r in SETTINGS:
+        vc, a = control_for(kit, r, sizes["w15"])
+        vov15 = kit.vov15(vc, sizes["w15"])
+        # M3 saturates while VDD - v2 exceeds its overdrive; X highest with Y held
+        vx_high = vdd / 2 + u
+        m3 = (vdd - (vx_high + a + kit.vt1)) - (a + kit.vt1 - kit.vtp3)
+        # M2 at +u with Y held at VDD/2 carries K/2 (a + u)^2 from the diode M11
+        amps = kit.k1 / 2 * (a + u) ** 2
+        try:
+            drain = vdd - kit.curves["p_diode"].volts_at(amps) - vdd / 2 - (a + u)
+        except SizingError:
+            drain = -math.inf
+        sink = vdd / 2 - (kit.curves["n_diode"].volts_at(amps) - kit.vtn_mirror) if amps < kit.curves["n_diode"].amps[-1] else -math.inf
+        _, i16 = kit.shift(vc, sizes["w15"])
+        figures["settings"][r] = {"vc": vc, "a": a, "vov15": vov15, "r_hand": r_hand(kit, vc, sizes["w15"]),
+                                  "m3_margin": m3, "drain_margin": drain, "sink_margin": sink,
+                                  "bias_ua": kit.k3 / 2 * max(a + kit.vt1 - kit.vtp3, 0) ** 2 * 1e6,
+                                  "i16_ua": i16 * 1e6}
+        name = f"{r / 1e3:g} kOhm"
+        if vc > vdd:
+            fails.append(f"span_high: {name} needs VC = {vc:.2f} V, above VDD")
+        if vc < 0:
+            fails.append(f"span_low: {name} needs VC = {vc:.2f} V, below VSS")
+        if m3 < 0:
+            fails.append(f"M3 headroom at {name}: a = {a:.2f} V puts M3 {-m3:.2f} V into triode with X at VDD/2 + {u:g} V")
+        if drain < 0:
+            fails.append(f"M2 drain headroom at {name}, +{u:g} V with Y held: {drain:.2f} V")
+        if sink < 0:
+            fails.append(f"sink headroom of M14 at {name}: {sink:.2f} V")
+    a_mid = figures["settings"][DESIGN["r_mid"]]["a"]
+    if a_mid < u:
+        fails.append(f"linearity: a = {a_mid:.2f} V at {DESIGN['r_mid'] / 1e3:g} kOhm, below {u:g} V, so M1 or M2 cuts off inside +-{u:g} V")
+    r_top = r_hand(kit, vdd, sizes["w15"])
+    figures["r_top_kohm"] = r_top / 1e3
+    if r_top < bounds["r_high"]:
+        fails.append(f"span_high: R at VC = VDD is {r_top / 1e3:.0f} kOhm")
+    figures["idd_ua"] = supply_at_zero(kit) * 1e6
+    if figures["idd_ua"] > bounds["idd"] * 1e6:
+        fails.append(f"supply_current: {figures['idd_ua']:.0f} uA at VC = 0")
+    return figures, fails
+
+
+def report(sizes, kits, chosen, bounds, out=print):
+    """Print the sizes, each corner's figures and every broken inequality"""
+    out("sizes (W/L in um): " + ", ".join(
+        f"{label} {sizes[w]:g}/{sizes[l]:g}" for label, w, l in
+        [("M1 M2", "w1", "l1"), ("M3-M6", "w3", "l3"), ("M7 M8 M11 M12", "wp", "lp"),
+         ("M9 M10 M13 M14", "wn", "ln"), ("M15", "w15", "l1"), ("M16", "w16", "l16")]))
+    area = area_estimate(sizes)
+    out(f"area estimate: {area:.0f} um2 (limit {bounds['area']:g})")
+    broken = [] if area <= bounds["area"] else [f"area: estimate {area:.0f} um2"]
+    for name in chosen:
+        kit = kits[name]
+        figures, fails = study(kit, sizes, bounds)
+        c = kit.corner
+        out(f"corner {name} ({c.process}, {c.vdd:g} V, {c.temp:g} C): K {figures['k_ua']:.2f} uA/V2, VTn {figures['vt1']:.3f} V, "
+            f"VT15 - VTn {figures['vt15_gap_mv']:+.0f} mV, VTp {figures['vtp']:.3f} V, R at VC = VDD {figures['r_top_kohm']:.0f} kOhm, "
+            f"supply at VC = 0 {figures['idd_ua']:.0f} uA")
+        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  M3 margin (V)  M2 drain margin (V)  sink margin (V)  bias pair (uA)  M15 (uA)")
+        for r, s in figures["settings"].items():
+            out(f"  {r / 1e3:8.0f} {s['a']:7.3f} {s['vc']:7.3f} {s['vov15']:10.3f} {s['r_hand'] / 1e3:14.1f} "
+                f"{s['m3_margin']:14.2f} {s['drain_margin']:20.2f} {s['sink_margin']:16.2f} {s['bias_ua']:15.3f} {s['i16_ua']:9.3f}")
+        for fail in fails:
+            out(f"  fails {fail}")
+        broken += [f"{name}: {fail}" for fail in fails]
+    out(f"sizing: {len(broken)} inequalities fail" if broken else "sizing: every inequality holds")
+    return broken
+
+
+def write_sizes(path, sizes):
+    lines = ["# Floating resistor sizes in um, written by python3 -m outline_cells.sizing --write; do not edit",
+             *[f"{key} = {sizes[key]:g}" for key in SIZE_KEYS], ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def load_sizes(path=CHOSEN):
+    """The sizes that the sizing chose, as committed"""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    missing = [key for key in SIZE_KEYS if not isinstance(data.get(key), (int, float)) or isinstance(data.get(key), bool)]
+    if missing:
+        raise SizingError(f"{path}: {', '.join(missing)} missing or not a number")
+    return {key: float(data[key]) for key in SIZE_KEYS}
+
+
+def corner_from_env(environ=os.environ):
+    """The corner that signoff runs a bench at, from its SIGNOFF_ variables"""
+    try:
+        return Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                      float(environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise SizingError(f"{error.args[0]} is not set; run under signoff or give the corner") from None
+    except ValueError as error:
+        raise SizingError(f"a SIGNOFF_ variable is not a number: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m outline_cells.sizing",
+                                     description="size the floating resistor from the kit's operating point")
+    parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--write", metavar="TOML", help="write the chosen sizes here")
+    args = parser.parse_args(argv)
+    try:
+        bounds = limits(args.limits)
+        chosen = [corner.name for corner in pick(args.corner, corners(args.limits))]
+        sizes, kits = design(args.limits)
+        report(sizes, kits, chosen, bounds)
+        if args.write:
+            write_sizes(args.write, sizes)
+            print(f"sizing: sizes written to {args.write}")
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
