@@ -6,18 +6,67 @@ LAYOUTS := $(RECIPES:primitives/%.toml=build/gds/%.gds)
 LIBRARY := $(wildcard outline_cells/*.py)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts test unit check signoff bench clean
+XSCHEM ?= xschem
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_SCHEMATIC := floating_resistor/floating_resistor.sch floating_resistor/floating_resistor.sym
+BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildcard floating_resistor/tb/*.sch))
 
-all: layouts
+# Let xschem find the project's own symbol in the cell folder, and open no TCP
+# port for waveform viewers in batch
+XSCHEM_TCL := set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/floating_resistor
+
+.PHONY: all layouts netlists pictures test unit check signoff bench clean
+
+all: layouts netlists
 
 layouts: $(LAYOUTS)
+
+netlists: build/netlist/floating_resistor.spice $(BENCH_NETLISTS)
+
+pictures: doc/floating_resistor_schematic.svg
 
 build/gds/%.gds: primitives/%.toml $(LIBRARY)
 	$(PYTHON) -m outline_cells build $< --out build/gds
 
+# Netlist $< into $@ with xschem, $(1) being its Tcl. xschem exits 0 even when
+# a symbol is missing, so its log and netlist are searched before the netlist
+# takes its place. Without --pipe it closes its output when not on a terminal
+# and the log stays empty.
+define xschem_netlist
+	@rm -f $@ $@.tmp
+	@mkdir -p $(@D)
+	$(XSCHEM) -n -s -q -x --pipe --rcfile $(XSCHEMRC) --tcl '$(1)' \
+	  -o $(abspath $(@D)) -N $(@F).tmp $< > $(@:.spice=.log) 2>&1 \
+	  || { cat $(@:.spice=.log); echo "xschem failed on $<"; rm -f $@.tmp; exit 1; }
+	@if grep -E 'not found|Error' $(@:.spice=.log) || grep 'IS MISSING' $@.tmp; then \
+	  echo "xschem could not netlist $< (log in $(@:.spice=.log))"; rm -f $@.tmp; exit 1; fi
+	@grep -q '^\.end' $@.tmp 2>/dev/null || { echo "xschem wrote no netlist for $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+endef
+
+# Write the cell alone as a .subckt in the kit's LVS format, one line per
+# device and without junction areas. xschem takes the port order from the
+# symbol, so the symbol is a prerequisite too.
+build/netlist/floating_resistor.spice: $(CELL_SCHEMATIC)
+	$(call xschem_netlist,$(XSCHEM_TCL); set lvs_netlist 1)
+
+build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC)
+	$(call xschem_netlist,$(XSCHEM_TCL))
+
+# Draw the schematic on a white sheet for the user guide. The picture is
+# committed, so it is made on request and not by all.
+doc/floating_resistor_schematic.svg: floating_resistor/floating_resistor.sch
+	@rm -f $@.tmp
+	@mkdir -p build
+	$(XSCHEM) -q -x --pipe --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL); set dark_colorscheme 0' \
+	  --svg --plotfile $(abspath $@).tmp $< > build/floating_resistor_schematic.log 2>&1 \
+	  || { cat build/floating_resistor_schematic.log; rm -f $@.tmp; exit 1; }
+	@grep -q '</svg>' $@.tmp || { echo "xschem drew no picture of $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
 test: unit check signoff
 
-unit:
+unit: netlists
 	$(PYTHON) -m pytest -v tests
 
 # Check every built primitive's centroids, rings and dummies; report them all before failing
