@@ -1,0 +1,245 @@
+"""Floating resistor schematic and tune bench"""
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+
+CELL = ROOT / "build" / "netlist" / "floating_resistor.spice"
+TUNE = ROOT / "build" / "tb" / "tune.spice"
+PORTS = ["x", "y", "vc", "vdd", "vss"]
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# drain, gate, source, body and model of every device
+DEVICES = {
+    "xm1": ("d1", "g1", "x", "x", NFET),
+    "xm2": ("d2", "g2", "y", "y", NFET),
+    "xm3": ("g2", "vcs", "vdd", "vdd", PFET),
+    "xm4": ("vss", "x", "g2", "g2", PFET),
+    "xm5": ("g1", "vcs", "vdd", "vdd", PFET),
+    "xm6": ("vss", "y", "g1", "g1", PFET),
+    "xm7": ("d1", "d1", "vdd", "vdd", PFET),
+    "xm8": ("n1", "d1", "vdd", "vdd", PFET),
+    "xm9": ("n1", "n1", "vss", "vss", NFET),
+    "xm10": ("y", "n1", "vss", "vss", NFET),
+    "xm11": ("d2", "d2", "vdd", "vdd", PFET),
+    "xm12": ("n2", "d2", "vdd", "vdd", PFET),
+    "xm13": ("n2", "n2", "vss", "vss", NFET),
+    "xm14": ("x", "n2", "vss", "vss", NFET),
+    "xm15": ("vdd", "vc", "vcs", "vcs", NFET),
+    "xm16": ("vss", "vss", "vcs", "vdd", PFET),
+}
+ISOLATED = ["xm1", "xm2", "xm15"]
+IDEAL = "vircelfghb"
+
+SOURCES = {
+    "vsup": ("vdd", "0", "{vdd}"),
+    "vx": ("x", "0", "{vdd/2 + (1 + hold) * u / 2}"),
+    "vy": ("y", "0", "{vdd/2 - (1 - hold) * u / 2}"),
+    "vvc": ("vc", "0", "0"),
+}
+TUNE_FILES = [f"tune_balanced_{u}.txt" for u in ("0.1", "-0.1", "0.5", "-0.5")] + \
+             [f"tune_{held}_held_{u}.txt" for held in ("y", "x") for u in ("0.5", "-0.5")]
+
+
+def built(path):
+    """The text of a netlist that make netlists writes"""
+    if not path.exists():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make netlists before the tests")
+    return path.read_text()
+
+
+def statements(text):
+    """SPICE statements with continuations joined, comments dropped and case folded"""
+    joined = []
+    for line in text.lower().splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def read_cell(text):
+    """Ports, devices and stray lines of the floating_resistor subcircuit"""
+    cell = {"ports": None, "devices": {}, "stray": [], "subckts": 0}
+    for line in statements(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            cell["subckts"] += 1
+            if words[1] == "floating_resistor":
+                cell["ports"] = words[2:]
+        elif words[0] in (".ends", ".end"):
+            continue
+        elif words[0].startswith("x"):
+            pins = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            cell["devices"][words[0]] = {"pins": pins[:-1], "model": pins[-1], "params": params}
+        else:
+            cell["stray"].append(line)
+    return cell
+
+
+def number(value):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return None
+
+
+def cell_problems(cell):
+    """Every way the netlist departs from the drawn circuit, empty when it matches"""
+    problems = []
+
+    # check the header and the device names
+    if cell["subckts"] != 1 or cell["ports"] != PORTS:
+        problems.append(f"header: want one .subckt floating_resistor {' '.join(PORTS)}, "
+                        f"found {cell['subckts']} with ports {cell['ports']}")
+    names = set(cell["devices"])
+    if len(names) != len(DEVICES):
+        problems.append(f"count: {len(names)} devices, want {len(DEVICES)}")
+    for name in sorted(set(DEVICES) - names):
+        problems.append(f"{name}: missing")
+    for name in sorted(names - set(DEVICES)):
+        problems.append(f"{name}: not in the circuit")
+
+    # compare pins, model and sizes
+    for name, (*pins, model) in DEVICES.items():
+        device = cell["devices"].get(name)
+        if device is None:
+            continue
+        if device["pins"] != pins:
+            problems.append(f"{name}: pins {device['pins']}, want {pins}")
+        if device["model"] != model:
+            problems.append(f"{name}: model {device['model']}, want {model}")
+        width, length = number(device["params"].get("w")), number(device["params"].get("l"))
+        if width is None or width <= 0:
+            problems.append(f"{name}: W is {device['params'].get('w')}, want a positive number")
+        if length is None or length < 0.5:
+            problems.append(f"{name}: L is {device['params'].get('l')}, want 0.5 or more")
+        for key in ("nf", "m", "mult"):
+            if key in device["params"] and number(device["params"][key]) != 1:
+                problems.append(f"{name}: {key}={device['params'][key]}, want 1")
+
+    # check the isolated wells
+    for name in ISOLATED:
+        device = cell["devices"].get(name)
+        if device and len(device["pins"]) == 4 and device["pins"][3] != device["pins"][2]:
+            problems.append(f"{name}: body at {device['pins'][3]}, not at its source {device['pins'][2]}")
+
+    # refuse ideal elements and any other line
+    for line in cell["stray"]:
+        kind = "ideal element" if line[0] in IDEAL else "stray line"
+        problems.append(f"{kind}: {line}")
+    return problems
+
+
+def test_cell_matches_the_circuit():
+    cell = read_cell(built(CELL))
+    print(f"ports {cell['ports']}, {len(cell['devices'])} devices")
+    assert cell_problems(cell) == []
+
+
+def test_cell_header_and_port_order():
+    lines = statements(built(CELL))
+    headers = [line for line in lines if line.startswith(".subckt")]
+    print(headers)
+    assert headers == [".subckt floating_resistor x y vc vdd vss"]
+    assert lines[-1] == ".ends"
+
+
+def test_cell_has_no_models_or_top_level():
+    # keep every line inside the subcircuit, because sign-off reads the file as the cell alone
+    lines = statements(built(CELL))
+    inside = False
+    for line in lines:
+        print(line)
+        assert not line.startswith((".lib", ".include", ".param", ".model", ".control"))
+        if line.startswith(".subckt"):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        else:
+            assert inside, f"line outside the subcircuit: {line}"
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("missing_m9", ["count: 15 devices, want 16", "xm9: missing"]),
+    ("m1_body_at_vss", ["xm1: pins ['d1', 'g1', 'x', 'vss'], want ['d1', 'g1', 'x', 'x']",
+                        "xm1: body at vss, not at its source x"]),
+])
+def test_garbled_cell_is_refused(case, expected):
+    problems = cell_problems(read_cell((CASES / "schematic" / f"{case}.spice").read_text()))
+    print(f"{case}: {problems}")
+    assert problems == expected
+
+
+def test_ideal_element_is_refused():
+    text = (CASES / "schematic" / "missing_m9.spice").read_text().replace(".ends", "R1 X Y 50k\n.ends")
+    problems = cell_problems(read_cell(text))
+    print(problems)
+    assert "ideal element: r1 x y 50k" in problems
+
+
+def test_tune_deck_sources_and_dut():
+    text = built(TUNE)
+    lines = statements(text)
+
+    # find the four sources and the title
+    found = {}
+    for line in lines:
+        words = line.split(maxsplit=3)
+        if words[0] in SOURCES:
+            found[words[0]] = (words[1], words[2], re.sub(r"\s+", " ", words[3]))
+    print(found)
+    assert found == SOURCES
+    assert text.splitlines()[0].startswith("*"), "the deck must begin with a title line"
+
+    # find the one call of the cell
+    calls = [line.split() for line in lines if line.startswith("xdut ")]
+    print(calls)
+    assert len(calls) == 1
+    assert calls[0][1:5] == ["x", "y", "vc", "vdd"] and calls[0][5] in ("0", "gnd")
+    assert calls[0][6:] == ["floating_resistor"]
+
+
+def test_tune_deck_control_and_no_models():
+    lines = statements(built(TUNE))
+    assert lines.count(".control") == 1 and lines.count(".endc") == 1
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    print("\n".join(control))
+    assert ".param u=0 hold=0" in lines
+    assert sum(line.startswith("dc vvc 0 $vc_top 0.01") for line in control) == 3
+    assert sum(line.startswith("wrdata tune_") for line in control) == 3
+    # leave the models and the supply to sign-off
+    assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)
+    assert not any(re.match(r"\.param\b.*\bvdd\s*=", line) for line in lines)
+
+
+def test_tune_deck_runs_at_tt(tmp_path):
+    # add models, supply and cell after the title as sign-off does, and drop the deck's own copy
+    built(CELL)
+    deck = re.sub(r"^\.subckt floating_resistor .*?^\.ends\n", "", built(TUNE), flags=re.M | re.S | re.I)
+    title, body = deck.split("\n", 1)
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    text = f"{title}\n.param vdd=5.0\n.lib {library} tt\n.include {CELL}\n{body}"
+    (tmp_path / "deck.sp").write_text(text)
+    print(f"running ngspice in {tmp_path}")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # count the rows of every sweep's file
+    for name in TUNE_FILES:
+        path = tmp_path / name
+        assert path.exists(), f"{name} not written\n" + result.stdout
+        rows = path.read_text().splitlines()[1:]
+        print(f"{name}: {len(rows)} rows")
+        assert len(rows) == 501
