@@ -706,6 +706,99 @@ the library's check rose from 0.01 s to 0.03 s and sign-off stayed between
 4.0 s and 6.2 s without a trend, so at these sizes the fixed cost of starting
 Magic, netgen and ngspice outweighs the size of the cell.
 
+Floating resistor schematic
+---------------------------
+
+The floating resistor is drawn in xschem as
+``floating_resistor/floating_resistor.sch``, with its symbol
+``floating_resistor.sym`` beside it.
+
+.. image:: floating_resistor_schematic.svg
+
+The port pair M1 and M2 is placed in the middle, each device in its own p-well
+with the body at its source (X for M1, Y for M2). Beside each port device, a
+pfet follower drives its gate one source-gate voltage above the opposite port:
+M6 drives ``g1`` from Y and M4 drives ``g2`` from X, fed from VDD by M5 and M3.
+The mirror chains at the sides return each port device's current through the
+other port, M7 to M10 sinking M1's current from Y and M11 to M14 sinking M2's
+current from X. At the control input, M15 shifts VC down by one gate-source
+voltage onto ``vcs``, with the long pfet M16 as its bias, and ``vcs`` sets the
+follower currents through M3 and M5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Use
+   * - ``X``
+     - inout
+     - first terminal of the resistor
+   * - ``Y``
+     - inout
+     - second terminal of the resistor
+   * - ``VC``
+     - in
+     - control voltage that sets R
+   * - ``VDD``
+     - inout
+     - 5 V supply
+   * - ``VSS``
+     - inout
+     - ground
+
+The ports are netlisted in this order. Every device is a
+``sky130_fd_pr__nfet_g5v0d10v5`` or ``sky130_fd_pr__pfet_g5v0d10v5`` instance
+whose width and length you set in um with its ``W`` and ``L`` attributes. Keep
+``nf`` and ``mult`` at 1, because the layout draws each device as one finger.
+
+``make netlists`` runs xschem in batch with the kit's ``xschemrc`` and writes
+``build/netlist/floating_resistor.spice``, the cell alone as one ``.subckt``
+in the kit's LVS format, which sign-off reads as the schematic. It also writes
+a deck in ``build/tb/`` for every testbench in ``floating_resistor/tb/``, so a
+new testbench needs only its ``.sch`` file there. xschem exits without an error
+even when a symbol is missing, so the rule fails when the log names a missing
+symbol or an error, or when the netlist has no ``.end``, and a failed run leaves
+no netlist behind. To open a testbench in the xschem window with the same
+symbols, you run::
+
+    xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+      --tcl "append XSCHEM_LIBRARY_PATH :$PWD/floating_resistor" floating_resistor/tb/tune.sch
+
+``make pictures`` redraws the picture above from the schematic.
+
+The tuning testbench ``tb/tune.sch`` places the cell as ``xdut`` with VSS on
+ground and four sources: ``vsup`` gives VDD, ``vvc`` gives VC and ``vx`` and
+``vy`` set the ports to VDD/2 + (1 + hold)u/2 and VDD/2 - (1 - hold)u/2. Its
+control block sweeps VC from 0 V to VDD in 10 mV steps for each of the cases
+below and writes the X, Y and supply currents of each sweep to a file. The deck
+holds no models and no ``.param vdd``, because sign-off supplies the models,
+the supply, the temperature and the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - hold
+     - u (V)
+     - Files
+   * - 0 (both ports move)
+     - ±0.1, ±0.5
+     - ``tune_balanced_U.txt``
+   * - 1 (Y at VDD/2)
+     - ±0.5
+     - ``tune_y_held_U.txt``
+   * - -1 (X at VDD/2)
+     - ±0.5
+     - ``tune_x_held_U.txt``
+
+``tests/test_schematic.py`` reads both netlists. It checks the port order, the
+16 devices with their pins and models, the isolated bodies of M1, M2 and M15,
+a length of 0.5 um or more on every device and the absence of any ideal
+element, and it runs the tune deck at tt with the cell netlist included, where
+each of the eight files must hold 501 rows.
+
 Open items
 ----------
 

@@ -14,13 +14,13 @@ with dummies (in a shared well or across isolated p-wells on deep n-well), the
 interdigitated current mirror of any integer ratio and the MiM unit-capacitor
 array in a ring of dummy units. Its own GDS check reads each built layout and
 judges the centroids of devices and capacitor groups, closed guard rings and the
-dummies at the row and column ends. The floating resistor itself is not built
-yet.
+dummies at the row and column ends. The floating resistor's schematic, symbol
+and tuning testbench are drawn in xschem, and its layout is not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
 
-- Magic, netgen and ngspice on `PATH`, and the sky130A kit under `$PDK_ROOT`
+- Magic, netgen, ngspice and xschem on `PATH`, and the sky130A kit under `$PDK_ROOT`
 - Python 3.11 or newer, with the packages pinned in `pyproject.toml`
 - `signoff`, the project's sign-off command. A design is signed off only when
   the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN`, `PARTIAL`,
@@ -37,6 +37,8 @@ and you run the unit tests, the library's GDS check on every built primitive
 
     make test
 
+`make netlists` writes only the xschem netlists of the floating resistor and
+its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
 Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror. `.ci/run` is the CI job. It installs what it needs,
 runs both commands above and prints the open items and the time of each stage.
@@ -46,6 +48,7 @@ runs both commands above and prints the open items and the time of each stage.
 | Folder | Contents |
 |---|---|
 | `outline_cells/` | the library: geometry, Tcl writer, Magic runner, primitives, GDS check |
+| `floating_resistor/` | the floating resistor's xschem schematic and symbol, and its testbenches in `tb/` |
 | `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `studies/` | short simulation studies of the plan |
