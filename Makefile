@@ -4,7 +4,7 @@ PYTHON ?= python3
 RECIPES := $(wildcard primitives/*.toml)
 LAYOUTS := $(RECIPES:primitives/%.toml=build/gds/%.gds)
 LIBRARY := $(wildcard outline_cells/*.py)
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/floating_resistor.toml
 
 XSCHEM ?= xschem
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -15,7 +15,7 @@ BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildc
 # port for waveform viewers in batch
 XSCHEM_TCL := set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/floating_resistor
 
-.PHONY: all layouts netlists pictures test unit check signoff bench clean
+.PHONY: all layouts netlists pictures sizing test unit check signoff bench clean
 
 all: layouts netlists
 
@@ -24,6 +24,10 @@ layouts: $(LAYOUTS)
 netlists: build/netlist/floating_resistor.spice $(BENCH_NETLISTS)
 
 pictures: doc/floating_resistor_schematic.svg
+
+# Print the sizing's figures and broken inequalities at every corner
+sizing:
+	$(PYTHON) -m outline_cells.sizing
 
 build/gds/%.gds: primitives/%.toml $(LIBRARY)
 	$(PYTHON) -m outline_cells build $< --out build/gds
@@ -64,7 +68,7 @@ doc/floating_resistor_schematic.svg: floating_resistor/floating_resistor.sch
 	@grep -q '</svg>' $@.tmp || { echo "xschem drew no picture of $<"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
-test: unit check signoff
+test: unit check sizing signoff
 
 unit: netlists
 	$(PYTHON) -m pytest -v tests
@@ -75,14 +79,20 @@ check: layouts
 	  $(PYTHON) -m outline_cells check build/gds/$$(basename $$recipe .toml).gds $$recipe || status=1; \
 	done; exit $$status
 
-# Run every configuration whole; a FAIL stops the test
-signoff: layouts
+# Run every configuration whole; a FAIL stops the test. Then print each
+# bench's figures at every nominal corner.
+signoff: layouts netlists
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
 	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) tools/figures.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
+
+# Plot R against VC from the last sign-off run of the floating resistor
+doc/floating_resistor_tune.svg: tools/plot_tune.py
+	$(PYTHON) tools/plot_tune.py --out $@
 
 bench: layouts
 	$(PYTHON) tools/bench.py $(RECIPES)

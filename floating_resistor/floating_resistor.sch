@@ -128,7 +128,7 @@ C {ipin.sym} -100 -240 0 0 {name=p2 lab=VC}
 C {iopin.sym} -880 -320 0 1 {name=p3 lab=VDD}
 C {iopin.sym} -880 320 0 1 {name=p4 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -180 40 0 0 {name=M1
-W=4
+W=3.95
 L=17
 nf=1
 mult=1
@@ -136,7 +136,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 40 0 1 {name=M2
-W=4
+W=3.95
 L=17
 nf=1
 mult=1
@@ -192,7 +192,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -760 240 0 1 {name=M9
-W=1
+W=1.15
 L=18
 nf=1
 mult=1
@@ -200,7 +200,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -620 240 0 0 {name=M10
-W=1
+W=1.15
 L=18
 nf=1
 mult=1
@@ -224,7 +224,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 240 0 0 {name=M13
-W=1
+W=1.15
 L=18
 nf=1
 mult=1
@@ -232,7 +232,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 240 0 1 {name=M14
-W=1
+W=1.15
 L=18
 nf=1
 mult=1
@@ -240,7 +240,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 -240 0 0 {name=M15
-W=40
+W=39
 L=17
 nf=1
 mult=1

@@ -243,3 +243,42 @@ def test_tune_deck_runs_at_tt(tmp_path):
         rows = path.read_text().splitlines()[1:]
         print(f"{name}: {len(rows)} rows")
         assert len(rows) == 501
+
+
+def test_sizes_are_the_sizings():
+    """Every W and L of the schematic equals the committed choice of the sizing"""
+    from outline_cells import sizing
+    sizes = sizing.load_sizes()
+    expected = {
+        "xm1": ("w1", "l1"), "xm2": ("w1", "l1"),
+        **{name: ("w3", "l3") for name in ("xm3", "xm4", "xm5", "xm6")},
+        **{name: ("wp", "lp") for name in ("xm7", "xm8", "xm11", "xm12")},
+        **{name: ("wn", "ln") for name in ("xm9", "xm10", "xm13", "xm14")},
+        "xm15": ("w15", "l1"), "xm16": ("w16", "l16"),
+    }
+    devices = read_cell(built(CELL))["devices"]
+    for name, (width, length) in expected.items():
+        params = devices[name]["params"]
+        print(f"{name}: W {params['w']} L {params['l']}, sizing {sizes[width]:g}/{sizes[length]:g}")
+        assert number(params["w"]) == pytest.approx(sizes[width], abs=1e-9)
+        assert number(params["l"]) == pytest.approx(sizes[length], abs=1e-9)
+
+
+@pytest.mark.parametrize("bench, sources", [
+    ("hand", {"vx": ("x", "0", "dc {vdd/2 + u/2} ac 0.5"), "vy": ("y", "0", "dc {vdd/2 - u/2} ac 0.5 180"),
+              "vvc": ("vc", "0", "{vdd - drop}"), "vsup": ("vdd", "0", "{vdd}")}),
+    ("op", {"vx": ("x", "0", "{vdd/2}"), "vy": ("y", "0", "{vdd/2}"),
+            "vvc": ("vc", "0", "{vdd - drop}"), "vsup": ("vdd", "0", "{vdd}")}),
+])
+def test_other_decks_sources_and_files(bench, sources):
+    lines = statements(built(ROOT / "build" / "tb" / f"{bench}.spice"))
+    found = {}
+    for line in lines:
+        words = line.split(maxsplit=3)
+        if words[0] in sources:
+            found[words[0]] = (words[1], words[2], re.sub(r"\s+", " ", words[3]))
+    print(found)
+    assert found == sources
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert any(line.startswith(f"wrdata {bench}_") for line in control)
+    assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)

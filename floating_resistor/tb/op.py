@@ -36,14 +36,15 @@ def read_named(path):
 
 def figures(folder, kit, w15):
     row = read_named(Path(folder, "op_m15.txt"))
-    for name in ("vc_v", "m15_id_ua"):
+    for name in ("vc_v", "m15_id_ua", "m15_vbs_mv"):
         if name not in row:
             raise BenchError(f"op_m15.txt has no column {name}")
     _, designed = kit.shift(row["vc_v"], w15)
     designed_ua = designed * 1e6
     if designed_ua <= 0:
         raise BenchError(f"the sizing gives M15 no current at VC = {row['vc_v']:g} V")
-    return {"m15_id_design_ua": designed_ua, "m15_id_error_pct": 100 * (row["m15_id_ua"] / designed_ua - 1)}
+    return {"m15_vbs_mv": row["m15_vbs_mv"], "m15_id_ua": row["m15_id_ua"], "m15_id_design_ua": designed_ua,
+            "m15_id_error_pct": 100 * (row["m15_id_ua"] / designed_ua - 1)}
 
 
 def main():
