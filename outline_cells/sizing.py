@@ -89,7 +89,10 @@ def corners(limits=LIMITS):
 
 def limits(path=LIMITS):
     """The limits the sizing judges: span, supply current and area"""
-    data = tomllib.loads(Path(path).read_text())
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
     rows = {row["name"]: row for row in data.get("spec", [])}
     try:
         return {"r_low": rows["span_low"]["max"] * 1e3, "r_high": rows["span_high"]["min"] * 1e3,
@@ -199,7 +202,7 @@ def characterise(corner, sizes, workdir=None):
             result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, capture_output=True, text=True,
                                     timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
         except FileNotFoundError:
-            raise SizingError("ngspice is not on PATH") from None
+            raise SizingError(f"ngspice is not on PATH, so corner {corner.name} cannot be characterised") from None
         except subprocess.TimeoutExpired:
             raise SizingError(f"ngspice took over 300 s at corner {corner.name}") from None
         errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
