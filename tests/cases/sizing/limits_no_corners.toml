@@ -1,0 +1,19 @@
+# Floating resistor specification without corners
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "span_low"
+max = 25
+
+[[spec]]
+name = "span_high"
+min = 100
+
+[[spec]]
+name = "supply_current"
+max = 150
+
+[[spec]]
+name = "area"
+max = 20000

@@ -1,0 +1,94 @@
+"""Post script of the floating resistor's operating-point bench"""
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+SCRIPT = ROOT / "floating_resistor" / "tb" / "op.py"
+OP_CASES = CASES / "op"
+SIGNOFF = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "5", "SIGNOFF_TEMP": "27"}
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+op = load("op_post", SCRIPT)
+cases = load("op_cases", OP_CASES / "make_cases.py")
+sizing = op.sizing
+
+# Cases that must stop and the message each must give; bad_missing_file reads an empty folder
+BAD_CASES = {
+    "bad_missing_file": r"op_m15\.txt is missing",
+    "bad_length_mismatch": r"op_m15\.txt: 3 names against 2 values",
+    "bad_not_numeric": r"op_m15\.txt: a value is not numeric: '5\.00000000e\+00  4\.50000000e\+00  1\.4981100O\+00'",
+    "bad_nan": r"op_m15\.txt: a value is not finite",
+    "bad_missing_column": r"op_m15\.txt has no column m15_id_ua",
+    "bad_extra_row": r"op_m15\.txt must hold a header and one row, not 3 lines",
+}
+
+
+@pytest.fixture(scope="module")
+def tt_kit():
+    print("characterising tt at the committed sizes", flush=True)
+    return sizing.characterise(sizing.corner_from_env(SIGNOFF), sizing.load_sizes(ROOT / sizing.CHOSEN))
+
+
+def printed(stdout):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+
+
+def test_current_above_design(tt_kit):
+    w15 = sizing.load_sizes(ROOT / sizing.CHOSEN)["w15"]
+    result = op.figures(OP_CASES / "plus_20pct", tt_kit, w15)
+    print(result)
+    assert result["m15_id_design_ua"] == pytest.approx(cases.DESIGN_UA, rel=0.004)
+    assert result["m15_id_error_pct"] == pytest.approx(100 * cases.ABOVE, abs=0.5)
+
+
+@pytest.mark.parametrize("case", sorted(BAD_CASES))
+def test_bad_case_stops(case, tt_kit, monkeypatch, capsys, tmp_path):
+    # run main as signoff would, with the tt kit characterised once for every case
+    folder = tmp_path if case == "bad_missing_file" else OP_CASES / case
+    monkeypatch.chdir(ROOT)
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(sizing, "characterise", lambda corner, sizes: tt_kit)
+    code = op.main()
+    output = capsys.readouterr()
+    print(f"{case}: exit {code}, {output.err.strip()}")
+    assert code == 1
+    assert re.search(rf"^op: {BAD_CASES[case]}", output.err)
+    assert printed(output.out) == {}
+
+
+def test_typical_run():
+    # read one ngspice run of the floating resistor at tt, 5 V, 27 C
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    completed = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "op_run")], cwd=ROOT,
+                               env={**environment, **SIGNOFF}, capture_output=True, text=True, timeout=300)
+    result = printed(completed.stdout)
+    print(completed.stdout, completed.stderr)
+    assert completed.returncode == 0, completed.stderr
+    assert abs(result["m15_id_error_pct"]) <= 2
+    assert result["m15_id_design_ua"] > 0
+
+
+def test_cases_match_generator(tmp_path):
+    # write every synthetic case afresh and compare it byte for byte
+    cases.write_cases(tmp_path)
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
+    committed = sorted(path.relative_to(OP_CASES) for path in OP_CASES.rglob("*.txt"))
+    assert written == committed
+    for path in written:
+        assert (tmp_path / path).read_bytes() == (OP_CASES / path).read_bytes(), path

@@ -1,0 +1,17 @@
+# Sizing cases
+
+These small files are written by hand. Each one breaks exactly one thing that
+`outline_cells/sizing.py` reads, and `tests/test_sizing.py` asserts that the
+sizing stops with a `SizingError` that names it.
+
+| File | Change | Read by |
+|---|---|---|
+| `limits_no_corners.toml` | spec rows without any `[[corner]]` entry | `corners` |
+| `limits_garbled.toml` | a string left open on line 5 | `corners`, `limits` |
+| `limits_no_span_low.toml` | one tt corner, no `span_low` row | `limits` |
+| `sizes_missing_key.toml` | the committed sizes without `w15` | `load_sizes` |
+| `sizes_string_value.toml` | the committed sizes with `w1 = "3.95"` | `load_sizes` |
+
+The tests also pass names that are not here (`limits_missing.toml` and
+`sizes_missing.toml`) to check the message for a missing file. Through the
+command line, every limits case must give exit 2 and one line on stderr.
