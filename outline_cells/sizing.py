@@ -16,8 +16,9 @@ from .layout import LayoutError
 from .mirror import InterdigitatedMirror
 from .pair import CommonCentroidPair
 
-LIMITS = "signoff/floating_resistor.limits.toml"
-CHOSEN = "floating_resistor/sizing.toml"
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
+CHOSEN = ROOT / "floating_resistor" / "sizing.toml"
 SIZE_KEYS = ("w1", "l1", "w3", "l3", "wp", "lp", "wn", "ln", "w15", "w16", "l16")
 KIT_MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
               "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -93,6 +94,8 @@ def limits(path=LIMITS):
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from None
+    if any("name" not in row for row in data.get("spec", [])):
+        raise SizingError(f"{path}: a [[spec]] row has no name")
     rows = {row["name"]: row for row in data.get("spec", [])}
     try:
         return {"r_low": rows["span_low"]["max"] * 1e3, "r_high": rows["span_high"]["min"] * 1e3,

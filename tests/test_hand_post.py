@@ -145,3 +145,10 @@ def test_cases_match_generator(tmp_path):
     assert written == committed
     for path in written:
         assert (tmp_path / path).read_bytes() == (HAND_CASES / path).read_bytes(), path
+
+
+def test_sweep_short_of_the_ac_points_fails():
+    # a sweep that starts 0.8 V below VDD cannot give the dc slope 1 V below it
+    vc = np.linspace(4.2, 5.0, 81)
+    with pytest.raises(hand.BenchError, match=r"does not reach VDD - 1 V"):
+        hand.ac_gap(HAND_CASES / "square_law", vc, np.full_like(vc, 50e3))

@@ -29,10 +29,11 @@ sizing = op.sizing
 # Cases that must stop and the message each must give; bad_missing_file reads an empty folder
 BAD_CASES = {
     "bad_missing_file": r"op_m15\.txt is missing",
-    "bad_length_mismatch": r"op_m15\.txt: 3 names against 2 values",
-    "bad_not_numeric": r"op_m15\.txt: a value is not numeric: '5\.00000000e\+00  4\.50000000e\+00  1\.4981100O\+00'",
+    "bad_length_mismatch": r"op_m15\.txt: 4 names against 3 values",
+    "bad_not_numeric": r"op_m15\.txt: a value is not numeric: '5\.00000000e\+00  4\.50000000e\+00  1\.4981100O\+00 -2\.40000000e-03'",
     "bad_nan": r"op_m15\.txt: a value is not finite",
     "bad_missing_column": r"op_m15\.txt has no column m15_id_ua",
+    "bad_no_body_column": r"op_m15\.txt has no column m15_vbs_mv",
     "bad_extra_row": r"op_m15\.txt must hold a header and one row, not 3 lines",
 }
 
@@ -82,6 +83,7 @@ def test_typical_run():
     assert completed.returncode == 0, completed.stderr
     assert abs(result["m15_id_error_pct"]) <= 2
     assert result["m15_id_design_ua"] > 0
+    assert abs(result["m15_vbs_mv"]) < 0.01
 
 
 def test_cases_match_generator(tmp_path):

@@ -47,8 +47,9 @@ def test_unknown_corner_stops():
     ("limits_no_span_low.toml", sizing.limits, r"row or bound 'span_low' is missing"),
     ("limits_missing.toml", sizing.corners, r"limits_missing\.toml: the limits file is missing"),
     ("limits_missing.toml", sizing.limits, r"limits_missing\.toml: "),
+    ("limits_unnamed_row.toml", sizing.limits, r"a \[\[spec\]\] row has no name"),
 ], ids=["no_corners-corners", "garbled-corners", "garbled-limits", "no_span_low-limits", "missing-corners",
-        "missing-limits"])
+        "missing-limits", "unnamed-limits"])
 def test_bad_limits_file_stops(case, reader, message):
     with pytest.raises(sizing.SizingError, match=message) as raised:
         reader(SIZING_CASES / case)

@@ -62,6 +62,8 @@ def ac_gap(folder, vc, r):
     top = vc[-1]
     gaps = []
     for drop in DROPS:
+        if not vc[0] <= top - float(drop) <= top:
+            raise BenchError(f"the sweep from {vc[0]:g} V does not reach VDD - {drop} V, where the ac run was made")
         data = read(Path(folder, f"hand_ac_{drop}.txt"), 2)
         r_ac = data[0, 1]
         r_dc = 1 / np.interp(top - float(drop), vc, 1 / r)

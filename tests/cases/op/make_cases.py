@@ -3,12 +3,13 @@
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-NAMES = ["vdd", "vc_v", "m15_id_ua"]
+NAMES = ["vdd", "vc_v", "m15_id_ua", "m15_vbs_mv"]
 
 # M15's current that the sizing designs at tt, 5 V, 27 C and VC = 4.5 V
 VDD = 5.0
 VC = 4.5
 DESIGN_UA = 1.49811
+VBS_MV = -0.0024
 ABOVE = 0.20
 
 
@@ -22,14 +23,15 @@ def row(values):
 
 def cases():
     """Each case's op_m15.txt, by folder name"""
-    good = [VDD, VC, DESIGN_UA]
+    good = [VDD, VC, DESIGN_UA, VBS_MV]
     return {
-        "plus_20pct": [header(NAMES), row([VDD, VC, DESIGN_UA * (1 + ABOVE)])],
-        "bad_length_mismatch": [header(NAMES), row(good[:2])],
-        "bad_not_numeric": [header(NAMES), row(good[:2] + [" 1.4981100O+00 "])],
-        "bad_nan": [header(NAMES), row(good[:2] + [float("nan")])],
-        "bad_missing_column": [header(NAMES[:2]), row(good[:2])],
-        "bad_extra_row": [header(NAMES), row(good), row([VDD, VC + 0.1, DESIGN_UA])],
+        "plus_20pct": [header(NAMES), row([VDD, VC, DESIGN_UA * (1 + ABOVE), VBS_MV])],
+        "bad_length_mismatch": [header(NAMES), row(good[:3])],
+        "bad_not_numeric": [header(NAMES), row(good[:2] + [" 1.4981100O+00 ", VBS_MV])],
+        "bad_nan": [header(NAMES), row(good[:2] + [float("nan"), VBS_MV])],
+        "bad_missing_column": [header(NAMES[:2] + NAMES[3:]), row(good[:2] + good[3:])],
+        "bad_no_body_column": [header(NAMES[:3]), row(good[:3])],
+        "bad_extra_row": [header(NAMES), row(good), row([VDD, VC + 0.1, DESIGN_UA, VBS_MV])],
     }
 
 

@@ -26,6 +26,7 @@ update `DESIGN_UA` in the script and rewrite the cases.
 | `bad_not_numeric` | `1.4981100O+00` for the current | stops |
 | `bad_nan` | `nan` for the current | stops |
 | `bad_missing_column` | no `m15_id_ua` column | stops |
+| `bad_no_body_column` | no `m15_vbs_mv` column | stops |
 | `bad_extra_row` | a second row at VC = 4.6 V | stops |
 
 A run folder without `op_m15.txt` is the test's own empty folder, so it has no

@@ -9,6 +9,7 @@ sizing stops with a `SizingError` that names it.
 | `limits_no_corners.toml` | spec rows without any `[[corner]]` entry | `corners` |
 | `limits_garbled.toml` | a string left open on line 5 | `corners`, `limits` |
 | `limits_no_span_low.toml` | one tt corner, no `span_low` row | `limits` |
+| `limits_unnamed_row.toml` | a `[[spec]]` row without a name | `limits` |
 | `sizes_missing_key.toml` | the committed sizes without `w15` | `load_sizes` |
 | `sizes_string_value.toml` | the committed sizes with `w1 = "3.95"` | `load_sizes` |
 
