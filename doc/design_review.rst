@@ -19,12 +19,15 @@ and the specification, with nothing simulated. Each of them was then simulated
 in a short study, described under `Second review cases`_, and the figures in
 those sections come from one run of that study on 2026-12-24.
 
-Most tests belong to parts that are not built yet, and such a row says so and
-names the part. The layout primitives library draws the common-centroid pair,
-in shared wells and across isolated p-wells, and the guard ring, which are
-signed off, and its GDS check judges their centroids, rings and dummies. Each R2
-case stays on the pending list until the part that must follow its rule is
-built.
+A test that belongs to a part not built yet is named in its row with that part.
+The layout primitives (pair, mirror, MiM array and guard ring) are signed off,
+and the library's GDS check judges their centroids, rings and dummies. The
+floating resistor has its sizing code, its xschem schematic and the tune, hand
+and operating-point benches, run by ``signoff run signoff/floating_resistor.toml``
+on the schematic at the five corners. Its linearity, offset and port-mismatch
+benches, its layout and its model are not built yet. A case of the second review
+whose rule is not yet followed by a built part stays on the pending list as the
+specification row it concerns.
 
 Findings
 --------
@@ -44,9 +47,14 @@ Findings
      - blocking
      - The bias pairs M3/M4 and M5/M6 are equal in size, and the headroom
        equation is written for 1:1.
-     - Not built yet: the unit test of the sizing code that compares R_hand
-       with a schematic simulation at tt, and the hand row of the floating
-       resistor benches. R2-4 adds a check across corners.
+     - The hand row (``hand.r_error_pct``, ±15% at tt) of
+       ``signoff/floating_resistor.toml``, which compares R_hand of the sizing
+       code with the schematic at the 50 kOhm setting: -1.71% at tt, and -0.99%
+       to -3.44% at the other corners (stretch row ``hand_every_corner``), in
+       the run of 2026-12-25. ``tests/test_sizing.py`` checks the sizing's K and
+       threshold at tt against a hand figure and ``tests/test_schematic.py``
+       checks that the schematic carries the sizing's sizes, with M3 to M6
+       equal. R2-4 adds the check across corners.
    * - O2
      - M15 in the substrate has a threshold near 1.7 V at its source voltage,
        so R stops near 26 kOhm and span_high fails at every corner. Its bias
@@ -55,9 +63,14 @@ Findings
      - M15 sits in its own isolated p-well with its body at its source and the
        channel length of M1 and M2. It carries a small defined sink current,
        and Vov15 is part of the hand equation.
-     - Not built yet: the tune bench of the floating resistor at ff, which
-       must reach 100 kOhm at VC = VDD, and an operating-point assertion on
-       the body and drain current of M15 in the schematic.
+     - The project rows ``top_reach`` (``tune.r_vdd_kohm`` at least 100 at every
+       corner, 131.6 kOhm at ff), ``m15_body`` (``op.m15_vbs_mv`` within ±1 mV)
+       and ``m15_bias`` (``op.m15_id_error_pct``, the simulated current of M15
+       against the sizing's design, within ±10%: -0.03% at worst) of
+       ``signoff/floating_resistor.toml``, run on the schematic on 2026-12-25.
+       ``tests/test_schematic.py`` asserts that the bodies of M1, M2 and M15 sit
+       at their sources, and ``tests/test_op_post.py`` that a current 20%
+       above the design reads +20%.
    * - O3
      - At ss, 4.5 V, 70 C, the 50 kOhm setting and +0.5 V, M2 has less drain
        voltage than overdrive, and the linearity deviation is 3.4% (2.2% at
@@ -65,9 +78,11 @@ Findings
      - serious
      - The sizing code checks the drain headroom of M1 and M2 at every corner
        and sizes the mirror diodes M7 and M11 for a low source-gate voltage.
-     - Not built yet: the linearity bench at ss and fs, and an operating-point
-       assertion that VDS exceeds VDSAT for M1 and M2 at ±0.5 V at every
-       corner. R2-2 extends both to one port held.
+     - ``make sizing`` prints the drain margin of M2 at +0.5 V with Y held at
+       every corner and names each corner where it is negative (-0.13 V at tt
+       and -0.54 V at ss at 50 kOhm). Not built yet: the linearity bench at ss
+       and fs, and an operating-point assertion that VDS exceeds VDSAT for M1
+       and M2 at ±0.5 V at every corner. R2-2 extends both to one port held.
    * - O4
      - About 0.1 uA flows at VX = VY because the mirror drain voltages differ.
        This gives -4.7 mV to -6.1 mV of offset before mismatch and a nominal
@@ -107,7 +122,9 @@ Findings
        ``tests/test_tune_post.py``. Synthetic currents with e = 2% and
        a = 1.25 V pass the slope condition and are then rejected by the port
        condition of R2-1 (2.9% at +0.5 V). With e = 1% they are counted, and
-       slopes 3% apart are not. Not built yet: the deck of the tune bench.
+       slopes 3% apart are not. The tune bench of
+       ``signoff/floating_resistor.toml`` applies the same conditions at every
+       corner on the schematic.
    * - L2
      - A check phrased over "every device" or "every ring" passes when it
        finds nothing, so an empty cell, an unflattened pair or a cut ring
@@ -134,8 +151,9 @@ Findings
      - The mirror fault names the port-mismatch row that a run shows it
        breaks (a device in the chain that copies the current of M1 shows at
        -0.5 V). The supply current is taken from the VC sweep, as in B2.
-     - Not built yet: the mirror fault of the floating resistor, named after
-       a schematic run, and the tune bench at ff (B2).
+     - The tune bench takes the supply current over the whole VC sweep in all
+       three drives (B2). Not built yet: the mirror fault of the floating
+       resistor, named after a schematic run.
    * - B1
      - Linearity needs a of about 0.45 V or more at 50 kOhm when cold, and K
        falls by a factor of 1.5 from 0 C to 70 C. The 25 kOhm end then needs
@@ -150,8 +168,11 @@ Findings
        limit is eased.
      - The width sweep in "Floating resistor tile: architecture, The
        contradiction to design against" shows no width of M1 and M2 closing
-       both rows. Not built yet: the joint report of the sizing code, and the
-       tune and linearity benches at every corner.
+       both rows. ``make sizing`` prints the span and linearity inequalities of
+       every corner together, and the tune bench measures span_low on the
+       schematic (20.3 kOhm at ff, 27.5 kOhm to 40.5 kOhm at the others, in the
+       run of 2026-12-25). Not built yet: the linearity bench and the three
+       recorded attempts.
    * - B2
      - Near VC = 0 the gates of M1 and M2 are pulled towards VDD. At ff, with
        the K that the span needs, the estimate is 178 uA against 150 uA.
@@ -159,8 +180,11 @@ Findings
      - Supply current is a constraint of the sizing code, modelled at VC = 0,
        and the control range or the bias devices limit the gate drive there
        if needed.
-     - Not built yet: the tune bench of the floating resistor at ff, which
-       reports tune.idd_max_ua over the whole VC sweep.
+     - The supply_current row of ``signoff/floating_resistor.toml``, with
+       ``tune.idd_max_ua`` over the whole VC sweep and every drive: 132.7 uA at
+       ff in the run of 2026-12-25, met on the schematic. The sizing code models
+       the supply at VC = 0 in the balanced drive and with one port held, and
+       gives 125 uA at ff.
    * - B3
      - Both mirror chains carry the same gain error, so the port mismatch
        never falls below it. At ff the output devices see 4.3 V against 1.2 V
@@ -170,8 +194,14 @@ Findings
      - The drain voltages of each mirror are balanced (or cascodes are used
        in a rival variant) instead of lengthening it, and area is a
        constraint of the sizing code.
-     - Not built yet: the port-mismatch benches at ff and ss, and the area
-       row from LVS of the floating resistor layout.
+     - The sizing code widens the NMOS mirror diodes M9 and M13 (1.15/18) so
+       that the channel-length errors of the two mirrors in each chain cancel
+       at 50 kOhm and +0.5 V at tt, and prints an area estimate (18,200 um2)
+       from the library's own primitives. The tune bench's port condition
+       shows the result at every corner: span_high reaches 121 kOhm at tt but
+       only 68.8 kOhm at ff (run of 2026-12-25). Not built yet: the
+       port-mismatch benches at ff and ss, and the area row from LVS of the
+       floating resistor layout.
    * - B4
      - 150 Monte Carlo runs, the fault repeats and about 40 nominal runs do
        not fit in 7,200 core-seconds when every operating point is its own
@@ -180,8 +210,11 @@ Findings
      - Each bench is one deck that sweeps inside ngspice, each fault entry
        simulates only its own row, and CI prints the time of each stage. The
        study under `Second review cases`_ follows the same pattern.
-     - Not built yet: the stage times printed by the CI script, with the
-       share of the Monte Carlo benches.
+     - ``.ci/run`` prints the time of each stage and ``make signoff`` the time
+       of each configuration. The tune, hand and operating-point benches are
+       each one deck that sweeps inside ngspice, one process for each corner.
+       No Monte Carlo bench of the floating resistor is built yet, so its share
+       is not measured.
    * - R2-1
      - The circuit is symmetric under swapping X and Y, so the resistances
        seen at X and at Y are equal and the 2% condition can never reject a
@@ -192,7 +225,8 @@ Findings
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 1
        (tt, 5.0 V, 27 C), and the unit case ``port_mismatch_6pct`` of
        ``tests/test_tune_post.py`` (equal slopes, 6% port mismatch, not
-       counted). Not built yet: the deck of the tune bench.
+       counted), and the tune bench of ``signoff/floating_resistor.toml``, which
+       applies the rule in all three drives.
    * - R2-2
      - Every row drives X and Y balanced about VDD/2. Holding one port at
        VDD/2 and moving the other by 0.5 V raises the source of the
@@ -202,8 +236,9 @@ Findings
        Linearity and port mismatch are also run in that drive, at the same
        limits, and the headroom check of the sizing code uses it.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 2
-       (ss, 4.5 V, 70 C). Not built yet: the linearity and port-mismatch
-       benches and the sizing code of the floating resistor.
+       (ss, 4.5 V, 70 C). The sizing code checks the drain headroom with Y held
+       at VDD/2 (``make sizing``). Not built yet: the linearity and
+       port-mismatch benches.
    * - R2-3
      - At 100 kOhm and 0 C the bias devices M3 and M5 run below threshold, so
        the gates of M1 and M2 follow the ports only up to a few kHz. The
@@ -213,8 +248,10 @@ Findings
      - The filter bench runs at 25, 50 and 100 kOhm with stated capacitors
        and a stated highest cutoff, on the schematic before sizing closes.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 3
-       (sf, 4.5 V, 0 C). Not built yet: the Sallen-Key system bench and the
-       admittance bench of the floating resistor.
+       (sf, 4.5 V, 0 C). ``signoff/floating_resistor.toml`` states the
+       capacitors (0.9 nF and 0.45 nF, highest cutoff 10 kHz) and holds the
+       project row ``bias_speed``, at least 100 kHz. Not built yet: the
+       Sallen-Key system bench and the admittance bench.
    * - R2-4
      - A bias pair ratio N above 1 brings the thresholds back into R. Every
        corner row searches for its own setting and the hand and model rows
@@ -223,8 +260,11 @@ Findings
      - N stays 1 and is not a sizing lever. A check at sf and fs at one fixed
        VDD - VC requires R to follow 1/K.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 4
-       (sf and fs, 4.5 V, 27 C). Not built yet: the sizing code and the tune
-       bench of the floating resistor.
+       (sf and fs, 4.5 V, 27 C), and the project row
+       ``threshold_independence`` of ``signoff/floating_resistor.toml``
+       (``tune.r_ratio_error_pct`` within ±2%, -0.37% on the schematic on
+       2026-12-25). ``tests/test_ratio_post.py`` widens M3 and M5 four times and
+       reads +47%.
 
 Second review cases
 -------------------

@@ -291,29 +291,43 @@ def bisect(function, low, high, steps=80):
 
 
 def supply_at_zero(kit):
-    """Supply current at VC = 0 and VX = VY = VDD/2, where M1 and M2 are driven hardest"""
-    vdd, vx = kit.corner.vdd, kit.corner.vdd / 2
+    """Supply current at VC = 0, where M1 and M2 are driven hardest, in the worst of the port drives
+
+    The drives are both ports at VDD/2, and one port held at VDD/2 with the other 0.5 V below it,
+    which lowers the sources of the port devices under gates that follow the other port.
+    """
+    vdd = kit.corner.vdd
     k3 = kit.k3
     # M15 is off, so M16 pulls the shifted control down to its own threshold
     vcs = kit.vtp16
     vsg3 = vdd - vcs
 
-    def bias(v2):
-        return square_law(k3, vsg3 - kit.vtp3, vdd - v2) - square_law(k3, v2 - vx - kit.vtp3, vdd)
-    v2 = bisect(bias, vx + kit.vtp3, vdd)
-    i3 = square_law(k3, v2 - vx - kit.vtp3, vdd)
+    def follower(port):
+        """Gate voltage that M3 and M4 set one source-gate voltage above a port, and their current"""
+        def bias(gate):
+            return square_law(k3, vsg3 - kit.vtp3, vdd - gate) - square_law(k3, gate - port - kit.vtp3, vdd)
+        gate = bisect(bias, port + kit.vtp3, vdd)
+        return gate, square_law(k3, gate - port - kit.vtp3, vdd)
 
-    # M1's drain sits one diode below VDD, and the diode carries M1's own current
-    vov1 = v2 - vx - kit.vt1
-    if vov1 <= 0:
-        return 2 * i3
+    def port_current(gate, source):
+        """Current of a port device whose drain sits one mirror diode below VDD"""
+        vov = gate - source - kit.vt1
+        if vov <= 0:
+            return 0.0
 
-    def port(amps):
-        return square_law(kit.k1, vov1, vdd - kit.curves["p_diode"].volts_at(amps) - vx) - amps
-    top = kit.k1 / 2 * vov1 ** 2
-    i1 = bisect(port, kit.curves["p_diode"].amps[1], min(top, kit.curves["p_diode"].amps[-2]))
-    return 4 * i1 + 2 * i3 + kit.curves["p16"].amps_at(vcs)
+        def excess(amps):
+            return square_law(kit.k1, vov, vdd - kit.curves["p_diode"].volts_at(amps) - source) - amps
+        top = kit.k1 / 2 * vov ** 2
+        return bisect(excess, kit.curves["p_diode"].amps[1], min(top, kit.curves["p_diode"].amps[-2]))
 
+    worst = 0.0
+    for vx, vy in ((vdd / 2, vdd / 2), (vdd / 2, vdd / 2 - DESIGN["u_max"])):
+        # M1 sits at X under the gate that follows Y, and M2 the other way round
+        g1, i5 = follower(vy)
+        g2, i3 = follower(vx)
+        i1, i2 = port_current(g1, vx), port_current(g2, vy)
+        worst = max(worst, 2 * (i1 + i2) + i3 + i5 + kit.curves["p16"].amps_at(vcs))
+    return worst
 
 
 def area_estimate(sizes):

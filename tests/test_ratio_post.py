@@ -59,7 +59,9 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_broken_netlist_fails(tmp_path, schematic):
-    (tmp_path / "cells.spice").write_text(schematic.replace("floating_resistor", "nokit_cell", 1))
+    broken = schematic.replace(".subckt floating_resistor", ".subckt nokit_cell", 1)
+    assert broken != schematic
+    (tmp_path / "cells.spice").write_text(broken)
     result = run(tmp_path)
     assert result.returncode == 1
     assert "failed" in result.stderr and "r_ratio" not in result.stdout
