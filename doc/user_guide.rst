@@ -793,11 +793,124 @@ the supply, the temperature and the cell.
      - ±0.5
      - ``tune_x_held_U.txt``
 
+The post script ``tune.py`` reads these files (see Floating resistor benches).
 ``tests/test_schematic.py`` reads both netlists. It checks the port order, the
 16 devices with their pins and models, the isolated bodies of M1, M2 and M15,
 a length of 0.5 um or more on every device and the absence of any ideal
 element, and it runs the tune deck at tt with the cell netlist included, where
 each of the eight files must hold 501 rows.
+
+Sizing the floating resistor
+----------------------------
+
+``python3 -m outline_cells.sizing`` (or ``make sizing``) sizes the floating
+resistor from the kit's operating point. For each corner of the specification it
+runs one ngspice deck of device sweeps on the kit's models: M1 and M15 with the
+body at the source, a bias-pair pfet with its body at its source, the PMOS and
+NMOS mirror devices diode-connected and at 1.5 V and 3.5 V of drain, and M16.
+The threshold and K of a device come from the tangent of the square root of its
+drain current at its steepest point. The design's own choices are kept in
+``DESIGN`` in ``outline_cells/sizing.py``, and the sizes follow from them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Devices
+     - W/L (um)
+     - Chosen so that
+   * - M1, M2
+     - 3.95/17
+     - K = 1/(2 R a) gives a = 0.5 V at 50 kOhm at tt, W rounded down so that a
+       stays at or above 0.5 V
+   * - M3 to M6
+     - 2/20
+     - the bias pairs are equal (N = 1), so no threshold returns into R
+   * - M7, M8, M11, M12
+     - 30/18
+     - a design choice, with the drain margin of M1 and M2 reported
+   * - M9, M10, M13, M14
+     - 1.15/18
+     - the channel-length errors of the PMOS and NMOS mirror in each chain
+       cancel at 50 kOhm and +0.5 V at tt
+   * - M15
+     - 39/17
+     - R reaches 125 kOhm at VC = VDD at every corner, with M15 at the length of
+       M1 and M2 so that its threshold cancels theirs
+   * - M16
+     - 0.42/20
+     - the gate at VSS and the longest channel the kit's models bin, which
+       biases M15 with 0.3 uA to 3.4 uA
+
+For every corner the sizing prints K, the thresholds, R at VC = VDD and the
+supply current at VC = 0, and for 25, 50 and 100 kOhm the overdrive a, the VC
+that gives it from a = VDD - VC + Vov15, R_hand, the saturation margin of M3
+with X at VDD/2 + 0.5 V, the drain margin of M2 at +0.5 V with Y held at VDD/2,
+the margin of the output sink M14, the bias-pair current and M15's current. It
+then names every inequality that fails, and ends with their number. A failed
+inequality is reported, not a reason to stop, because the specification's rows
+judge the design. A corner the specification lacks, a device the sizing does
+not know and a failed ngspice run stop it with a message and exit code 2.
+
+``--write floating_resistor/sizing.toml`` writes the chosen sizes, which are
+committed. The schematic must carry exactly these sizes
+(``tests/test_schematic.py``), and the committed file must equal what the
+sizing chooses now (``tests/test_sizing.py``). After you change ``DESIGN``, you
+rewrite the file and edit the schematic's ``W`` and ``L`` to match. The sizing
+also estimates the layout's area by drawing each matched group with the
+library's own pair and mirror at these sizes and adding 30% for wiring.
+
+Floating resistor benches
+-------------------------
+
+Each bench is an xschem testbench in ``floating_resistor/tb/`` whose control
+block sweeps inside ngspice, so a corner costs one ngspice process, and whose
+post script reads the files the deck wrote and prints the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Bench
+     - Figures
+   * - ``tune``
+     - VC from 0 V to VDD in the three drives. ``tune.py`` prints
+       ``r_min_kohm`` and ``r_max_kohm`` over the counted points,
+       ``idd_max_ua`` over every point, ``points_counted`` and ``r_vdd_kohm``
+       (R at VC = VDD). ``ratio.py`` adds, at tt only, R at sf over R at fs at
+       4.5 V, 27 C and VDD - VC = 0.35 V against K of M1 at fs over K at sf
+       (``r_ratio_error_pct``), from its own two runs of the netlist that
+       sign-off simulated.
+   * - ``hand``
+     - VC over its upper 2 V in 2 mV steps with both ports moved by ±0.05 V,
+       and an ac analysis with X and Y driven in antiphase at VC = VDD - 1 V,
+       VDD - 0.5 V and VDD - 0.25 V. ``hand.py`` finds the highest VC where R
+       falls through 50 kOhm, interpolating in conductance, and prints
+       ``r_error_pct``, 100 (R_hand / 50 kOhm - 1) with R_hand from the sizing
+       at that VC, and ``r_ac_gap_pct``, the largest gap between the ac
+       resistance and the dc slope.
+   * - ``op``
+     - One operating point at VC = VDD - 0.5 V with both ports at VDD/2.
+       ``op.py`` prints M15's body-source voltage and its current against the
+       current that the sizing designs at that VC.
+
+A point of the VC sweep counts towards the span when the small-signal
+resistances seen at X and at Y, each from its port currents at ±0.1 V, agree
+within 2%, and I_X and I_Y agree within 2% at +0.5 V and, separately, at -0.5 V,
+in each of the three drives. R at a point is the mean of the two resistances.
+When no point counts, ``r_min_kohm`` and ``r_max_kohm`` are left out, so the span
+rows fail as unmeasured. A missing or garbled file stops every post script with
+a message and a non-zero exit, and no figure is printed.
+
+``signoff/floating_resistor.toml`` includes the locked limits and adds the
+project's rows: ``bias_speed`` and ``threshold_independence`` from the second
+review, ``top_reach`` (R at VC = VDD at least 100 kOhm), ``m15_body`` (within
+±1 mV) and ``m15_bias`` (within ±10%), and a stretch row that prints the hand
+error at every corner. The cell has no layout yet, so every row is judged on
+the schematic and also stands open for the layout. ``make signoff`` runs both
+configurations and then prints every figure of every bench at each corner.
+The measured figures and their comparison with the sizing are on the page
+"Floating resistor results".
 
 Open items
 ----------
@@ -819,3 +932,13 @@ That adds about 8 fF per unit between each top plate and ``BOT`` alike in both
 groups, so the ratio is not changed, but with the wiring the extracted
 capacitances read about 6% above those of the schematic (874.65 fF against
 824.18 fF for A at tt).
+
+The floating resistor's span rows are missed on the schematic: the lowest
+counted R is 27.5 kOhm to 40.5 kOhm at every corner but ff, and the highest is
+68.8 kOhm at ff. Both stand in ``signoff/pending`` with their figures until the
+sizing is closed. The sizing models the supply current at VC = 0 only, where
+the benches find its peak. The cell netlist that sign-off simulates is in the
+kit's LVS format without junction areas, so ac and transient benches on the
+schematic see no junction capacitance. The operating-point bench reads M15 by
+its device name, which the extracted netlist will not keep.
+

@@ -14,7 +14,7 @@ SIZING_CASES = CASES / "sizing"
 TT = sizing.Corner("tt", "tt", 5.0, 27.0)
 SIGNOFF = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "5", "SIGNOFF_TEMP": "27"}
 
-# Square law of M1 at tt, by hand
+# Square law of M1 at tt, as a hand calculation
 KP_N = 86e-6
 VT_N = 0.77
 
@@ -154,7 +154,7 @@ def test_snap(value, up, snapped):
 def test_characterise_tt_against_hand(tt_kit):
     sizes = sizing.load_sizes(ROOT / sizing.CHOSEN)
     k_hand = KP_N * sizes["w1"] / sizes["l1"]
-    print(f"K {tt_kit.k1 * 1e6:.2f} uA/V2 against {k_hand * 1e6:.2f} by hand, VTn {tt_kit.vt1:.3f} V against {VT_N} V")
+    print(f"K {tt_kit.k1 * 1e6:.2f} uA/V2 against {k_hand * 1e6:.2f} from the square law, VTn {tt_kit.vt1:.3f} V against {VT_N} V")
     assert tt_kit.k1 == pytest.approx(k_hand, rel=0.15)
     assert tt_kit.vt1 == pytest.approx(VT_N, abs=0.1)
 

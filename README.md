@@ -14,8 +14,11 @@ with dummies (in a shared well or across isolated p-wells on deep n-well), the
 interdigitated current mirror of any integer ratio and the MiM unit-capacitor
 array in a ring of dummy units. Its own GDS check reads each built layout and
 judges the centroids of devices and capacitor groups, closed guard rings and the
-dummies at the row and column ends. The floating resistor's schematic, symbol
-and tuning testbench are drawn in xschem, and its layout is not built yet.
+dummies at the row and column ends. The floating resistor is sized from the
+kit's operating point by `outline_cells.sizing`, drawn in xschem with its
+symbol, and judged on the schematic at five corners by its tune, hand and
+operating-point benches. Its linearity, offset and port-mismatch benches and its
+layout are not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
@@ -33,12 +36,15 @@ You build every layout and netlist into `build/` with
     make
 
 and you run the unit tests, the library's GDS check on every built primitive
-(`make check`) and `signoff run` on every configuration with
+(`make check`), the floating resistor's sizing report (`make sizing`) and
+`signoff run` on every configuration with
 
     make test
 
 `make netlists` writes only the xschem netlists of the floating resistor and
 its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
+`make doc/floating_resistor_tune.svg` redraws the plot of R against VC from the
+last sign-off run.
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
 Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror. `.ci/run` is the CI job. It installs what it needs,
 runs both commands above and prints the open items and the time of each stage.
@@ -53,7 +59,10 @@ runs both commands above and prints the open items and the time of each stage.
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `studies/` | short simulation studies of the plan |
 | `tests/` | unit tests, with inputs written here in `cases/` and planted faults in `faults/` |
-| `doc/` | the user guide and the design review table |
+| `tools/` | bench timings, the figure table printed after sign-off, and the tuning plot |
+| `doc/` | the user guide, the floating resistor's results and the design review table |
 
-The user guide is `doc/user_guide.rst`, and `doc/design_review.rst` gives every
-finding of the design review with the test or run that must catch it.
+The user guide is `doc/user_guide.rst`, `doc/floating_resistor_results.rst`
+compares the sizing with the benches at every corner, and
+`doc/design_review.rst` gives every finding of the design review with the test
+or run that must catch it.

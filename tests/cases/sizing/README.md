@@ -1,6 +1,6 @@
 # Sizing cases
 
-These small files are written by hand. Each one breaks exactly one thing that
+These small files have no generator. Each one breaks exactly one thing that
 `outline_cells/sizing.py` reads, and `tests/test_sizing.py` asserts that the
 sizing stops with a `SizingError` that names it.
 
