@@ -508,6 +508,24 @@ def corner_from_env(environ=os.environ):
         raise SizingError(f"a SIGNOFF_ variable is not a number: {error}") from None
 
 
+def run_post(name, figures, errors, argv=sys.argv):
+    """A bench's post script: characterise the run's corner, compute its figures and print them"""
+    folder = os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else None)
+    if not folder:
+        print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        sizes = load_sizes()
+        print(f"{name}: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+        results = figures(folder, characterise(corner_from_env(), sizes), sizes["w15"])
+    except (SizingError, errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in results.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m outline_cells.sizing",
                                      description="size the floating resistor from the kit's operating point")

@@ -194,3 +194,11 @@ def test_report_names_failures(designed):
     for setting in sizing.SETTINGS:
         rows = [line for line in lines if re.match(rf"\s+{setting / 1e3:g}\s+-?\d+\.\d{{3}}\s", line)]
         assert len(rows) == 1, setting
+
+
+def test_run_post_without_folder_gives_usage(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code = sizing.run_post("hand", lambda folder, kit, w15: {}, RuntimeError, argv=["hand.py"])
+    output = capsys.readouterr()
+    print(output.err)
+    assert code == 2 and "give the run folder" in output.err and output.out == ""

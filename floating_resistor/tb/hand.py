@@ -1,6 +1,5 @@
 """Hand bench: simulated R at the 50 kOhm setting against the sizing's hand equation"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -88,21 +87,7 @@ def figures(folder, kit, w15):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        print("hand: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        sizes = sizing.load_sizes()
-        print(f"hand: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
-        kit = sizing.characterise(sizing.corner_from_env(), sizes)
-        results = figures(folder, kit, sizes["w15"])
-    except (BenchError, sizing.SizingError) as error:
-        print(f"hand: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return sizing.run_post("hand", figures, BenchError)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Operating-point bench: M15's current against the sizing's design"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -48,20 +47,7 @@ def figures(folder, kit, w15):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        print("op: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        sizes = sizing.load_sizes()
-        print(f"op: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
-        results = figures(folder, sizing.characterise(sizing.corner_from_env(), sizes), sizes["w15"])
-    except (BenchError, sizing.SizingError) as error:
-        print(f"op: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return sizing.run_post("op", figures, BenchError)
 
 
 if __name__ == "__main__":
