@@ -416,7 +416,7 @@ def study(kit, sizes, bounds):
         # M3 saturates while VDD - v2 exceeds its overdrive; X highest with Y held
         vx_high = vdd / 2 + u
         m3 = (vdd - (vx_high + a + kit.vt1)) - (a + kit.vt1 - kit.vtp3)
-        # M2 at +u with Y held at VDD/2 carries K/2 (a + u)^2 from the diode M11
+        # M2 at +u with Y held at VDD/2 carries K/2 (a + u)^2 from the diode M11; M1 at -u with X held is its mirror image
         amps = kit.k1 / 2 * (a + u) ** 2
         try:
             drain = vdd - kit.curves["p_diode"].volts_at(amps) - vdd / 2 - (a + u)
@@ -436,7 +436,7 @@ def study(kit, sizes, bounds):
         if m3 < 0:
             fails.append(f"M3 headroom at {name}: a = {a:.2f} V puts M3 {-m3:.2f} V into triode with X at VDD/2 + {u:g} V")
         if drain < 0:
-            fails.append(f"M2 drain headroom at {name}, +{u:g} V with Y held: {drain:.2f} V")
+            fails.append(f"M2 drain headroom at {name}, +{u:g} V with Y held (and M1 at -{u:g} V with X held): {drain:.2f} V")
         if sink < 0:
             fails.append(f"sink headroom of M14 at {name}: {sink:.2f} V")
     a_mid = figures["settings"][DESIGN["r_mid"]]["a"]
@@ -468,10 +468,10 @@ def report(sizes, kits, chosen, bounds, out=print):
         out(f"corner {name} ({c.process}, {c.vdd:g} V, {c.temp:g} C): K {figures['k_ua']:.2f} uA/V2, VTn {figures['vt1']:.3f} V, "
             f"VT15 - VTn {figures['vt15_gap_mv']:+.0f} mV, VTp {figures['vtp']:.3f} V, R at VC = VDD {figures['r_top_kohm']:.0f} kOhm, "
             f"supply at VC = 0 {figures['idd_ua']:.0f} uA")
-        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  M3 margin (V)  M2 drain margin (V)  sink margin (V)  bias pair (uA)  M15 (uA)")
+        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  M3 margin (V)  M1, M2 drain margin (V)  sink margin (V)  bias pair (uA)  M15 (uA)")
         for r, s in figures["settings"].items():
             out(f"  {r / 1e3:8.0f} {s['a']:7.3f} {s['vc']:7.3f} {s['vov15']:10.3f} {s['r_hand'] / 1e3:14.1f} "
-                f"{s['m3_margin']:14.2f} {s['drain_margin']:20.2f} {s['sink_margin']:16.2f} {s['bias_ua']:15.3f} {s['i16_ua']:9.3f}")
+                f"{s['m3_margin']:14.2f} {s['drain_margin']:24.2f} {s['sink_margin']:16.2f} {s['bias_ua']:15.3f} {s['i16_ua']:9.3f}")
         for fail in fails:
             out(f"  fails {fail}")
         broken += [f"{name}: {fail}" for fail in fails]
