@@ -67,6 +67,16 @@ def statements(text):
     return joined
 
 
+def sources_in(lines, names):
+    """Nodes and value of each named source among a deck's statements"""
+    found = {}
+    for line in lines:
+        words = line.split(maxsplit=3)
+        if words[0] in names:
+            found[words[0]] = (words[1], words[2], re.sub(r"\s+", " ", words[3]))
+    return found
+
+
 def read_cell(text):
     """Ports, devices and stray lines of the floating_resistor subcircuit"""
     cell = {"ports": None, "devices": {}, "stray": [], "subckts": 0}
@@ -193,11 +203,7 @@ def test_tune_deck_sources_and_dut():
     lines = statements(text)
 
     # find the four sources and the title
-    found = {}
-    for line in lines:
-        words = line.split(maxsplit=3)
-        if words[0] in SOURCES:
-            found[words[0]] = (words[1], words[2], re.sub(r"\s+", " ", words[3]))
+    found = sources_in(lines, SOURCES)
     print(found)
     assert found == SOURCES
     assert text.splitlines()[0].startswith("*"), "the deck must begin with a title line"
@@ -272,11 +278,7 @@ def test_sizes_are_the_sizings():
 ])
 def test_other_decks_sources_and_files(bench, sources):
     lines = statements(built(ROOT / "build" / "tb" / f"{bench}.spice"))
-    found = {}
-    for line in lines:
-        words = line.split(maxsplit=3)
-        if words[0] in sources:
-            found[words[0]] = (words[1], words[2], re.sub(r"\s+", " ", words[3]))
+    found = sources_in(lines, sources)
     print(found)
     assert found == sources
     control = lines[lines.index(".control"):lines.index(".endc")]

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "floating_resistor" / "tb"))
+import tune  # noqa: E402
+
 RUNS = "build/signoff/floating_resistor/spec/tune"
 COLOURS = {"tt": "#1f5fa8", "ss": "#b03a2e", "ff": "#2e8b57", "sf": "#8e6c00", "fs": "#6c3483"}
 WIDTH, HEIGHT = 640, 420
@@ -14,15 +17,10 @@ R_TOP = 300.0
 
 
 def curve(folder):
-    """VC and R in kOhm from the balanced sweeps at +-0.1 V"""
-    plus = np.loadtxt(Path(folder, "tune_balanced_0.1.txt"), skiprows=1, ndmin=2)
-    minus = np.loadtxt(Path(folder, "tune_balanced_-0.1.txt"), skiprows=1, ndmin=2)
-    if plus.shape != minus.shape or plus.shape[1] != 4:
-        raise ValueError(f"{folder}: the balanced sweeps differ or lack columns")
-    with np.errstate(divide="ignore"):
-        r_x = 0.2 / (plus[:, 1] - minus[:, 1])
-        r_y = 0.2 / (plus[:, 2] - minus[:, 2])
-    return plus[:, 0], (r_x + r_y) / 2e3
+    """VC and R in kOhm, the mean of the resistances seen at X and at Y, as the tune post reads them"""
+    run = tune.read_run(str(folder))
+    r_x, r_y = tune.slopes(run)
+    return run[tune.file_name("balanced", "0.1")][:, 0], (r_x + r_y) / 2e3
 
 
 def svg(curves, vc_top):
@@ -72,7 +70,7 @@ def main(argv=None):
         print(f"plot_tune: reading {folder}", flush=True)
         try:
             curves[name] = curve(folder)
-        except (OSError, ValueError) as error:
+        except tune.TuneError as error:
             print(f"plot_tune: {error}", file=sys.stderr)
             return 1
     vc_top = max(float(vc[-1]) for vc, _ in curves.values())
