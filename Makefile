@@ -54,7 +54,8 @@ endef
 build/netlist/floating_resistor.spice: $(CELL_SCHEMATIC)
 	$(call xschem_netlist,$(XSCHEM_TCL); set lvs_netlist 1)
 
-build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC)
+# Every bench copies the setting search in, so it rebuilds with it
+build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC) floating_resistor/tb/setting.spice
 	$(call xschem_netlist,$(XSCHEM_TCL))
 
 # Draw the schematic on a white sheet for the user guide. The picture is

@@ -9,6 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from outline_cells import sizing  # noqa: E402
 
 
+DRIVES = ("balanced", "y_held", "x_held")
+
+
 class BenchError(RuntimeError):
     """The bench's output is missing or unreadable"""
 
@@ -33,7 +36,24 @@ def read_named(path):
     return dict(zip(names, values))
 
 
+def drain_margins(folder):
+    """VDS - VDSAT in mV of M1 and M2 at VX - VY = +-0.5 V in each drive, and the least of them"""
+    result = {}
+    for drive in DRIVES:
+        for sense, step in (("pos", "0.5"), ("neg", "-0.5")):
+            row = read_named(Path(folder, f"op_{drive}_{step}.txt"))
+            for device in ("m1", "m2"):
+                missing = [name for name in (f"{device}_vds", f"{device}_vdsat") if name not in row]
+                if missing:
+                    raise BenchError(f"op_{drive}_{step}.txt has no column {', '.join(missing)}")
+                result[f"{device}_margin_{drive}_{sense}_mv"] = 1e3 * (row[f"{device}_vds"] - row[f"{device}_vdsat"])
+    least = min(result, key=result.get)
+    return {"drain_margin_mv": result[least], **result}, least
+
+
 def figures(folder, kit, w15):
+    margins, least = drain_margins(folder)
+    print(f"op: the least drain margin is {least}")
     row = read_named(Path(folder, "op_m15.txt"))
     for name in ("vc_v", "m15_id_ua", "m15_vbs_mv"):
         if name not in row:
@@ -43,7 +63,7 @@ def figures(folder, kit, w15):
     if designed_ua <= 0:
         raise BenchError(f"the sizing gives M15 no current at VC = {row['vc_v']:g} V")
     return {"m15_vbs_mv": row["m15_vbs_mv"], "m15_id_ua": row["m15_id_ua"], "m15_id_design_ua": designed_ua,
-            "m15_id_error_pct": 100 * (row["m15_id_ua"] / designed_ua - 1)}
+            "m15_id_error_pct": 100 * (row["m15_id_ua"] / designed_ua - 1), **margins}
 
 
 def main():

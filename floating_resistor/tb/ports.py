@@ -1,0 +1,63 @@
+"""Port-mismatch bench post script"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lin  # noqa: E402
+import setting  # noqa: E402
+import tune  # noqa: E402
+
+U = 0.5
+GRID_TOLERANCE = 1e-6
+
+
+class PortsError(RuntimeError):
+    """The run has no point at +-0.5 V or no current there"""
+
+
+def mismatch(u, i_x, i_y, at):
+    """100 (I_X - I_Y) / I_X at VX - VY = at"""
+    index = np.flatnonzero(np.abs(u - at) < GRID_TOLERANCE)
+    if index.size != 1:
+        raise PortsError(f"the run has no single point at VX - VY = {at:g} V")
+    k = index[0]
+    if i_x[k] == 0:
+        raise PortsError(f"I_X is zero at VX - VY = {at:g} V")
+    return 100 * (i_x[k] - i_y[k]) / i_x[k]
+
+
+def figures(folder):
+    setting.read(folder, 50)
+    result = {}
+    for drive in lin.DRIVES:
+        u, i_x, i_y = lin.read_sweep(Path(folder, f"ports_{drive}.txt"), least=2)
+        result[f"mismatch_{drive}_pos_pct"] = mismatch(u, i_x, i_y, U)
+        result[f"mismatch_{drive}_neg_pct"] = mismatch(u, i_x, i_y, -U)
+    worst = {sense: lin.worst([value for name, value in result.items() if name.endswith(f"_{sense}_pct")])
+             for sense in ("pos", "neg")}
+    return {"mismatch_pos_pct": worst["pos"], "mismatch_neg_pct": worst["neg"], **result}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
+    if not folder:
+        print("ports: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    print(f"ports: reading the runs of {folder}", flush=True)
+    try:
+        result = figures(folder)
+    except (PortsError, lin.LinError, setting.SettingError) as error:
+        print(f"ports: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {tune.format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

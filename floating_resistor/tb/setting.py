@@ -1,0 +1,92 @@
+"""Settings of the floating resistor's benches"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tune  # noqa: E402
+
+COLUMNS = ("vc", "r_kohm", "reached", "r_check_kohm")
+VC_TOLERANCE = 0.005
+CHECK_LIMIT = 0.01
+
+
+class SettingError(RuntimeError):
+    """A setting is missing, unreadable or breaks the rule"""
+
+
+def find(vc, resistance, counted, target):
+    """VC, R and whether R is the target, by the rule of the specification
+
+    The highest crossing of the target between two counted points, interpolated
+    in conductance; else the counted point nearest the target.
+    """
+    counted = np.asarray(counted, dtype=bool)
+    if not counted.any():
+        raise SettingError("no VC point is counted, so no setting exists")
+    goal = 1 / target
+    for k in range(len(vc) - 1, 0, -1):
+        if not (counted[k] and counted[k - 1]):
+            continue
+        g0, g1 = 1 / resistance[k - 1], 1 / resistance[k]
+        if (g0 - goal) * (g1 - goal) <= 0 and g0 != g1:
+            return vc[k - 1] + (goal - g0) / (g1 - g0) * (vc[k] - vc[k - 1]), target, True
+    indices = np.flatnonzero(counted)
+    nearest = indices[np.argmin(np.abs(np.log(resistance[indices] / target)))]
+    return vc[nearest], resistance[nearest], False
+
+
+def from_sweeps(folder, target):
+    """The setting that the rule gives on a run's tune sweeps"""
+    try:
+        run = tune.read_run(str(folder))
+    except tune.TuneError as error:
+        raise SettingError(str(error)) from None
+    r_x, r_y = tune.slopes(run)
+    vc = run[tune.sweep_names()[0]][:, 0]
+    return find(vc, (r_x + r_y) / 2, tune.counted(run), target)
+
+
+def read_named(path):
+    """A wrdata file of one operating point as a dict, by its header's names"""
+    path = Path(path)
+    if not path.is_file():
+        raise SettingError(f"{path.name} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise SettingError(f"{path.name} must hold a header and one row, not {len(lines)} lines")
+    names, fields = lines[0].split(), lines[1].split()
+    if len(names) != len(fields):
+        raise SettingError(f"{path.name}: {len(names)} names against {len(fields)} values")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise SettingError(f"{path.name}: a value is not numeric: {lines[1].strip()!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise SettingError(f"{path.name}: a value is not finite")
+    return dict(zip(names, values))
+
+
+def read(folder, target_kohm):
+    """The setting that the deck found for one target, checked against the rule on its own sweeps"""
+    name = f"setting_{target_kohm:g}k.txt"
+    row = read_named(Path(folder, name))
+    missing = [column for column in COLUMNS if column not in row]
+    if missing:
+        raise SettingError(f"{name} has no column {', '.join(missing)}")
+    if row["reached"] not in (0.0, 1.0):
+        raise SettingError(f"{name}: reached is {row['reached']:g}, not 0 or 1")
+    if abs(row["r_check_kohm"] / row["r_kohm"] - 1) > CHECK_LIMIT:
+        raise SettingError(f"{name}: R at VC = {row['vc']:.4f} V is {row['r_check_kohm']:.3f} kOhm,"
+                           f" more than 1% from {row['r_kohm']:.3f} kOhm")
+
+    # repeat the search on the sweeps the deck wrote
+    vc, r, reached = from_sweeps(folder, target_kohm * 1e3)
+    if reached != bool(row["reached"]) or abs(vc - row["vc"]) > VC_TOLERANCE:
+        raise SettingError(f"{name}: the deck set VC = {row['vc']:.4f} V ({'reached' if row['reached'] else 'nearest'}),"
+                           f" the rule on its sweeps gives {vc:.4f} V ({'reached' if reached else 'nearest'})")
+    return {"vc": row["vc"], "r_kohm": row["r_kohm"], "reached": bool(row["reached"])}
+
