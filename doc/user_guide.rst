@@ -889,10 +889,60 @@ post script reads the files the deck wrote and prints the figures.
        ``r_error_pct``, 100 (R_hand / 50 kOhm - 1) with R_hand from the sizing
        at that VC, and ``r_ac_gap_pct``, the largest gap between the ac
        resistance and the dc slope.
+   * - ``lin``
+     - The setting search for 25, 50 and 100 kOhm, then VX - VY from -0.5 V to
+       +0.5 V in 10 mV steps at each setting in each drive. ``lin.py`` prints
+       ``deviation_pct``, the largest deviation of the chord resistance
+       u / (I_X(u) - I_X(0)) over 0.05 V <= abs(u) <= 0.5 V from the slope at
+       u = 0 over the three drives at 50 kOhm, the same at 25 and 100 kOhm
+       (``deviation_25k_pct``, ``deviation_100k_pct``), and at 50 kOhm the
+       worst signed deviation of each drive and each sign of u.
+   * - ``offset``
+     - The setting search for 50 kOhm, then VX - VY from -0.1 V to +0.1 V in
+       2 mV steps in each drive. ``offset.py`` interpolates the zero of I_X and
+       prints ``vos_mv``, the value of largest magnitude over the drives, and
+       each drive's own.
+   * - ``ports``
+     - The setting search for 50 kOhm, then VX - VY at -0.5 V and +0.5 V in each
+       drive. ``ports.py`` prints ``mismatch_pos_pct`` and ``mismatch_neg_pct``,
+       100 (I_X - I_Y) / I_X at +0.5 V and -0.5 V, each the signed value of
+       largest magnitude over the drives, and each drive's own.
    * - ``op``
-     - One operating point at VC = VDD - 0.5 V with both ports at VDD/2.
+     - One operating point at VC = VDD - 0.5 V with both ports at VDD/2, where
        ``op.py`` prints M15's body-source voltage and its current against the
-       current that the sizing designs at that VC.
+       current that the sizing designs at that VC. Then the setting search for
+       50 kOhm and an operating point at VX - VY = ±0.5 V in each drive, where
+       it prints VDS - VDSAT of M1 and M2 from the kit's model and the least of
+       them, ``drain_margin_mv``.
+
+The drives are the three of the specification: balanced about VDD/2, Y held at
+VDD/2, and X held at VDD/2. The lin, offset, ports and op benches drive X and Y
+from one source ``vu`` (VX - VY) through two voltage-controlled sources about
+VDD/2, so that a dc sweep of ``vu`` moves the ports in the drive that the
+parameter ``hold`` selects (0 balanced, 1 Y held, -1 X held).
+
+Every bench that needs a setting takes it from ``floating_resistor/tb/setting.spice``,
+which xschem copies into the bench's control block when it writes the netlist,
+so ``make netlists`` rebuilds every bench when you change it. Inside the same
+ngspice run, and so with the same mismatch sample, it sweeps VC as the tune
+bench does, counts the points by the tune bench's rule, and takes for each
+target the highest crossing between two counted points, interpolated in
+conductance. Where no counted crossing exists it takes the counted point whose
+R lies nearest the target (by the ratio) and prints that R. It then measures R
+again at the chosen VC and stops the run when that R lies more than 1% from the
+one it chose. The deck prints ``setting_50k_vc``, ``setting_50k_r_kohm`` and
+``setting_50k_reached`` (0 where the nearest R was used) beside the bench's own
+figures, and writes them to ``setting_50k.txt``. Each post script repeats the
+search in Python (``floating_resistor/tb/setting.py``) on the sweeps that the
+deck wrote and stops when the two disagree by more than 5 mV of VC or on whether
+the target was reached. A run with no counted point has no setting, so its bench
+prints no figure and its rows fail as unmeasured.
+
+The offset and ports benches run 30 Monte Carlo samples at each corner for the
+offset and port-mismatch rows, and once without mismatch for the stretch rows
+``offset_nominal``, ``port_mismatch_pos_nominal`` and ``port_mismatch_neg_nominal``,
+which print the nominal figures at every corner. Each sample finds its own
+setting, as you would tune VC on a given chip.
 
 A point of the VC sweep counts towards the span when the small-signal
 resistances seen at X and at Y, each from its port currents at ±0.1 V, agree
@@ -905,12 +955,21 @@ a message and a non-zero exit, and no figure is printed.
 ``signoff/floating_resistor.toml`` includes the locked limits and adds the
 project's rows: ``bias_speed`` and ``threshold_independence`` from the second
 review, ``top_reach`` (R at VC = VDD at least 100 kOhm), ``m15_body`` (within
-±1 mV) and ``m15_bias`` (within ±10%), and a stretch row that prints the hand
-error at every corner. The cell has no layout yet, so every row is judged on
-the schematic and also stands open for the layout. ``make signoff`` runs both
-configurations and then prints every figure of every bench at each corner.
-The measured figures and their comparison with the sizing are on the page
-"Floating resistor results".
+±1 mV), ``m15_bias`` (within ±10%), ``drain_headroom`` (``op.drain_margin_mv``
+at least 0 at every corner, design review row O3), and stretch rows that print
+the hand error and the nominal offset and port mismatch at every corner. The
+cell has no layout yet, so every row is judged on the schematic and also stands
+open for the layout. ``make signoff`` runs both configurations and then prints
+every figure of every bench at each corner. The measured figures and their
+comparison with the sizing are on the page "Floating resistor results".
+
+Two circuit faults wait in ``tests/faults`` for the rows they guard to be met.
+``m1_widened.patch`` draws M1 20% wider than M2 and must fail the offset row.
+``mirror_missized.patch`` draws M8, the output of the PMOS mirror that copies
+the current of M1, 1% wider than its diode M7 and must fail the port-mismatch
+row at -0.5 V. ``studies/fault_effects/run.sh`` plants each in a copy of the
+project and runs the offset and ports benches on the nominal schematic at every
+corner beside the clean design.
 
 Open items
 ----------
