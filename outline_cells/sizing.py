@@ -1,8 +1,10 @@
 """Floating resistor sizing"""
 
 import argparse
+import functools
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -39,6 +41,8 @@ DESIGN = {
     "routing": 1.3,      # area factor for wiring between the primitives
 }
 SETTINGS = (25e3, 50e3, 100e3)
+DRIVES = ("balanced", "y_held", "x_held")
+DRIVE_WORDS = {"balanced": "balanced", "y_held": "with Y held", "x_held": "with X held"}
 
 
 class SizingError(RuntimeError):
@@ -89,7 +93,7 @@ def corners(limits=LIMITS):
 
 
 def limits(path=LIMITS):
-    """The limits the sizing judges: span, supply current and area"""
+    """The limits the sizing judges: span, supply current, area, offset and port mismatch"""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -99,7 +103,10 @@ def limits(path=LIMITS):
     rows = {row["name"]: row for row in data.get("spec", [])}
     try:
         return {"r_low": rows["span_low"]["max"] * 1e3, "r_high": rows["span_high"]["min"] * 1e3,
-                "idd": rows["supply_current"]["max"] * 1e-6, "area": rows["area"]["max"]}
+                "idd": rows["supply_current"]["max"] * 1e-6, "area": rows["area"]["max"],
+                "offset": (rows["offset"]["min"] * 1e-3, rows["offset"]["max"] * 1e-3),
+                "port_pos": (rows["port_mismatch_pos"]["min"] * 1e-2, rows["port_mismatch_pos"]["max"] * 1e-2),
+                "port_neg": (rows["port_mismatch_neg"]["min"] * 1e-2, rows["port_mismatch_neg"]["max"] * 1e-2)}
     except KeyError as error:
         raise SizingError(f"{path}: row or bound {error} is missing") from None
 
@@ -170,6 +177,14 @@ class Curve:
 
     def amps_at(self, volts):
         return float(np.interp(volts, self.volts, self.amps))
+
+    def gm_over_id(self, amps):
+        """gm / Id at this current, from the slope of ln Id over 10 mV either side"""
+        volts, step = self.volts_at(amps), 0.01
+        low, high = self.amps_at(volts - step), self.amps_at(volts + step)
+        if not 0 < low < high:
+            raise SizingError(f"the curve does not rise around {amps * 1e6:.3g} uA, so it gives no gm/Id there")
+        return math.log(high / low) / (2 * step)
 
 
 def read_curve(path, vdd, bias):
@@ -253,7 +268,24 @@ class Kit:
 
     def lam(self, kind, volts):
         """Channel-length modulation per volt between VDS of 1.5 V and 3.5 V"""
-        return (self.curves[f"{kind}_35v"].amps_at(volts) / self.curves[f"{kind}_15v"].amps_at(volts) - 1) / 2.0
+        low, high = self.curves[f"{kind}_15v"].amps_at(volts), self.curves[f"{kind}_35v"].amps_at(volts)
+        if not low > 0 or not math.isfinite(high):
+            raise SizingError(f"the {kind} mirror probe carries no current at {volts:.3g} V, so it gives no lambda")
+        return (high / low - 1) / 2.0
+
+    def lam_from_diode(self, kind, volts):
+        """Channel-length modulation per volt from the diode at VDS = VGS to the 3.5 V probe
+
+        At 10 uA the NMOS mirror diode sits near 3.1 V, where the 1.5 V probe is in triode and lam() reads
+        up to ten times too high, so the budgets take two points in saturation.
+        """
+        if not volts < 3.5 - 0.25:
+            raise SizingError(f"the {kind} mirror diode sits at {volts:.3g} V, too near the 3.5 V probe for a lambda")
+        diode = self.curves[f"{kind[0]}_diode"].amps_at(volts)
+        high = self.curves[f"{kind}_35v"].amps_at(volts)
+        if not diode > 0 or not high > 0 or not math.isfinite(high):
+            raise SizingError(f"the {kind} mirror probes carry no current at {volts:.3g} V, so they give no lambda")
+        return (high / diode - 1) / (3.5 - volts)
 
 
 def control_for(kit, r, w15):
@@ -330,6 +362,182 @@ def supply_at_zero(kit):
     return worst
 
 
+def port_voltages(vdd, u, drive):
+    """VX and VY at VX - VY = u in one of the three port drives"""
+    if drive == "balanced":
+        return vdd / 2 + u / 2, vdd / 2 - u / 2
+    if drive == "y_held":
+        return vdd / 2 + u, vdd / 2
+    if drive == "x_held":
+        return vdd / 2, vdd / 2 - u
+    raise SizingError(f"drive {drive!r} is unknown; the drives are {', '.join(DRIVES)}")
+
+
+def drain_margins(kit, a, u):
+    """Square-law drain margin VDS - (a + u) of the conducting port device in each drive, at the worse sign of u
+
+    M2 conducts at +u with its drain one diode M11 below VDD, and M1 at -u under M7. Each drive maps to
+    the device, the sign of u and the margin in V.
+    """
+    vdd = kit.corner.vdd
+    try:
+        drain = vdd - kit.curves["p_diode"].volts_at(kit.k1 / 2 * (a + u) ** 2)
+    except SizingError:
+        drain = -math.inf
+    margins = {}
+    for drive in DRIVES:
+        _, vy = port_voltages(vdd, u, drive)
+        vx, _ = port_voltages(vdd, -u, drive)
+        m2, m1 = drain - vy - (a + u), drain - vx - (a + u)
+        margins[drive] = ("M2", 1, m2) if m2 <= m1 else ("M1", -1, m1)
+    return margins
+
+
+def least(margins):
+    """The drive with the least margin, and its entry; the first drive wins a tie"""
+    drive = min(margins, key=lambda name: margins[name][-1])
+    return drive, margins[drive]
+
+
+def largest(values):
+    """The drive whose value is largest in magnitude; the first drive wins a tie"""
+    return max(values, key=lambda name: abs(values[name]))
+
+
+def drain_fails(name, u, margins):
+    """One failure for each drive that leaves the conducting device in triode"""
+    return [f"drain headroom at {name}: {device} at {sign * u:+g} V {DRIVE_WORDS[drive]} leaves {margin:.3f} V"
+            for drive, (device, sign, margin) in margins.items() if margin < 0]
+
+
+@functools.lru_cache(maxsize=None)
+def model_text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def threshold_mismatch(process, folder=None):
+    """sigma(VT) sqrt(W L) in V um of each device kind, from the kit's mismatch section of this process
+
+    The section sets MC_MM_SWITCH and mismatch_factor, and each device's model adds
+    sw_mm_vth0 mismatch_factor MC_MM_SWITCH AGAUSS(0, 1, 1) / sqrt(l w mult) to its threshold.
+    """
+    path = library() if folder is None else Path(folder) / "sky130.lib.spice"
+    name = f"{process}_mm"
+    section = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", model_text(path), re.S | re.M)
+    if not section:
+        raise SizingError(f"{path}: no section {name}, so the kit gives no mismatch at {process}")
+    body = section[1]
+    switch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", body, re.M | re.I)
+    factor = re.search(r"^\.param\s+mismatch_factor\s*=\s*(\S+)", body, re.M | re.I)
+    if not switch or switch[1] != "1" or not factor:
+        raise SizingError(f"{path}: section {name} does not set MC_MM_SWITCH=1 and a mismatch_factor")
+    try:
+        factor = float(factor[1])
+    except ValueError:
+        raise SizingError(f"{path}: mismatch_factor {factor[1]!r} in section {name} is not a number") from None
+    models = "\n".join(model_text(path.parent / include) for include in re.findall(r"^\.include\s+(\S+)", body, re.M | re.I))
+
+    found = {}
+    for kind, model in KIT_MODELS.items():
+        value = re.search(rf"^\+?\s*sw_mm_vth0_{model}\s*=\s*(\S+)", models, re.M)
+        if not value:
+            raise SizingError(f"{path}: the models of section {name} give no sw_mm_vth0_{model}")
+        try:
+            found[kind] = float(value[1]) * factor
+        except ValueError:
+            raise SizingError(f"{path}: sw_mm_vth0_{model} = {value[1]!r} is not a number") from None
+
+        # refuse a model whose threshold term no longer scales as 1/sqrt(W L)
+        subckt = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends", models, re.S | re.M)
+        term = f"sw_mm_vth0_{model}*mismatch_factor*mc_mm_switch*agauss(0,1.0,1)/sqrt(l*w*mult)"
+        if not subckt or term not in re.sub(r"\s", "", subckt[0]).lower():
+            raise SizingError(f"{path}: the model {model} does not add {term} to its threshold")
+    return found
+
+
+def vt_sigma(mismatch, kind, w, l):
+    """sigma(VT) of one device in V"""
+    return mismatch[kind] / math.sqrt(w * l)
+
+
+def chain_error(kit, amps, port):
+    """First-order gain error of one mirror chain from channel-length modulation
+
+    A chain is a PMOS diode and its copy, then an NMOS diode and the sink at a port: M11 to M14 into X,
+    and M7 to M10 into Y. The copy sits at VDD less the NMOS diode, and the sink at the port.
+    """
+    vdd = kit.corner.vdd
+    vsg = kit.curves["p_diode"].volts_at(amps)
+    vgs = kit.curves["n_diode"].volts_at(amps)
+    error = kit.lam_from_diode("pm", vsg) * (vdd - vgs - vsg) + kit.lam_from_diode("nm", vgs) * (port - vgs)
+    if not math.isfinite(error):
+        raise SizingError(f"the mirror probes give no gain error at {amps * 1e6:.3g} uA")
+    return error
+
+
+def chain_variance(kit, amps, sizes, mismatch):
+    """Variance of a chain's gain from its four devices' thresholds, each giving (gm/Id) dVT"""
+    sigma_p = vt_sigma(mismatch, "pfet_g5v0d10v5", sizes["wp"], sizes["lp"])
+    sigma_n = vt_sigma(mismatch, "nfet_g5v0d10v5", sizes["wn"], sizes["ln"])
+    return (2 * (kit.curves["p_diode"].gm_over_id(amps) * sigma_p) ** 2
+            + 2 * (kit.curves["n_diode"].gm_over_id(amps) * sigma_n) ** 2)
+
+
+def offset_budget(kit, sizes, mismatch):
+    """Systematic offset at r_mid and its sigma, in V
+
+    At VX = VY, X sits at VDD/2 in every drive and the chain M11 to M14 passes e2 K a^2 / 2 into X, so
+    I_X = 2 K a u + e2 K a^2 / 2 is zero at u = -e2 a / 4. A threshold shift of M1, M2 or of a bias pair
+    device moves one gate alone while u moves both, so it shifts the zero by half of itself.
+    """
+    _, a = control_for(kit, DESIGN["r_mid"], sizes["w15"])
+    amps = kit.k1 / 2 * a ** 2
+    systematic = -chain_error(kit, amps, kit.corner.vdd / 2) * a / 4
+    sigma_port = vt_sigma(mismatch, "nfet_g5v0d10v5", sizes["w1"], sizes["l1"])
+    sigma_bias = vt_sigma(mismatch, "pfet_g5v0d10v5", sizes["w3"], sizes["l3"])
+    variance = (2 * sigma_port ** 2 + 4 * sigma_bias ** 2) / 4 + (a / 4) ** 2 * chain_variance(kit, amps, sizes, mismatch)
+    return systematic, math.sqrt(variance)
+
+
+def port_budget(kit, sizes, mismatch, u):
+    """(I_X - I_Y) / I_X at VX - VY = u and r_mid: the systematic part in each drive, and its sigma
+
+    With I_X = I2 (1 + e2) - I1 and I_Y = I2 - I1 (1 + e1) the mismatch is (e2 I2 + e1 I1) / I_X, which is
+    about e2 at +0.5 V, where M1 is nearly off, and -e1 at -0.5 V. Mismatch of M1 to M6 moves both ports alike.
+    """
+    _, a = control_for(kit, DESIGN["r_mid"], sizes["w15"])
+    i1, i2 = kit.k1 / 2 * max(a - u, 0) ** 2, kit.k1 / 2 * max(a + u, 0) ** 2
+    i_x = i2 - i1
+    if i_x == 0:
+        raise SizingError("the port currents are equal, so the port mismatch has no reference")
+
+    # leave out a chain that carries under 0.01% of I_X
+    chains = [(amps, side) for amps, side in ((i2, 0), (i1, 1)) if amps > 1e-4 * abs(i_x)]
+    systematic = {}
+    for drive in DRIVES:
+        ports = port_voltages(kit.corner.vdd, u, drive)
+        errors = {side: chain_error(kit, amps, ports[side]) for amps, side in chains}
+        e2, e1 = errors.get(0, 0.0), errors.get(1, 0.0)
+        systematic[drive] = (e2 * i2 + e1 * i1) / (i2 * (1 + e2) - i1)
+    variance = sum((amps / i_x) ** 2 * chain_variance(kit, amps, sizes, mismatch) for amps, _ in chains)
+    return systematic, math.sqrt(variance)
+
+
+def spread_fails(row, systematic, sigma, bounds, unit, scale):
+    """A failure for each bound that the systematic part plus or minus 3 sigma passes"""
+    low, high = systematic - 3 * sigma, systematic + 3 * sigma
+    text = f"systematic {systematic * scale:+.2f} {unit} with sigma {sigma * scale:.2f} {unit}"
+    fails = []
+    if low < bounds[0]:
+        fails.append(f"{row}: {text} reaches {low * scale:+.2f} {unit}, below {bounds[0] * scale:g} {unit}")
+    if high > bounds[1]:
+        fails.append(f"{row}: {text} reaches {high * scale:+.2f} {unit}, above {bounds[1] * scale:g} {unit}")
+    return fails
+
+
 def area_estimate(sizes):
     """Layout area from the library's own primitives at these sizes, times a wiring factor"""
     half = lambda w: max(round(w / 2 / 0.005) * 0.005, 0.42)
@@ -404,11 +612,13 @@ def design(limits_path=LIMITS, log=print):
     return sizes, kits
 
 
-def study(kit, sizes, bounds):
+def study(kit, sizes, bounds, mismatch=None):
     """Every figure of one corner, and the inequalities it breaks"""
     vdd, u = kit.corner.vdd, DESIGN["u_max"]
+    if mismatch is None:
+        mismatch = threshold_mismatch(kit.corner.process)
     figures = {"k_ua": kit.k1 * 1e6, "vt1": kit.vt1, "vt15_gap_mv": (kit.vt15 - kit.vt1) * 1e3,
-               "vtp": kit.vtp3, "settings": {}}
+               "vtp": kit.vtp3, "mismatch": mismatch, "settings": {}}
     fails = []
     for r in SETTINGS:
         vc, a = control_for(kit, r, sizes["w15"])
@@ -416,17 +626,13 @@ def study(kit, sizes, bounds):
         # M3 saturates while VDD - v2 exceeds its overdrive; X highest with Y held
         vx_high = vdd / 2 + u
         m3 = (vdd - (vx_high + a + kit.vt1)) - (a + kit.vt1 - kit.vtp3)
-        # M2 at +u with Y held at VDD/2 carries K/2 (a + u)^2 from the diode M11; M1 at -u with X held is its mirror image
+        drains = drain_margins(kit, a, u)
         amps = kit.k1 / 2 * (a + u) ** 2
-        try:
-            drain = vdd - kit.curves["p_diode"].volts_at(amps) - vdd / 2 - (a + u)
-        except SizingError:
-            drain = -math.inf
         sink = vdd / 2 - (kit.curves["n_diode"].volts_at(amps) - kit.vtn_mirror) if amps < kit.curves["n_diode"].amps[-1] else -math.inf
         _, i16 = kit.shift(vc, sizes["w15"])
         figures["settings"][r] = {"vc": vc, "a": a, "vov15": vov15, "r_hand": r_hand(kit, vc, sizes["w15"]),
-                                  "m3_margin": m3, "drain_margin": drain, "sink_margin": sink,
-                                  "bias_ua": kit.k3 / 2 * max(a + kit.vt1 - kit.vtp3, 0) ** 2 * 1e6,
+                                  "m3_margin": m3, "drains": drains, "drain_margin": least(drains)[1][-1],
+                                  "sink_margin": sink, "bias_ua": kit.k3 / 2 * max(a + kit.vt1 - kit.vtp3, 0) ** 2 * 1e6,
                                   "i16_ua": i16 * 1e6}
         name = f"{r / 1e3:g} kOhm"
         if vc > vdd:
@@ -435,8 +641,7 @@ def study(kit, sizes, bounds):
             fails.append(f"span_low: {name} needs VC = {vc:.2f} V, below VSS")
         if m3 < 0:
             fails.append(f"M3 headroom at {name}: a = {a:.2f} V puts M3 {-m3:.2f} V into triode with X at VDD/2 + {u:g} V")
-        if drain < 0:
-            fails.append(f"M2 drain headroom at {name}, +{u:g} V with Y held (and M1 at -{u:g} V with X held): {drain:.2f} V")
+        fails += drain_fails(name, u, drains)
         if sink < 0:
             fails.append(f"sink headroom of M14 at {name}: {sink:.2f} V")
     a_mid = figures["settings"][DESIGN["r_mid"]]["a"]
@@ -449,7 +654,23 @@ def study(kit, sizes, bounds):
     figures["idd_ua"] = supply_at_zero(kit) * 1e6
     if figures["idd_ua"] > bounds["idd"] * 1e6:
         fails.append(f"supply_current: {figures['idd_ua']:.0f} uA at VC = 0")
+
+    # budget offset and port mismatch at r_mid against mean +- 3 sigma
+    figures["offset"] = offset_budget(kit, sizes, mismatch)
+    fails += spread_fails("offset", *figures["offset"], bounds["offset"], "mV", 1e3)
+    for sense, sign in (("pos", 1), ("neg", -1)):
+        by_drive, sigma = port_budget(kit, sizes, mismatch, sign * u)
+        drive = largest(by_drive)
+        figures[f"port_{sense}"] = (by_drive[drive], sigma, drive, by_drive)
+        fails += spread_fails(f"port_mismatch_{sense} {DRIVE_WORDS[drive]}", by_drive[drive], sigma,
+                              bounds[f"port_{sense}"], "%", 1e2)
     return figures, fails
+
+
+def spread_line(label, systematic, sigma, bounds, unit, scale):
+    return (f"  {label}: systematic {systematic * scale:+.2f} {unit}, sigma {sigma * scale:.2f} {unit}, "
+            f"mean +- 3 sigma {(systematic - 3 * sigma) * scale:+.2f} to {(systematic + 3 * sigma) * scale:+.2f} {unit} "
+            f"(limit {bounds[0] * scale:g} to {bounds[1] * scale:g})")
 
 
 def report(sizes, kits, chosen, bounds, out=print):
@@ -461,6 +682,7 @@ def report(sizes, kits, chosen, bounds, out=print):
     area = area_estimate(sizes)
     out(f"area estimate: {area:.0f} um2 (limit {bounds['area']:g})")
     broken = [] if area <= bounds["area"] else [f"area: estimate {area:.0f} um2"]
+    u, r_mid = DESIGN["u_max"], DESIGN["r_mid"]
     for name in chosen:
         kit = kits[name]
         figures, fails = study(kit, sizes, bounds)
@@ -468,10 +690,24 @@ def report(sizes, kits, chosen, bounds, out=print):
         out(f"corner {name} ({c.process}, {c.vdd:g} V, {c.temp:g} C): K {figures['k_ua']:.2f} uA/V2, VTn {figures['vt1']:.3f} V, "
             f"VT15 - VTn {figures['vt15_gap_mv']:+.0f} mV, VTp {figures['vtp']:.3f} V, R at VC = VDD {figures['r_top_kohm']:.0f} kOhm, "
             f"supply at VC = 0 {figures['idd_ua']:.0f} uA")
-        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  M3 margin (V)  M1, M2 drain margin (V)  sink margin (V)  bias pair (uA)  M15 (uA)")
+        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  M3 margin (V)  drain margin balanced, Y held, X held (V)  "
+            "sink margin (V)  bias pair (uA)  M15 (uA)")
         for r, s in figures["settings"].items():
+            drains = "".join(f"{s['drains'][drive][-1]:14.2f}" for drive in DRIVES)
             out(f"  {r / 1e3:8.0f} {s['a']:7.3f} {s['vc']:7.3f} {s['vov15']:10.3f} {s['r_hand'] / 1e3:14.1f} "
-                f"{s['m3_margin']:14.2f} {s['drain_margin']:24.2f} {s['sink_margin']:16.2f} {s['bias_ua']:15.3f} {s['i16_ua']:9.3f}")
+                f"{s['m3_margin']:14.2f} {drains} {s['sink_margin']:16.2f} {s['bias_ua']:15.3f} {s['i16_ua']:9.3f}")
+
+        # print the least drain margin and the budgets at r_mid
+        drive, (device, sign, margin) = least(figures["settings"][r_mid]["drains"])
+        out(f"  least drain margin at {r_mid / 1e3:g} kOhm (square law): {device} at {sign * u:+g} V {DRIVE_WORDS[drive]}, {margin:+.3f} V")
+        mismatch = figures["mismatch"]
+        out(f"  threshold mismatch from {c.process}_mm: nfet {mismatch['nfet_g5v0d10v5'] * 1e3:g} mV um, "
+            f"pfet {mismatch['pfet_g5v0d10v5'] * 1e3:g} mV um")
+        out(spread_line(f"offset at {r_mid / 1e3:g} kOhm", *figures["offset"], bounds["offset"], "mV", 1e3))
+        for sense, sign in (("pos", 1), ("neg", -1)):
+            systematic, sigma, drive, _ = figures[f"port_{sense}"]
+            out(spread_line(f"port mismatch at {sign * u:+g} V {DRIVE_WORDS[drive]}", systematic, sigma,
+                            bounds[f"port_{sense}"], "%", 1e2))
         for fail in fails:
             out(f"  fails {fail}")
         broken += [f"{name}: {fail}" for fail in fails]

@@ -1,5 +1,7 @@
 """Floating resistor sizing"""
 
+import dataclasses
+import math
 import re
 import subprocess
 import sys
@@ -18,6 +20,17 @@ SIGNOFF = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "5", 
 KP_N = 86e-6
 VT_N = 0.77
 
+# Schematic benches at 559473b. Nominal: signoff sim signoff/floating_resistor.toml offset (and ports)
+# --schematic --samples 0, runs of 2026-12-25. Sampled: the 30-sample runs of the same day.
+NOMINAL_OFFSET_MV = {"tt": -4.409, "ss": -2.561, "ff": -5.832, "sf": -3.304, "fs": -2.918}
+NOMINAL_PORT_PCT = {"tt": (0.675, -0.680), "ss": (-0.537, 0.534), "ff": (1.423, -1.443),
+                    "sf": (0.329, -0.330), "fs": (-0.362, 0.360)}
+SAMPLED_OFFSET_SIGMA_MV = {"tt": 2.03, "ss": 2.07, "ff": 2.01, "sf": 1.99, "fs": 2.10}
+SAMPLED_OFFSET_MEAN_MV = {"tt": -4.0, "ff": -5.3}
+SAMPLED_PORT_SIGMA_PCT = (0.26, 0.5)
+SAMPLED_PORT_FF_PCT = (2.32, -2.29)
+DRAIN_MARGIN_MV = {"tt": 127, "ss": -224, "ff": 465, "sf": -147, "fs": -82}
+
 
 @pytest.fixture(scope="module")
 def tt_kit():
@@ -28,6 +41,11 @@ def tt_kit():
 @pytest.fixture(scope="module")
 def designed():
     return sizing.design(ROOT / sizing.LIMITS, log=lambda line: print(line, flush=True))
+
+
+def within(hand, bench, factor=1.5):
+    """Same sign and a ratio inside 1/factor to factor"""
+    return hand * bench > 0 and 1 / factor <= hand / bench <= factor
 
 
 def test_unknown_corner_stops():
@@ -45,10 +63,11 @@ def test_unknown_corner_stops():
     ("limits_garbled.toml", sizing.corners, r"limits_garbled\.toml: .*line 5"),
     ("limits_garbled.toml", sizing.limits, r"limits_garbled\.toml: .*line 5"),
     ("limits_no_span_low.toml", sizing.limits, r"row or bound 'span_low' is missing"),
+    ("limits_no_offset.toml", sizing.limits, r"row or bound 'offset' is missing"),
     ("limits_missing.toml", sizing.corners, r"limits_missing\.toml: the limits file is missing"),
     ("limits_missing.toml", sizing.limits, r"limits_missing\.toml: "),
     ("limits_unnamed_row.toml", sizing.limits, r"a \[\[spec\]\] row has no name"),
-], ids=["no_corners-corners", "garbled-corners", "garbled-limits", "no_span_low-limits", "missing-corners",
+], ids=["no_corners-corners", "garbled-corners", "garbled-limits", "no_span_low-limits", "no_offset-limits", "missing-corners",
         "missing-limits", "unnamed-limits"])
 def test_bad_limits_file_stops(case, reader, message):
     with pytest.raises(sizing.SizingError, match=message) as raised:
@@ -188,6 +207,10 @@ def test_report_names_failures(designed):
     print(text)
     assert "  fails M3 headroom at 25 kOhm" in text
     assert any(fail.startswith("tt: M3 headroom at 25 kOhm") for fail in broken)
+    assert "  fails drain headroom at 50 kOhm: M2 at +0.5 V with Y held leaves -0.1" in text
+    assert "  fails drain headroom at 50 kOhm: M1 at -0.5 V with X held leaves -0.1" in text
+    assert re.search(r"  offset at 50 kOhm: systematic -4\.\d\d mV, sigma 2\.\d\d mV", text)
+    assert "  port mismatch at +0.5 V with Y held: systematic +0." in text
     assert lines[-1] == f"sizing: {len(broken)} inequalities fail"
 
     # find one row of the table for each setting
@@ -202,3 +225,207 @@ def test_run_post_without_folder_gives_usage(monkeypatch, capsys):
     output = capsys.readouterr()
     print(output.err)
     assert code == 2 and "give the run folder" in output.err and output.out == ""
+
+
+def test_limits_read_offset_and_ports():
+    bounds = sizing.limits(ROOT / sizing.LIMITS)
+    print({key: bounds[key] for key in ("offset", "port_pos", "port_neg")})
+    assert bounds["offset"] == pytest.approx((-10e-3, 10e-3))
+    assert bounds["port_pos"] == pytest.approx((-0.02, 0.02)) and bounds["port_neg"] == pytest.approx((-0.02, 0.02))
+
+
+@pytest.mark.parametrize("margin, fails", [(-0.001, 1), (0.001, 0)], ids=["past", "inside"])
+def test_drain_fails_at_zero(margin, fails):
+    margins = {"balanced": ("M2", 1, 0.2), "y_held": ("M2", 1, margin), "x_held": ("M1", -1, 0.1)}
+    found = sizing.drain_fails("50 kOhm", 0.5, margins)
+    print(found)
+    assert len(found) == fails
+    if fails:
+        assert found[0] == "drain headroom at 50 kOhm: M2 at +0.5 V with Y held leaves -0.001 V"
+
+
+@pytest.mark.parametrize("row, systematic, sigma, bounds, unit, scale, message", [
+    ("offset", -4.0e-3, 2.0004e-3, (-10e-3, 10e-3), "mV", 1e3, "reaches -10.00 mV, below -10 mV"),
+    ("offset", -4.0e-3, 1.9996e-3, (-10e-3, 10e-3), "mV", 1e3, None),
+    ("offset", 4.0e-3, 2.0004e-3, (-10e-3, 10e-3), "mV", 1e3, "reaches +10.00 mV, above 10 mV"),
+    ("offset", 4.0e-3, 1.9996e-3, (-10e-3, 10e-3), "mV", 1e3, None),
+    ("port_mismatch_pos", 0.011, 0.003001, (-0.02, 0.02), "%", 1e2, "reaches +2.00 %, above 2 %"),
+    ("port_mismatch_pos", 0.011, 0.002999, (-0.02, 0.02), "%", 1e2, None),
+    ("port_mismatch_neg", -0.011, 0.003001, (-0.02, 0.02), "%", 1e2, "reaches -2.00 %, below -2 %"),
+    ("port_mismatch_neg", -0.011, 0.002999, (-0.02, 0.02), "%", 1e2, None),
+], ids=["offset_low_past", "offset_low_inside", "offset_high_past", "offset_high_inside",
+        "port_pos_past", "port_pos_inside", "port_neg_past", "port_neg_inside"])
+def test_spread_fails_at_limits(row, systematic, sigma, bounds, unit, scale, message):
+    found = sizing.spread_fails(row, systematic, sigma, bounds, unit, scale)
+    print(found)
+    if message is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and found[0].startswith(f"{row}: ") and found[0].endswith(message)
+
+
+@pytest.mark.parametrize("order", [sizing.DRIVES, tuple(reversed(sizing.DRIVES))], ids=["forward", "reversed"])
+def test_worst_drive_in_both_orders(order):
+    margins = {"balanced": ("M2", 1, 0.12), "y_held": ("M2", 1, -0.13), "x_held": ("M1", -1, -0.05)}
+    mismatch = {"balanced": 0.004, "y_held": -0.003, "x_held": -0.0055}
+    drive, entry = sizing.least({name: margins[name] for name in order})
+    worst = sizing.largest({name: mismatch[name] for name in order})
+    print(f"{order}: least margin {drive} {entry}, largest mismatch {worst}")
+    assert (drive, entry) == ("y_held", ("M2", 1, -0.13))
+    assert worst == "x_held"
+
+
+def test_drain_margins_name_the_conducting_device(tt_kit):
+    a, u = 0.5, 0.5
+    margins = sizing.drain_margins(tt_kit, a, u)
+    print(margins)
+    assert [margins[drive][:2] for drive in sizing.DRIVES] == [("M2", 1), ("M2", 1), ("M1", -1)]
+    # expect a held port to take u/2 of headroom from the balanced drive
+    assert margins["y_held"][2] == pytest.approx(margins["balanced"][2] - u / 2)
+    assert margins["x_held"][2] == pytest.approx(margins["y_held"][2])
+
+
+def test_gm_over_id_of_an_exponential():
+    volts = np.linspace(0.0, 1.0, 201)
+    curve = sizing.Curve(volts, 1e-12 * np.exp(volts / 0.05))
+    print(f"gm/Id {curve.gm_over_id(1e-9):.3f} /V")
+    assert curve.gm_over_id(1e-9) == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("curve, kind", [("p_diode", "flat"), ("n_diode", "flat"), ("pm_35v", "zero"), ("nm_35v", "zero")])
+def test_chain_error_refuses_dead_curve(tt_kit, curve, kind):
+    old = tt_kit.curves[curve]
+    amps = np.full_like(old.amps, 2e-6) if kind == "flat" else np.zeros_like(old.amps)
+    with pytest.raises(sizing.SizingError) as raised:
+        kit = dataclasses.replace(tt_kit, curves={**tt_kit.curves, curve: sizing.Curve(old.volts, amps)})
+        sizing.chain_error(kit, 2.5e-6, 2.5)
+    print(raised.value)
+
+
+def test_lambda_refuses_diode_near_the_probe(tt_kit):
+    with pytest.raises(sizing.SizingError, match=r"too near the 3.5 V probe") as raised:
+        tt_kit.lam_from_diode("nm", 3.3)
+    print(raised.value)
+
+
+def test_gm_over_id_refuses_curve_at_zero():
+    volts = np.linspace(0.0, 1.0, 101)
+    curve = sizing.Curve(volts, np.clip(volts - 0.5, 0, None) * 1e-5)
+    with pytest.raises(sizing.SizingError, match=r"does not rise around") as raised:
+        curve.gm_over_id(1e-9)
+    print(raised.value)
+
+
+def test_threshold_mismatch_of_the_kit():
+    found = sizing.threshold_mismatch("tt")
+    print(found)
+    assert found == {"nfet_g5v0d10v5": pytest.approx(8.2e-3), "pfet_g5v0d10v5": pytest.approx(12e-3)}
+
+
+def write_kit(folder, change=None):
+    """A small stand-in for the kit's library with one line changed"""
+    files = {
+        "sky130.lib.spice": ".lib tt_mm\n.param MC_MM_SWITCH=1\n.param mismatch_factor=1\n"
+                            ".include models_global.spice\n.include models_fet.spice\n.endl tt_mm\n",
+        "models_global.spice": ".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03 ;  5V Nmos VT\n"
+                               "+ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02 ;  5V Pmos VT\n",
+        "models_fet.spice": "".join(
+            f".subckt  sky130_fd_pr__{kind}_g5v0d10v5  d g s b  mult=1\n"
+            f"+ delvto = {{sw_vth0+sw_mm_vth0_sky130_fd_pr__{kind}_g5v0d10v5*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}}\n"
+            f".ends sky130_fd_pr__{kind}_g5v0d10v5\n" for kind in ("nfet", "pfet")),
+    }
+    if change:
+        name, old, new = change
+        assert old in files[name]
+        files[name] = files[name].replace(old, new)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return folder
+
+
+def test_threshold_mismatch_reads_stand_in(tmp_path):
+    found = sizing.threshold_mismatch("tt", write_kit(tmp_path, ("sky130.lib.spice", "mismatch_factor=1", "mismatch_factor=2")))
+    print(found)
+    assert found == {"nfet_g5v0d10v5": pytest.approx(16.4e-3), "pfet_g5v0d10v5": pytest.approx(24e-3)}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("models_global.spice", "+ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03", "+ sw_mm_other = 1"),
+     r"give no sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"),
+    (("models_global.spice", "1.200e-02", "twelve"), r"sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 'twelve' is not a number"),
+    (("models_fet.spice", "/sqrt(l*w*mult)}\n.ends sky130_fd_pr__pfet", "/(l*w*mult)}\n.ends sky130_fd_pr__pfet"),
+     r"the model sky130_fd_pr__pfet_g5v0d10v5 does not add"),
+    (("sky130.lib.spice", "MC_MM_SWITCH=1", "MC_MM_SWITCH=0"), r"does not set MC_MM_SWITCH=1"),
+    (("sky130.lib.spice", ".param mismatch_factor=1\n", ""), r"does not set MC_MM_SWITCH=1 and a mismatch_factor"),
+    (("sky130.lib.spice", ".lib tt_mm", ".lib tt"), r"no section tt_mm"),
+    (("sky130.lib.spice", ".include models_fet.spice", ".include models_gone.spice"), r"models_gone\.spice: "),
+], ids=["nfet_coefficient_missing", "pfet_coefficient_text", "pfet_scaling_changed", "switch_off", "factor_missing",
+        "section_missing", "include_missing"])
+def test_threshold_mismatch_refuses(tmp_path, change, message):
+    with pytest.raises(sizing.SizingError, match=message) as raised:
+        sizing.threshold_mismatch("tt", write_kit(tmp_path, change))
+    print(raised.value)
+
+
+def test_offset_at_tt_against_bench(tt_kit):
+    """The budget's systematic offset at tt against the nominal schematic
+
+    Bench: signoff sim signoff/floating_resistor.toml offset --schematic --corner tt --samples 0, at 559473b,
+    run of 2026-12-25, gave -4.409 mV in the worst drive (the three drives agree within 2 uV).
+    """
+    sizes = sizing.load_sizes(ROOT / sizing.CHOSEN)
+    systematic, sigma = sizing.offset_budget(tt_kit, sizes, sizing.threshold_mismatch("tt"))
+    print(f"systematic {systematic * 1e3:+.3f} mV against {NOMINAL_OFFSET_MV['tt']:+.3f} mV, sigma {sigma * 1e3:.2f} mV")
+    assert systematic * 1e3 == pytest.approx(NOMINAL_OFFSET_MV["tt"], rel=0.2)
+
+
+def test_budgets_against_bench(designed):
+    """Which hand figures land within a factor of 1.5 of the schematic benches, and which do not
+
+    The offset, its sigma and the 3 sigma bounds of the port mismatch land at every corner. The
+    systematic port mismatch lands at tt and ff only. At ss, sf and fs the hand figure is 0.14% to
+    0.28% and the bench's 0.33% to 0.54%, with the same sign and worst drive. The bench moves more
+    between the held drives, from the output conductance of the sinks M10 and M14 just above their
+    saturation edge (VGS of 2.7 V to 3.1 V at 10 uA), which the probes at VDS = VGS and 3.5 V miss. The square-law drain margin lands nowhere: it takes saturation at
+    VDS = a + u, while BSIM's VDSAT is lower (0.76 V at 1.0 V of overdrive in an operating point of
+    M2's size at tt), so the hand margin sits 0.2 V to 0.35 V below the bench at every corner.
+    """
+    sizes, kits = designed
+    bounds = sizing.limits(ROOT / sizing.LIMITS)
+    lands = {}
+    for name, kit in kits.items():
+        figures, _ = sizing.study(kit, sizes, bounds)
+        offset, offset_sigma = figures["offset"]
+        pos, pos_sigma, pos_drive, _ = figures["port_pos"]
+        neg, neg_sigma, neg_drive, _ = figures["port_neg"]
+        margin = figures["settings"][sizing.DESIGN["r_mid"]]["drain_margin"]
+        bench_pos, bench_neg = NOMINAL_PORT_PCT[name]
+        print(f"{name}: offset {offset * 1e3:+.2f} ({NOMINAL_OFFSET_MV[name]:+.2f}) mV, sigma {offset_sigma * 1e3:.2f} "
+              f"({SAMPLED_OFFSET_SIGMA_MV[name]:.2f}) mV, ports {pos * 100:+.2f} ({bench_pos:+.2f}) and {neg * 100:+.2f} "
+              f"({bench_neg:+.2f}) %, sigma {pos_sigma * 100:.2f} and {neg_sigma * 100:.2f} %, "
+              f"drain margin {margin * 1e3:+.0f} ({DRAIN_MARGIN_MV[name]:+d}) mV")
+        lands[name] = {"offset": within(offset * 1e3, NOMINAL_OFFSET_MV[name]),
+                       "offset_sigma": within(offset_sigma * 1e3, SAMPLED_OFFSET_SIGMA_MV[name]),
+                       "port": within(pos * 100, bench_pos) and within(neg * 100, bench_neg),
+                       "drain": within(margin * 1e3, DRAIN_MARGIN_MV[name])}
+        if name in SAMPLED_OFFSET_MEAN_MV:
+            lands[name]["offset"] &= within(offset * 1e3, SAMPLED_OFFSET_MEAN_MV[name])
+
+        # check the port mismatch's sign and sigma, and the drain margin's distance from the bench
+        assert pos * bench_pos > 0 and neg * bench_neg > 0, name
+        low, high = SAMPLED_PORT_SIGMA_PCT
+        assert low / 1.5 <= pos_sigma * 100 <= high * 1.5 and low / 1.5 <= neg_sigma * 100 <= high * 1.5, name
+        assert -0.35 <= margin - DRAIN_MARGIN_MV[name] * 1e-3 <= -0.2, name
+    print(lands)
+    assert all(lands[name]["offset"] and lands[name]["offset_sigma"] for name in lands)
+    assert [name for name in lands if lands[name]["port"]] == ["tt", "ff"]
+    assert not any(lands[name]["drain"] for name in lands)
+
+    # compare the bounds at ff, the one corner where the bench passes 2%
+    ff = sizing.study(kits["ff"], sizes, bounds)[0]
+    top, bottom = ff["port_pos"][0] + 3 * ff["port_pos"][1], ff["port_neg"][0] - 3 * ff["port_neg"][1]
+    print(f"ff port mismatch bounds {top * 100:+.2f} and {bottom * 100:+.2f} %")
+    assert within(top * 100, SAMPLED_PORT_FF_PCT[0]) and within(bottom * 100, SAMPLED_PORT_FF_PCT[1])
+    ff_offset = ff["offset"][0] - 3 * ff["offset"][1]
+    print(f"ff offset mean - 3 sigma {ff_offset * 1e3:+.2f} mV against -11.3 mV")
+    assert within(ff_offset * 1e3, -11.3)

@@ -17,3 +17,18 @@ max = 150
 [[spec]]
 name = "area"
 max = 20000
+
+[[spec]]
+name = "offset"
+min = -10
+max = 10
+
+[[spec]]
+name = "port_mismatch_pos"
+min = -2
+max = 2
+
+[[spec]]
+name = "port_mismatch_neg"
+min = -2
+max = 2
