@@ -1,7 +1,6 @@
 """Floating resistor sizing"""
 
 import dataclasses
-import math
 import re
 import subprocess
 import sys
