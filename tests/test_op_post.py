@@ -26,9 +26,11 @@ op = load("op_post", SCRIPT)
 cases = load("op_cases", OP_CASES / "make_cases.py")
 sizing = op.sizing
 
-# Cases that must stop and the message each must give; bad_missing_file reads an empty folder
+# Cases that must stop and the message each must give
 BAD_CASES = {
     "bad_missing_file": r"op_m15\.txt is missing",
+    "bad_margin_missing_file": r"op_x_held_0\.5\.txt is missing",
+    "bad_margin_missing_column": r"op_y_held_-0\.5\.txt has no column m2_vdsat",
     "bad_length_mismatch": r"op_m15\.txt: 4 names against 3 values",
     "bad_not_numeric": r"op_m15\.txt: a value is not numeric: '5\.00000000e\+00  4\.50000000e\+00  1\.4981100O\+00 -2\.40000000e-03'",
     "bad_nan": r"op_m15\.txt: a value is not finite",
@@ -54,12 +56,29 @@ def test_current_above_design(tt_kit):
     print(result)
     assert result["m15_id_design_ua"] == pytest.approx(cases.DESIGN_UA, rel=0.004)
     assert result["m15_id_error_pct"] == pytest.approx(100 * cases.ABOVE, abs=0.5)
+    assert result["drain_margin_mv"] == pytest.approx(min(min(pair) for pair in cases.MARGINS.values()), abs=1e-6)
+
+
+@pytest.mark.parametrize("case, least", [("margins_least_first", "m1_margin_balanced_pos_mv"),
+                                         ("margins_least_last", "m2_margin_x_held_neg_mv")])
+def test_least_drain_margin_in_either_order(case, least):
+    # find the least margin first or last of the twelve read, half a mV below the next
+    result, name = op.drain_margins(OP_CASES / case)
+    planted = cases.MARGINS | cases.LEAST[case]
+    print(f"{case}: least {name} = {result['drain_margin_mv']:.4f} mV")
+    assert name == least
+    assert result["drain_margin_mv"] == pytest.approx(50.0, abs=1e-6)
+    for (drive, step), (m1, m2) in planted.items():
+        sense = "pos" if step == "0.5" else "neg"
+        assert result[f"m1_margin_{drive}_{sense}_mv"] == pytest.approx(m1, abs=1e-6)
+        assert result[f"m2_margin_{drive}_{sense}_mv"] == pytest.approx(m2, abs=1e-6)
+    assert len(result) == 13
 
 
 @pytest.mark.parametrize("case", sorted(BAD_CASES))
-def test_bad_case_stops(case, tt_kit, monkeypatch, capsys, tmp_path):
+def test_bad_case_stops(case, tt_kit, monkeypatch, capsys):
     # run main as signoff would, with the tt kit characterised once for every case
-    folder = tmp_path if case == "bad_missing_file" else OP_CASES / case
+    folder = OP_CASES / case
     monkeypatch.chdir(ROOT)
     for name, value in SIGNOFF.items():
         monkeypatch.setenv(name, value)
@@ -84,6 +103,12 @@ def test_typical_run():
     assert abs(result["m15_id_error_pct"]) <= 2
     assert result["m15_id_design_ua"] > 0
     assert abs(result["m15_vbs_mv"]) < 0.01
+
+    # take the drain margin as the least of M1 and M2 over the six files
+    margins = {name: value for name, value in result.items() if re.fullmatch(r"m[12]_margin_\w+_mv", name)}
+    assert len(margins) == 12
+    assert result["drain_margin_mv"] == min(margins.values())
+    assert "op: the least drain margin is" in completed.stdout
 
 
 def test_cases_match_generator(tmp_path):

@@ -42,6 +42,14 @@ SOURCES = {
     "vy": ("y", "0", "{vdd/2 - (1 - hold) * u / 2}"),
     "vvc": ("vc", "0", "0"),
 }
+SETTING_SOURCES = {
+    "vsup": ("vdd", "0", "{vdd}"),
+    "vvc": ("vc", "0", "0"),
+    "vu": ("u", "0", "0"),
+    "vmid": ("mid", "0", "{vdd/2}"),
+    "ex": ("x", "mid", "u 0 {(1 + hold) / 2}"),
+    "ey": ("y", "mid", "u 0 {(hold - 1) / 2}"),
+}
 TUNE_FILES = [f"tune_balanced_{u}.txt" for u in ("0.1", "-0.1", "0.5", "-0.5")] + \
              [f"tune_{held}_held_{u}.txt" for held in ("y", "x") for u in ("0.5", "-0.5")]
 
@@ -273,8 +281,6 @@ def test_sizes_are_the_sizings():
 @pytest.mark.parametrize("bench, sources", [
     ("hand", {"vx": ("x", "0", "dc {vdd/2 + u/2} ac 0.5"), "vy": ("y", "0", "dc {vdd/2 - u/2} ac 0.5 180"),
               "vvc": ("vc", "0", "{vdd - drop}"), "vsup": ("vdd", "0", "{vdd}")}),
-    ("op", {"vx": ("x", "0", "{vdd/2}"), "vy": ("y", "0", "{vdd/2}"),
-            "vvc": ("vc", "0", "{vdd - drop}"), "vsup": ("vdd", "0", "{vdd}")}),
 ])
 def test_other_decks_sources_and_files(bench, sources):
     lines = statements(built(ROOT / "build" / "tb" / f"{bench}.spice"))
@@ -284,3 +290,34 @@ def test_other_decks_sources_and_files(bench, sources):
     control = lines[lines.index(".control"):lines.index(".endc")]
     assert any(line.startswith(f"wrdata {bench}_") for line in control)
     assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)
+
+
+@pytest.mark.parametrize("bench", ["lin", "offset", "ports", "op"])
+def test_setting_decks_sources_and_files(bench):
+    lines = statements(built(ROOT / "build" / "tb" / f"{bench}.spice"))
+    found = sources_in(lines, SETTING_SOURCES)
+    print(found)
+    assert found == SETTING_SOURCES
+
+    # find the setting search once, ahead of the bench's own files
+    control = [line for line in lines[lines.index(".control"):] if line not in (".control", ".endc")]
+    assert ".param hold=0" in lines
+    assert sum(line.startswith("dc vvc 0 $vc_top 0.01") for line in control) == 3
+    assert sum(line.startswith("wrdata tune_") for line in control) == 5
+    assert sum(line.startswith("wrdata setting_") for line in control) == 1
+    writes = [index for index, line in enumerate(control) if line.startswith(f"wrdata {bench}_")]
+    assert writes and min(writes) > control.index("wrdata setting_{$target}k.txt vc r_kohm reached r_check_kohm")
+    assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)
+    assert not any(re.match(r"\.param\b.*\bvdd\s*=", line) for line in lines)
+
+
+def test_op_deck_sets_m15_below_the_supply():
+    # put VC 0.5 V below the measured supply with the ports at VDD/2 for M15
+    lines = statements(built(ROOT / "build" / "tb" / "op.spice"))
+    control = lines[lines.index(".control"):]
+    start = control.index("let vc_m15 = $vc_top - 0.5")
+    print("\n".join(control[start - 3:start + 6]))
+    assert control[start - 2:start] == ["alterparam hold = 0", "reset"]
+    assert control[start + 1:start + 3] == ["alter vvc dc = $&vc_m15", "op"]
+    assert any(line.startswith("wrdata op_m15.txt") for line in control[start:])
+    assert any(line.startswith("wrdata op_{$drive}_{$u}.txt m1_vds m1_vdsat") for line in control[start:])

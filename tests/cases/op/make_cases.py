@@ -1,9 +1,13 @@
 """Operating-point bench test cases"""
 
+import shutil
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 NAMES = ["vdd", "vc_v", "m15_id_ua", "m15_vbs_mv"]
+MARGIN_NAMES = ["m1_vds", "m1_vdsat", "m1_id_ua", "m2_vds", "m2_vdsat", "m2_id_ua"]
+DRIVES = ("balanced", "y_held", "x_held")
+STEPS = ("0.5", "-0.5")
 
 # M15's current that the sizing designs at tt, 5 V, 27 C and VC = 4.5 V
 VDD = 5.0
@@ -11,6 +15,16 @@ VC = 4.5
 DESIGN_UA = 1.49811
 VBS_MV = -0.0024
 ABOVE = 0.20
+
+# VDSAT in V of the conducting and the starved device at +-0.5 V
+VDSAT_ON = 0.758
+VDSAT_OFF = 0.060
+
+# Drain margins VDS - VDSAT in mV of M1 and M2, by drive and step
+MARGINS = {(drive, step): (300.0 + 40 * index, 320.0 + 40 * index)
+           for index, (drive, step) in enumerate((drive, step) for drive in DRIVES for step in STEPS)}
+LEAST = {"margins_least_first": {("balanced", "0.5"): (50.0, 320.0), ("x_held", "-0.5"): (500.0, 50.5)},
+         "margins_least_last": {("balanced", "0.5"): (50.5, 320.0), ("x_held", "-0.5"): (500.0, 50.0)}}
 
 
 def header(names):
@@ -21,10 +35,23 @@ def row(values):
     return "".join(value if isinstance(value, str) else f"{value: .8e} " for value in values)
 
 
+def margin_files(changes=None):
+    """The six files of M1 and M2, by name, with any margins changed"""
+    margins = MARGINS | (changes or {})
+    files = {}
+    for (drive, step), (m1, m2) in margins.items():
+        # let the device on the higher port carry the current
+        m1_vdsat, m2_vdsat = (VDSAT_OFF, VDSAT_ON) if step == "0.5" else (VDSAT_ON, VDSAT_OFF)
+        m1_id, m2_id = (0.03, 9.9) if step == "0.5" else (9.9, 0.03)
+        values = [m1_vdsat + m1 / 1e3, m1_vdsat, m1_id, m2_vdsat + m2 / 1e3, m2_vdsat, m2_id]
+        files[f"op_{drive}_{step}.txt"] = [header(MARGIN_NAMES), row(values)]
+    return files
+
+
 def cases():
-    """Each case's op_m15.txt, by folder name"""
+    """Each case's files, by folder name and file name"""
     good = [VDD, VC, DESIGN_UA, VBS_MV]
-    return {
+    m15 = {
         "plus_20pct": [header(NAMES), row([VDD, VC, DESIGN_UA * (1 + ABOVE), VBS_MV])],
         "bad_length_mismatch": [header(NAMES), row(good[:3])],
         "bad_not_numeric": [header(NAMES), row(good[:2] + [" 1.4981100O+00 ", VBS_MV])],
@@ -33,14 +60,33 @@ def cases():
         "bad_no_body_column": [header(NAMES[:3]), row(good[:3])],
         "bad_extra_row": [header(NAMES), row(good), row([VDD, VC + 0.1, DESIGN_UA, VBS_MV])],
     }
+    result = {case: {"op_m15.txt": lines, **margin_files()} for case, lines in m15.items()}
+    result["bad_missing_file"] = margin_files()
+
+    # put the least margin first or last in the order of reading, beside one half a mV above it
+    for case, changes in LEAST.items():
+        result[case] = {"op_m15.txt": m15["plus_20pct"], **margin_files(changes)}
+
+    # drop M2's VDSAT from one file, and one file whole
+    files = {"op_m15.txt": m15["plus_20pct"], **margin_files()}
+    names, values = files["op_y_held_-0.5.txt"][0].split(), files["op_y_held_-0.5.txt"][1].split()
+    files["op_y_held_-0.5.txt"] = [header(names[:4] + names[5:]), "".join(f"{value:>15} " for value in values[:4] + values[5:])]
+    result["bad_margin_missing_column"] = files
+    files = {"op_m15.txt": m15["plus_20pct"], **margin_files()}
+    del files["op_x_held_0.5.txt"]
+    result["bad_margin_missing_file"] = files
+    return result
 
 
 def write_cases(out):
-    for case, lines in cases().items():
+    for case, files in cases().items():
         print(f"writing {case}", flush=True)
         folder = out / case
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "op_m15.txt").write_text("\n".join(lines) + "\n")
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        for name, lines in files.items():
+            (folder / name).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,115 @@
+"""Setting search test cases"""
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+NAMES = ["vc", "r_kohm", "reached", "r_check_kohm"]
+TARGETS_KOHM = (25, 50, 100)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+tune_cases = load("tune_cases_for_setting", HERE.parent / "tune" / "make_cases.py")
+
+# Square-law run of the tune cases, R = 1/(2 K (VDD - VC + Vov)), every point counted
+K = tune_cases.K
+VDD = tune_cases.VDD
+OVERDRIVE = tune_cases.OVERDRIVE
+MOVED_V = 0.1
+
+# Stub cells for ngspice, G in S against VC in V
+LINEAR = {"g0": 50e-6, "g1": -8.4e-6, "mismatch_above": 4.765, "mismatch": -0.05}
+VEE = {"g0": 9e-6, "g1": 5.2e-6, "corner": 2.4}
+NO_POINT = {"g0": 50e-6, "g1": -8.4e-6, "mismatch": 0.05}
+
+# VC bands of the banded stub, each breaking one condition of the count: the
+# slopes only, the ports in the balanced drive only, in y_held only, in x_held only
+BANDS = {"slopes": (0.495, 0.995), "balanced": (1.995, 2.495), "y_held": (2.995, 3.495), "x_held": (4.465, 4.975)}
+SLOPE_ERROR = 0.03
+PORT_ERROR = 0.24
+
+
+def square_law_setting(target_kohm):
+    """VC, R in kOhm and reached of the square-law run, by hand"""
+    overdrive = 1 / (2 * K * target_kohm * 1e3)
+    vc = VDD + OVERDRIVE - overdrive
+    if vc <= VDD:
+        return vc, float(target_kohm), 1.0
+    return VDD, 1 / (2 * K * OVERDRIVE) / 1e3, 0.0
+
+
+def setting_text(vc, r_kohm, reached):
+    header = "".join(f" {name:<17}" for name in NAMES)
+    row = "".join(f"{value: .10e} " for value in (vc, r_kohm, reached, r_kohm))
+    return f"{header}\n{row}\n"
+
+
+def write_run(folder, moved=None):
+    """The eight tune sweeps and the three settings of the square-law run"""
+    folder.mkdir(parents=True, exist_ok=True)
+    tune_cases.write(folder, tune_cases.sweeps())
+    for target in TARGETS_KOHM:
+        vc, r_kohm, reached = square_law_setting(target)
+        if target == moved:
+            vc -= MOVED_V
+        (folder / f"setting_{target}k.txt").write_text(setting_text(vc, r_kohm, reached))
+
+
+def stub(name, current_x, current_y=None):
+    # draw I_X in at X and drive I_Y out at Y
+    return (f"* Stub floating resistor {name}, written by tests/cases/setting/make_cases.py\n"
+            ".subckt floating_resistor x y vc vdd vss\n"
+            f"bx x vss i = {current_x}\n"
+            f"by vss y i = {current_y or current_x}\n"
+            ".ends\n")
+
+
+def band(name):
+    low, high = BANDS[name]
+    return f"(v(vc) > {low:g} && v(vc) < {high:g} ? 1 : 0)"
+
+
+def stubs():
+    """Test-only cells for the ngspice run of the setting search, by file name"""
+    conductance = f"({LINEAR['g0']:g} - {-LINEAR['g1']:g} * v(vc))"
+    linear = f"{conductance} * (v(x) - v(y))"
+    vee = f"({VEE['g0']:g} + {VEE['g1']:g} * abs(v(vc) - {VEE['corner']:g})) * (v(x) - v(y))"
+    no_point = f"({NO_POINT['g0']:g} - {-NO_POINT['g1']:g} * v(vc)) * (v(x) - v(y))"
+
+    # u = VX - VY, and w and z how far X rises and Y falls from VDD/2: w = z in
+    # the balanced drive, z = 0 with Y held and w = 0 with X held
+    u, w, z = "(v(x) - v(y))", "(v(x) - v(vdd) / 2)", "(v(vdd) / 2 - v(y))"
+    error = (f"{band('slopes')} * {SLOPE_ERROR:g} * ({u} - 4 * {u} * {u} * {u})"
+             f" + {PORT_ERROR:g} * ({band('balanced')} * {w} * {z} + {band('y_held')} * ({w} - {z}) * {w}"
+             f" + {band('x_held')} * ({z} - {w}) * {z})")
+    return {
+        "stub_linear.spice": stub("with G linear in VC and I_Y 5% low above 4.765 V", linear,
+                                  f"(1 + (v(vc) > {LINEAR['mismatch_above']:g} ? {LINEAR['mismatch']:g} : 0)) * {linear}"),
+        "stub_vee.spice": stub("with G lowest at VC = 2.4 V", vee),
+        "stub_no_point.spice": stub("with ports 5% apart everywhere", no_point, f"{1 + NO_POINT['mismatch']:g} * {no_point}"),
+        "stub_bands.spice": stub("with G linear in VC and one condition of the count broken in each of four bands",
+                                 linear, f"{conductance} * ({u} + {error})"),
+    }
+
+
+def write_cases(out):
+    for case, moved in (("square_law", None), ("bad_moved", 50)):
+        print(f"writing {case}", flush=True)
+        folder = out / case
+        if folder.exists():
+            shutil.rmtree(folder)
+        write_run(folder, moved)
+    for name, text in stubs().items():
+        print(f"writing {name}", flush=True)
+        (out / name).write_text(text)
+
+
+if __name__ == "__main__":
+    write_cases(HERE)

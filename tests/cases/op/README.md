@@ -1,9 +1,11 @@
 # Operating-point bench cases
 
-Each folder here holds the `op_m15.txt` that the operating-point bench writes
-into its run folder, in the format of ngspice's `wrdata` (header line
-`vdd vc_v m15_id_ua`, then one row). `tests/test_op_post.py` reads every
-folder.
+Each folder here holds files that the operating-point bench writes into its
+run folder, in the format of ngspice's `wrdata`: `op_m15.txt` (header line
+`vdd vc_v m15_id_ua m15_vbs_mv`, then one row) and the six files
+`op_<drive>_<step>.txt` of M1 and M2 at VX - VY = +0.5 V and -0.5 V (header
+line `m1_vds m1_vdsat m1_id_ua m2_vds m2_vdsat m2_id_ua`, then one row).
+`tests/test_op_post.py` reads every folder.
 
 ## Synthetic cases
 
@@ -19,22 +21,33 @@ The cases sit at VC = 4.5 V and VDD = 5 V, where the sizing designs M15 for
 1.49811 uA at tt with the committed sizes. If the sizes or the kit change, you
 update `DESIGN_UA` in the script and rewrite the cases.
 
+Unless a case says otherwise, the drain margins VDS - VDSAT of M1 and M2 are
+300 mV and 320 mV in `op_balanced_0.5.txt`, and 40 mV more in each following
+file (balanced, y_held, x_held, each at +0.5 V then -0.5 V), so the least is
+M1's 300 mV in the balanced drive at +0.5 V.
+
 | Folder | Contents | Expected |
 |---|---|---|
-| `plus_20pct` | M15 at 1.2 times the design current | m15_id_error_pct = +20% within 0.5% |
+| `plus_20pct` | M15 at 1.2 times the design current | m15_id_error_pct = +20% within 0.5%, drain_margin_mv = 300 |
+| `margins_least_first` | M1 at 50 mV in the balanced drive at +0.5 V, M2 at 50.5 mV with X held at -0.5 V | least is m1_margin_balanced_pos_mv, 50 mV |
+| `margins_least_last` | the same two margins swapped | least is m2_margin_x_held_neg_mv, 50 mV |
 | `bad_length_mismatch` | three names over two values | stops |
 | `bad_not_numeric` | `1.4981100O+00` for the current | stops |
 | `bad_nan` | `nan` for the current | stops |
 | `bad_missing_column` | no `m15_id_ua` column | stops |
 | `bad_no_body_column` | no `m15_vbs_mv` column | stops |
 | `bad_extra_row` | a second row at VC = 4.6 V | stops |
+| `bad_missing_file` | no `op_m15.txt` | stops |
+| `bad_margin_missing_column` | no `m2_vdsat` column in `op_y_held_-0.5.txt` | stops |
+| `bad_margin_missing_file` | no `op_x_held_0.5.txt` | stops |
 
-A run folder without `op_m15.txt` is the test's own empty folder, so it has no
-folder here. Every case that stops must give exit 1 and a message on stderr.
+Every case that stops must give exit 1 and a message on stderr.
 
 ## Typical run
 
-`tests/cases/op_run` holds the file of one ngspice run of the operating-point
-bench at the typical corner (5 V, 27 C, VC = 4.5 V), as ngspice wrote it. The
-test runs the post script on it with the tt kit and asserts that
-m15_id_error_pct lies within -2% to 2%.
+`tests/cases/op_run` holds the seven files of one ngspice run of the
+operating-point bench on the schematic at the typical corner (5 V, 27 C), as
+ngspice wrote them: M15 at VC = 4.5 V, and M1 and M2 at the 50 kOhm setting.
+The test runs the post script on it with the tt kit and asserts that
+m15_id_error_pct lies within -2% to 2% and that drain_margin_mv is the least
+of the twelve margins.
