@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The table below lists every finding of "Design review of the floating resistor
-tile plan" and every case of the second review of the plan (issue 8, rows R2-1
-to R2-4, "second review, case N"). For each one it gives the failing case, the
+tile plan": its first round, the cases of the second review (rows R2-1 to
+R2-4, "second review, case N") and the findings of the third review (rows R3-1
+to R3-11). For each one it gives the failing case, the
 severity, the fix or the reason there is none, and the test or run that must
 catch the case if it comes back. When you change the sizing, a bench or a layout
 recipe, find the rows your change touches and make sure their tests still run.
@@ -22,10 +23,10 @@ those sections come from one run of that study on 2026-12-24.
 A test that belongs to a part not built yet is named in its row with that part.
 The layout primitives (pair, mirror, MiM array and guard ring) are signed off,
 and the library's GDS check judges their centroids, rings and dummies. The
-floating resistor has its sizing code, its xschem schematic and the tune, hand
-and operating-point benches, run by ``signoff run signoff/floating_resistor.toml``
-on the schematic at the five corners. Its linearity, offset and port-mismatch
-benches, its layout and its model are not built yet. A case of the second review
+floating resistor has its sizing code, its xschem schematic and the tune, hand,
+operating-point, linearity, offset and port-mismatch benches, run by
+``signoff run signoff/floating_resistor.toml`` on the schematic at the five
+corners. Its layout and its model are not built yet. A case of the second review
 whose rule is not yet followed by a built part stays on the pending list as the
 specification row it concerns.
 
@@ -78,11 +79,19 @@ Findings
      - serious
      - The sizing code checks the drain headroom of M1 and M2 at every corner
        and sizes the mirror diodes M7 and M11 for a low source-gate voltage.
-     - ``make sizing`` prints the drain margin of M2 at +0.5 V with Y held at
-       every corner and names each corner where it is negative (-0.13 V at tt
-       and -0.54 V at ss at 50 kOhm). Not built yet: the linearity bench at ss
-       and fs, and an operating-point assertion that VDS exceeds VDSAT for M1
-       and M2 at ±0.5 V at every corner. R2-2 extends both to one port held.
+     - The linearity row and the project row ``drain_headroom``
+       (``op.drain_margin_mv``, the least VDS - VDSAT of M1 and M2 from the
+       kit's model at ±0.5 V in all three drives, at least 0) of
+       ``signoff/floating_resistor.toml`` at every corner. In the run of
+       2026-12-25 at ac0716f the linearity is 14.4% at ss and 11.0% at fs and
+       the drain margin -224 mV at ss and -82 mV at fs, both in a held drive,
+       and both rows stand in ``signoff/pending``. ``make sizing`` prints the
+       square-law drain margin of every drive at every corner and names each
+       negative one. ``tests/test_lin_post.py`` checks the chord deviation
+       against a square-law hand case with M2 in triode at one sign of VX - VY
+       only, and ``tests/test_op_post.py`` the pick of the least margin. The
+       attempts to close the row are in "Floating resistor results, Closing
+       the sizing".
    * - O4
      - About 0.1 uA flows at VX = VY because the mirror drain voltages differ.
        This gives -4.7 mV to -6.1 mV of offset before mismatch and a nominal
@@ -91,9 +100,17 @@ Findings
      - The sizing code budgets systematic and random offset together, and the
        mirrors are sized (or cascoded in a rival variant) to balance their
        drain voltages.
-     - Not built yet: the offset bench, which prints the nominal offset at
-       every corner before the 30-sample run, and the offset and mirror
-       faults, which are run only against a design that passes both rows.
+     - The offset bench prints the nominal offset at every corner (stretch row
+       ``offset_nominal``, -2.6 mV to -5.8 mV) beside the 30-sample offset row,
+       and the ports bench the nominal port mismatch (1.42% and -1.44% at ff).
+       ``make sizing`` budgets the systematic offset from the mirrors'
+       channel-length errors and the random part from the kit's threshold
+       mismatch, within 0.1 mV and 0.2 mV of the bench (``tests/test_sizing.py``).
+       The offset row fails at ff (-11.3 mV), so the faults ``m1_widened`` and
+       ``mirror_missized`` (``tests/faults``) are not yet entries of the
+       configuration. ``studies/fault_effects/run.sh`` shows on the nominal
+       schematic that the first moves the offset to +12.9 mV to +27.3 mV and the
+       second moves the port mismatch at -0.5 V by -1.0% at every corner.
    * - O5
      - A dummy at VSS inside the isolated p-well of M1 forward-biases the well
        junction and shunts the resistor. LVS still passes because netgen drops
@@ -152,8 +169,10 @@ Findings
        breaks (a device in the chain that copies the current of M1 shows at
        -0.5 V). The supply current is taken from the VC sweep, as in B2.
      - The tune bench takes the supply current over the whole VC sweep in all
-       three drives (B2). Not built yet: the mirror fault of the floating
-       resistor, named after a schematic run.
+       three drives (B2). ``studies/fault_effects/run.sh`` plants the mirror
+       fault (M8 1% wider than M7) and shows that it moves the port mismatch at
+       -0.5 V from -0.68% to -1.68% at tt and leaves +0.5 V within 0.01%, so
+       its entry will name ``spec:port_mismatch_neg``.
    * - B1
      - Linearity needs a of about 0.45 V or more at 50 kOhm when cold, and K
        falls by a factor of 1.5 from 0 C to 70 C. The 25 kOhm end then needs
@@ -171,8 +190,11 @@ Findings
        both rows. ``make sizing`` prints the span and linearity inequalities of
        every corner together, and the tune bench measures span_low on the
        schematic (20.3 kOhm at ff, 27.5 kOhm to 40.5 kOhm at the others, in the
-       run of 2026-12-25). Not built yet: the linearity bench and the three
-       recorded attempts.
+       run of 2026-12-25) and the lin bench the linearity at 50 kOhm. The three
+       recorded attempts (sizing, the low end with M3 in triode, and a rival
+       with cascoded mirrors) are in "Floating resistor results, Closing the
+       sizing", and span_low stands in ``signoff/pending`` with its best
+       figure.
    * - B2
      - Near VC = 0 the gates of M1 and M2 are pulled towards VDD. At ff, with
        the K that the span needs, the estimate is 178 uA against 150 uA.
@@ -199,8 +221,12 @@ Findings
        at 50 kOhm and +0.5 V at tt, and prints an area estimate (18,200 um2)
        from the library's own primitives. The tune bench's port condition
        shows the result at every corner: span_high reaches 121 kOhm at tt but
-       only 68.8 kOhm at ff (run of 2026-12-25). Not built yet: the
-       port-mismatch benches at ff and ss, and the area row from LVS of the
+       only 68.8 kOhm at ff (run of 2026-12-25). The ports bench runs 30
+       samples at every corner in all three drives: +2.32% and -2.29% at ff,
+       inside 2% elsewhere (run of 2026-12-25 at ac0716f). The rival with
+       cascoded mirrors of "Floating resistor results, Closing the sizing"
+       takes the nominal port mismatch under 0.04% and meets both rows, at an
+       estimated 27,300 um2. Not built yet: the area row from LVS of the
        floating resistor layout.
    * - B4
      - 150 Monte Carlo runs, the fault repeats and about 40 nominal runs do
@@ -211,10 +237,12 @@ Findings
        simulates only its own row, and CI prints the time of each stage. The
        study under `Second review cases`_ follows the same pattern.
      - ``.ci/run`` prints the time of each stage and ``make signoff`` the time
-       of each configuration. The tune, hand and operating-point benches are
-       each one deck that sweeps inside ngspice, one process for each corner.
-       No Monte Carlo bench of the floating resistor is built yet, so its share
-       is not measured.
+       of each configuration. Every bench is one deck that sweeps inside
+       ngspice, one process for each corner or sample, and each sample finds its
+       own setting in the same process. The two Monte Carlo benches (offset and
+       ports, 300 runs) take about 2 core-seconds a run, and the whole
+       ``signoff run`` of the floating resistor took 151 s on 8 cores
+       (646 core-seconds) on 2026-12-25.
    * - R2-1
      - The circuit is symmetric under swapping X and Y, so the resistances
        seen at X and at Y are equal and the 2% condition can never reject a
@@ -236,9 +264,9 @@ Findings
        Linearity and port mismatch are also run in that drive, at the same
        limits, and the headroom check of the sizing code uses it.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 2
-       (ss, 4.5 V, 70 C). The sizing code checks the drain headroom with Y held
-       at VDD/2 (``make sizing``). Not built yet: the linearity and
-       port-mismatch benches.
+       (ss, 4.5 V, 70 C). The lin, offset, ports and op benches run in all three
+       drives, and each figure is the worst of them. The sizing code checks the
+       drain headroom in all three drives (``make sizing``).
    * - R2-3
      - At 100 kOhm and 0 C the bias devices M3 and M5 run below threshold, so
        the gates of M1 and M2 follow the ports only up to a few kHz. The
@@ -265,6 +293,106 @@ Findings
        (``tune.r_ratio_error_pct`` within ±2%, -0.37% on the schematic on
        2026-12-25). ``tests/test_ratio_post.py`` widens M3 and M5 four times and
        reads +47%.
+   * - R3-1
+     - A clean clone and ``make`` stop at a missing Python package, because
+       only ``.ci/run`` installs the pinned packages.
+     - serious
+     - ``make`` is to make the project's environment from ``pyproject.toml``
+       when it is missing or stale, and ``.ci/run`` is to run the README's two
+       commands.
+     - Not built yet: a clean clone with an empty HOME and no environment
+       passing ``make`` and ``make test``.
+   * - R3-2
+     - signoff prints stretch rows and gates nothing, so the THD, admittance,
+       temperature-coefficient and linearity-end rows never appear as open
+       while their benches are missing.
+     - serious
+     - The locked pending list holds an ``unbuilt:stretch`` row for each, copied
+       until its bench exists.
+     - ``signoff lock`` and ``signoff/pending``, which holds the rows of the THD,
+       admittance and temperature-coefficient benches. The linearity ends are
+       printed by the lin bench (``lin.deviation_25k_pct`` and
+       ``lin.deviation_100k_pct``), so their row is dropped.
+   * - R3-3
+     - The filter bench was planned with off-chip capacitors of 0.9 nF and
+       0.45 nF, which hid the tile's speed. On-chip capacitors put the cutoffs
+       at 160, 320 and 640 kHz, above the sized tile's 3 dB frequency at
+       100 kOhm.
+     - serious
+     - C1 = 68 and C2 = 34 MiM units, and bias_speed judged at every setting
+       and corner.
+     - Not built yet: the ac bench at 25, 50 and 100 kOhm at every corner, and
+       the filter row.
+   * - R3-4
+     - Magic's extraction of the signed-off A|BB|A pair gives the drain of A
+       32.5 fF against 12.2 fF for B.
+     - serious for the tile
+     - The tile routes X, Y and the drains of M1 and M2 for equal capacitance
+       and prints the high-frequency port asymmetry.
+     - Not built yet: ``ac.port_asymmetry_pct`` on the extracted tile.
+   * - R3-5
+     - The check takes the expected arrangement of mirrors and MiM arrays from
+       the generator's own functions, so a fault shared by both would not show
+       in the counts.
+     - minor
+     - None now; the review repeats its random draw of layout mutations with a
+       new seed.
+     - The review's draw (seed 61742: 139 of 139 mutations that must fail
+       caught, 17 of 17 moves of 4 nm or less passed).
+   * - R3-6
+     - A lagging admittance raises the filter's Q, and ten times the cutoff
+       moves it by 15%, so bias_speed at ten times does not keep the filter
+       row.
+     - serious
+     - bias_speed is at least 30 times the cutoff at every setting and corner.
+     - Not built yet: the filter bench beside the ac bench at the same setting
+       and corner.
+   * - R3-7
+     - The MiM unit moves by +13.6% and -12.7% at the capacitor corners, so a
+       reference built from nominal capacitance is off by 12% to 14.5%.
+     - serious
+     - The lcapy function uses the capacitances of the same corner, measured
+       in the same deck.
+     - Not built yet: the filter post script's case with corner capacitance.
+   * - R3-8
+     - The 25 and 100 kOhm settings do not exist at every corner, and a 20 mV
+       grid moves R by about 9% at 100 kOhm.
+     - serious
+     - One rule for every bench: the VC interpolated in conductance between
+       counted tune points that gives the target within 1%, or else the
+       nearest counted R, printed.
+     - ``floating_resistor/tb/setting.spice``, which every bench that needs a
+       setting copies in, and its Python twin ``setting.py``, which each post
+       script uses to repeat the search on the deck's own sweeps.
+       ``tests/test_setting.py`` checks a reached target, targets out of reach
+       at both ends, a crossing beside an uncounted point, two crossings, the
+       nearest R by ratio in both orders and a sweep with no counted point, in
+       Python and in ngspice on stub cells. In the run of 2026-12-25 at
+       ac0716f the lin bench used 27.5 kOhm to 40.5 kOhm for 25 kOhm at four
+       corners and 68.8 kOhm for 100 kOhm at ff, and printed them.
+   * - R3-9
+     - abs(Y) named no current and no drive, and three readings differ by up
+       to 47% in the 3 dB frequency.
+     - serious
+     - abs(Y) is the worse of abs(I_X / V_X) and abs(I_Y / V_X) with X driven
+       and Y held at VDD/2.
+     - Not built yet: the ac post script's tests.
+   * - R3-10
+     - Faster bias pairs raise the supply at ff, VC = 0 and the held drive to
+       155.8 uA (8/20) and 163.2 uA (2/4), above the 150 uA row.
+     - serious
+     - Every bias candidate is checked against the supply at ff, held drive,
+       VC = 0, and a bias that adds current only at small a is preferred.
+     - ``make sizing`` models the supply at VC = 0 in the balanced and held
+       drives, and the supply row judges each attempt (132.7 uA at ff on the
+       sized schematic, 134.3 uA for the rival with cascoded mirrors). Not built
+       yet: the speed attempts.
+   * - R3-11
+     - The THD drive was not named, and a held drive keeps the even harmonics
+       that the balanced one cancels.
+     - minor
+     - THD is the worst of the three drives.
+     - Not built yet: the thd bench in all three drives.
 
 Second review cases
 -------------------

@@ -3,12 +3,14 @@ Floating resistor results
 
 This page compares what the sizing predicts for the floating resistor with what
 its benches measure on the schematic, at the five corners of the
-specification. Every figure below comes from one ``make check sizing signoff``
-run on 2026-12-25: the sizing's report (``python3 -m outline_cells.sizing``) and
-``signoff run signoff/floating_resistor.toml``, which ended in SIGNOFF OPEN
-because the layout, the linearity, offset and port-mismatch benches, the model
-and the system bench are not built yet. The figure table that ``make signoff``
-prints after the run holds every bench figure quoted here.
+specification. The figures of the sections Tuning and Checks on the
+measurements come from one ``make check sizing signoff`` run on 2026-12-25 at
+commit ba335c5: the sizing's report (``python3 -m outline_cells.sizing``) and
+``signoff run signoff/floating_resistor.toml``, which ended in SIGNOFF OPEN.
+Those of the linearity, offset and port-mismatch sections come from the
+``.ci/run`` of a clean clone at commit ac0716f on the same day, whose design
+is the same. The figure table that ``make signoff`` prints after the run holds
+every bench figure quoted here, with the Monte Carlo statistics.
 
 The sizes are M1 and M2 3.95/17, M3 to M6 2/20, the PMOS mirrors 30/18, the NMOS
 mirrors 1.15/18, M15 39/17 and M16 0.42/20 (W/L in um).
@@ -131,6 +133,142 @@ it, which lowers the sources of the port devices under gates that follow the
 held port. The sizing models that drive and the balanced one at VC = 0 and lies
 5% to 9% below the bench. The bench stays within the 150 uA at every corner,
 with 17 uA to spare at ff.
+
+Linearity and drain headroom
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Linearity at 50 kOhm, worst drive (%)
+     - 3.20
+     - 14.44
+     - 1.73
+     - 10.79
+     - 10.95
+   * - The same, balanced drive only (%)
+     - 1.94
+     - 4.06
+     - 1.37
+     - 2.39
+     - 2.80
+   * - Least VDS - VDSAT of M1 and M2 (mV)
+     - 127
+     - -224
+     - 465
+     - -147
+     - -82
+   * - The same, balanced drive only (mV)
+     - 371
+     - -13
+     - 712
+     - 77
+     - 123
+   * - Linearity at 25 kOhm, or the nearest counted R (%)
+     - 35.9
+     - 41.7
+     - 7.32
+     - 44.3
+     - 33.3
+   * - Linearity at 100 kOhm, or the nearest counted R (%)
+     - 11.4
+     - 4.92
+     - 5.72
+     - 16.8
+     - 5.12
+
+The linearity row is met at ff only. The worst drive is always a held one: Y
+held with X 0.5 V above it, or its mirror image, where the port device that
+conducts has its source at VDD/2 and its drain one PMOS diode below VDD. At
+4.5 V and with the diodes at 30/18 that leaves M2 224 mV short of saturation at
+ss, and the chord resistance at +0.5 V is then 14% above the slope at zero.
+Balanced, M2 is at the edge of saturation at ss and the deviation is 4.1%. The
+drain_headroom row of the project (at least 0) fails at ss, sf and fs for the
+same reason. The sizing's square-law margin (``make sizing``) names the same
+drive and sign at every corner, but lies 0.24 V to 0.32 V below the bench,
+because the kit's VDSAT at 1 V of overdrive is 0.76 V, not 1 V.
+
+At 25 kOhm the setting is the nearest counted R at every corner but ff (27.5 to
+40.5 kOhm), where M3 has left saturation and the port device is in triode, so
+the deviation is 33% to 44%. The stretch rows at the two ends are far from
+their 2%.
+
+Offset and port mismatch
+------------------------
+
+Each offset and ports run finds its own 50 kOhm setting. The nominal figures
+come from the one run without mismatch, the statistics from the 30 samples at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Offset, nominal (mV)
+     - -4.41
+     - -2.56
+     - -5.83
+     - -3.30
+     - -2.92
+   * - Offset, mean (sigma) of 30 samples (mV)
+     - -3.84 (2.03)
+     - -1.99 (2.07)
+     - -5.26 (2.01)
+     - -2.75 (1.99)
+     - -2.34 (2.10)
+   * - Offset, mean - 3 sigma (mV)
+     - -9.93
+     - -8.20
+     - -11.28
+     - -8.72
+     - -8.64
+   * - Port mismatch at +0.5 V, nominal (%)
+     - 0.68
+     - -0.54
+     - 1.42
+     - 0.33
+     - -0.36
+   * - The same, mean ± 3 sigma (%)
+     - -0.25, 1.57
+     - -1.90, 1.10
+     - 0.49, 2.32
+     - -1.10, 1.55
+     - -1.67, 1.22
+   * - Port mismatch at -0.5 V, nominal (%)
+     - -0.68
+     - 0.53
+     - -1.44
+     - -0.33
+     - 0.36
+   * - The same, mean ± 3 sigma (%)
+     - -1.55, 0.05
+     - -1.23, 1.82
+     - -2.29, -0.73
+     - -1.54, 0.84
+     - -1.46, 1.56
+
+The offset row fails at ff and is 0.07 mV inside its limit at tt. Its
+systematic part, -2.6 mV to -5.8 mV, is the current that the mirror chains
+copy wrongly at VX = VY because their output devices see other drain voltages
+than their diodes (design review, row O4). The sizing's offset budget
+(``make sizing``) gives -2.58 mV to -5.85 mV for it, within 0.1 mV of the bench
+at every corner, and a sigma of 2.20 mV against 2.0 mV to 2.1 mV from the
+samples. Both port-mismatch rows fail at ff, where the output devices of the
+mirrors run from 5.5 V and the systematic error reaches 1.4%. The budget
+gives 1.36% there.
 
 Checks on the measurements
 --------------------------
