@@ -1,10 +1,11 @@
 # outline-cells
 
 outline-cells gives sensor front ends on SKY130 a voltage-controlled floating
-resistor. The resistor is a threshold-independent circuit of 15 devices after
-"CMOS voltage controlled floating resistor" (Elwan, Mahmoud and Soliman), and
-its value is R = 1/(2K(VDD - VC)). It runs from 5 V on
-`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, with
+resistor. The resistor is the threshold-independent circuit of 15 devices of
+"CMOS voltage controlled floating resistor" (Elwan, Mahmoud and Soliman), with
+one more device, M16, that biases the level shift M15. Its value is
+R = 1/(2K(VDD - VC + Vov15)), where Vov15 is the overdrive of M15. It runs from
+5 V on `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, with
 channels of 0.5 um or longer.
 
 The tile is drawn with `outline_cells`, a Python library that writes Magic Tcl
@@ -16,9 +17,9 @@ array in a ring of dummy units. Its own GDS check reads each built layout and
 judges the centroids of devices and capacitor groups, closed guard rings and the
 dummies at the row and column ends. The floating resistor is sized from the
 kit's operating point by `outline_cells.sizing`, drawn in xschem with its
-symbol, and judged on the schematic at five corners by its tune, hand and
-operating-point benches. Its linearity, offset and port-mismatch benches and its
-layout are not built yet.
+symbol, and judged on the schematic at five corners by its tune, hand,
+operating-point, linearity, offset and port-mismatch benches, the last two over
+30 Monte Carlo samples at each corner. Its layout is not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
@@ -45,6 +46,9 @@ and you run the unit tests, the library's GDS check on every built primitive
 its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
 `make doc/floating_resistor_tune.svg` redraws the plot of R against VC from the
 last sign-off run.
+After each sign-off run `make test` prints every bench figure at every corner,
+and the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo
+benches.
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
 Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror. `.ci/run` is the CI job. It installs what it needs,
 runs both commands above and prints the open items and the time of each stage.
@@ -57,7 +61,7 @@ runs both commands above and prints the open items and the time of each stage.
 | `floating_resistor/` | the floating resistor's xschem schematic and symbol, its sizing, and its testbenches with their post scripts in `tb/` |
 | `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `studies/` | short simulation studies of the plan |
+| `studies/` | short simulation studies of the plan, the attempts to close the sizing and the effects of the circuit faults |
 | `tests/` | unit tests, with inputs written here in `cases/` and planted faults in `faults/` |
 | `tools/` | bench timings, the figure table printed after sign-off, and the tuning plot |
 | `doc/` | the user guide, the floating resistor's results and the design review table |
