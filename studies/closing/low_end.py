@@ -27,13 +27,18 @@ def low_end(folder):
     first = int(np.flatnonzero(counted)[0])
 
     # name the worst port agreement one grid step below the counted range
-    below = max(first - 1, 0)
-    mismatches = {f"{drive} {step} V": 100 * tune.port_mismatch(run[tune.file_name(drive, step)])[below]
-                  for drive in tune.DRIVES for step in tune.PORT_STEPS}
-    worst = max(mismatches, key=lambda name: abs(mismatches[name]))
+    refused = "none, the sweep is counted from its first point"
+    if first > 0:
+        below = first - 1
+        mismatches = {f"{drive} {step} V": 100 * tune.port_mismatch(run[tune.file_name(drive, step)])[below]
+                      for drive in tune.DRIVES for step in tune.PORT_STEPS}
+        worst = max(mismatches, key=lambda name: abs(mismatches[name]))
+        refused = f"{worst} at VC = {vc[below]:.2f} V ({mismatches[worst]:+.2f} %)"
+        if tune.port_agreement(run)[below]:
+            refused = f"the slopes at VC = {vc[below]:.2f} V"
     return {"vc_counted_from": vc[first], "r_min_counted_kohm": resistance[counted].min() / 1e3,
             "r_min_kohm": positive[lowest] / 1e3, "vc_r_min": vc[lowest], "r_vc0_kohm": resistance[0] / 1e3,
-            "refused_by": f"{worst} at VC = {vc[below]:.2f} V ({mismatches[worst]:+.2f} %)"}
+            "refused_by": refused}
 
 
 def main(argv=None):
