@@ -845,9 +845,19 @@ drain current at its steepest point. The design's own choices are kept in
 For every corner the sizing prints K, the thresholds, R at VC = VDD and the
 supply current at VC = 0, and for 25, 50 and 100 kOhm the overdrive a, the VC
 that gives it from a = VDD - VC + Vov15, R_hand, the saturation margin of M3
-with X at VDD/2 + 0.5 V, the drain margin of M2 at +0.5 V with Y held at VDD/2,
-the margin of the output sink M14, the bias-pair current and M15's current. It
-then names every inequality that fails, and ends with their number. A failed
+with X at VDD/2 + 0.5 V, the square-law drain margin VDS - (a + u) of the port
+device that conducts at ±0.5 V in each of the three drives, the margin of the
+output sink M14, the bias-pair current and M15's current. At 50 kOhm it adds
+two budgets. The offset budget takes its systematic part from the channel-length
+errors of the mirror chains at VX = VY (their output devices see other drain
+voltages than their diodes) and its random part from the threshold mismatch of
+the kit's models, 8.2 mV um for the nfet and 12 mV um for the pfet, for M1 and
+M2, the bias pairs and the mirrors, and prints mean ± 3 sigma against the
+offset row. The port-mismatch budget does the same for (I_X - I_Y) / I_X at
++0.5 V and -0.5 V in each drive. The sizing then names every inequality that
+fails, and ends with their number. Its square-law drain margin lies 0.24 V to
+0.32 V below the kit's VDS - VDSAT, because the kit's VDSAT at 1 V of overdrive
+is about 0.76 V. A failed
 inequality is reported, not a reason to stop, because the specification's rows
 judge the design. A corner the specification lacks, a device the sizing does
 not know and a failed ngspice run stop it with a message and exit code 2.
@@ -992,12 +1002,16 @@ groups, so the ratio is not changed, but with the wiring the extracted
 capacitances read about 6% above those of the schematic (874.65 fF against
 824.18 fF for A at tt).
 
-The floating resistor's span rows are missed on the schematic: the lowest
-counted R is 27.5 kOhm to 40.5 kOhm at every corner but ff, and the highest is
-68.8 kOhm at ff. Both stand in ``signoff/pending`` with their figures until the
-sizing is closed. The sizing models the supply current at VC = 0 only, where
+The floating resistor misses these rows on the schematic, and each stands in
+``signoff/pending`` with its figure: span_low (27.5 kOhm to 40.5 kOhm at every
+corner but ff), span_high (68.8 kOhm at ff), linearity (14.4% at ss, met at ff
+only), drain_headroom (-224 mV at ss, also failing at sf and fs), offset
+(-11.3 mV at ff) and both port-mismatch rows (+2.32% and -2.29% at ff). The page
+"Floating resistor results" gives the three attempts to close them. Until the
+offset and port-mismatch rows are met, the faults ``m1_widened`` and
+``mirror_missized`` cannot turn a pass into a fail, so they are not entries of
+the configuration. The sizing models the supply current at VC = 0 only, where
 the benches find its peak. The cell netlist that sign-off simulates is in the
 kit's LVS format without junction areas, so ac and transient benches on the
-schematic see no junction capacitance. The operating-point bench reads M15 by
-its device name, which the extracted netlist will not keep.
-
+schematic see no junction capacitance. The operating-point bench reads M1, M2
+and M15 by their device names, which the extracted netlist will not keep.
