@@ -145,7 +145,7 @@ def test_typical_run(tmp_path):
 
     # count the rows of the sweeps that the setting search and the bench wrote
     run = tmp_path / "spec" / "lin" / "tt"
-    for name in lin.tune.sweep_names():
+    for name in lin.setting.tune.sweep_names():
         assert len((run / name).read_text().splitlines()) == 502, name
     for target in (25, 50, 100):
         for drive in lin.DRIVES:

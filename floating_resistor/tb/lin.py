@@ -1,6 +1,5 @@
 """Linearity bench post script"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import setting  # noqa: E402
-import tune  # noqa: E402
 
 DRIVES = ("balanced", "y_held", "x_held")
 SETTINGS = {50: "deviation_pct", 25: "deviation_25k_pct", 100: "deviation_100k_pct"}
@@ -97,20 +95,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
-    if not folder:
-        print("lin: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    print(f"lin: reading the sweeps of {folder}", flush=True)
-    try:
-        result = figures(folder)
-    except (LinError, setting.SettingError) as error:
-        print(f"lin: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {tune.format_value(value)}")
-    return 0
+    return setting.run_post("lin", figures, (LinError,), argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Offset bench post script"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lin  # noqa: E402
 import setting  # noqa: E402
-import tune  # noqa: E402
 
 
 class OffsetError(RuntimeError):
@@ -42,20 +40,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
-    if not folder:
-        print("offset: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    print(f"offset: reading the sweeps of {folder}", flush=True)
-    try:
-        result = figures(folder)
-    except (OffsetError, lin.LinError, setting.SettingError) as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {tune.format_value(value)}")
-    return 0
+    return setting.run_post("offset", figures, (OffsetError, lin.LinError), argv)
 
 
 if __name__ == "__main__":

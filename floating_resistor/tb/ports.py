@@ -1,6 +1,5 @@
 """Port-mismatch bench post script"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lin  # noqa: E402
 import setting  # noqa: E402
-import tune  # noqa: E402
 
 U = 0.5
 GRID_TOLERANCE = 1e-6
@@ -43,20 +41,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
-    if not folder:
-        print("ports: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    print(f"ports: reading the runs of {folder}", flush=True)
-    try:
-        result = figures(folder)
-    except (PortsError, lin.LinError, setting.SettingError) as error:
-        print(f"ports: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {tune.format_value(value)}")
-    return 0
+    return setting.run_post("ports", figures, (PortsError, lin.LinError), argv)
 
 
 if __name__ == "__main__":

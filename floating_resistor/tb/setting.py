@@ -1,6 +1,7 @@
 """Settings of the floating resistor's benches"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -90,3 +91,21 @@ def read(folder, target_kohm):
                            f" the rule on its sweeps gives {vc:.4f} V ({'reached' if reached else 'nearest'})")
     return {"vc": row["vc"], "r_kohm": row["r_kohm"], "reached": bool(row["reached"])}
 
+
+
+def run_post(name, figures, errors, argv=None):
+    """A bench's post script: read the run folder, print each figure, exit 1 on any refused input"""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
+    if not folder:
+        print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    print(f"{name}: reading the sweeps of {folder}", flush=True)
+    try:
+        result = figures(folder)
+    except (SettingError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {tune.format_value(value)}")
+    return 0
