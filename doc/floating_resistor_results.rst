@@ -270,6 +270,309 @@ samples. Both port-mismatch rows fail at ff, where the output devices of the
 mirrors run from 5.5 V and the systematic error reaches 1.4%. The budget
 gives 1.36% there.
 
+Closing the sizing
+------------------
+
+Six rows are missed by the sized schematic: span_low, span_high, linearity,
+drain_headroom, offset and both port-mismatch rows. Three attempts with
+different levers were made on the schematic, each with every bench at the five
+corners and the offset and ports benches over the project's 30 samples. None of
+them changes the design that is signed off, which keeps the sizes given at the
+top of this page, for the reasons at the end of this section. No limit was
+changed.
+
+Attempt 1, sizing
+^^^^^^^^^^^^^^^^^
+
+``studies/closing/sizing/`` runs candidate sizings of the same 16 devices (N
+stays 1). ``candidate.py NAME`` writes a candidate's netlist from the cell's with
+only W and L changed and a configuration that points the benches at it, and
+``run.py NAME`` runs every bench on it with ``signoff sim`` and keeps the
+figures. Its ``results.md`` gives every row of every candidate at every corner
+(runs of 2026-12-25 from commit 559473b). The levers were the width of M1 and
+M2 (the overdrive a at 50 kOhm), the PMOS mirror size (the source-gate voltage
+of the diodes that sets the drain of M1 and M2), the NMOS mirror width (the
+balance of channel-length errors), the bias-pair size and the mirror lengths, 44
+candidates in all. The worst corner of each missed row for four of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (worst corner)
+     - base
+     - x_a
+     - z4
+     - x_wp_60_l9
+   * - W/L of M1 M2, M3-M6, PMOS, NMOS mirrors (um)
+     - 3.95/17, 2/20, 30/18, 1.15/18
+     - 4.35/17, 4/20, 30/18, 1.05/18
+     - 4.35/17, 5/20, 30/20, 1.1/20
+     - 3.95/17, 2/20, 60/9, 1.15/18
+   * - span_low (kOhm)
+     - 40.5
+     - 40.1
+     - 41.5
+     - 39.8
+   * - span_high (kOhm)
+     - 68.8
+     - 76.7
+     - 87.2
+     - 29.4
+   * - linearity (%)
+     - 14.44
+     - 12.05
+     - 14.18
+     - 6.83
+   * - drain_headroom (mV)
+     - -224
+     - -183
+     - -214
+     - 87 (met)
+   * - offset, 30 samples (mV)
+     - -11.28
+     - -9.89 (met)
+     - -9.22 (met)
+     - not run
+   * - port mismatch, 30 samples (%)
+     - 2.32, -2.29
+     - 2.16, -2.19
+     - 1.91, -1.96 (met)
+     - not run
+   * - supply at ff (uA, at most 150)
+     - 132.7
+     - 146.4
+     - 145.7
+     - 151.8 (missed)
+   * - area estimate (um2)
+     - 18,196
+     - 18,556
+     - 19,544
+     - 17,611
+
+A wider M1 and M2 lowers a at 50 kOhm and gains drain headroom and linearity at
+every corner but ff, where from 4.55 um one port device cuts off near 0.5 V and
+the linearity row is missed instead. Wider bias pairs reduce the random offset,
+most of which comes from them, but raise the supply at ff, where VC = 0 lets
+M4 alone set their current. Short, wide PMOS diodes close drain_headroom and
+bring the linearity to 2.6% to 6.8%, but their channel-length error moves the
+nominal offset to -8.8 mV and the port mismatch to 2%, so span_high falls to
+29 kOhm at ff, and the supply misses its row. The NMOS mirror width moves the
+systematic port mismatch up or down at every corner together, so it cannot
+centre ff and ss at once.
+
+On the project's samples x_a misses no row by more than the base does and meets
+the offset row. z4 also meets both port-mismatch rows there, but makes
+span_low worse at ss. Both margins lie inside the uncertainty of a 3-sigma
+figure from 30 samples (about 13%): a second draw of 30 samples (``--seed 2``)
+misses the offset row with both (-11.3 mV and -10.5 mV, the base -13.1 mV) and
+the port-mismatch rows at ss. The sizing lever therefore closes no row with a
+margin, and the linearity in the held drive and span_low stay far from their
+limits with every candidate. Netlists with ideal mirrors (``ideal_1v0`` and
+``ideal_1v3``) still give 5.4% to 6.6% of linearity at fs, where M3 leaves
+saturation in the held drive by the inequality of "Floating resistor tile:
+architecture, Headroom", which no mirror enters.
+
+Attempt 2, the low end with M3 in triode
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Below the VC at which M3 and M5 leave saturation, the gates of M1 and M2 no
+longer follow VC, and B1 of the design review asked whether that triode low end
+reaches further down. ``studies/closing/low_end.py`` reads a tune run of every
+corner (here a ``signoff sim signoff/floating_resistor.toml tune --schematic``
+run on 2026-12-25 of the schematic of commit 559473b) and prints where R is
+least over the whole sweep, where it is least over the counted points, and what
+refuses the first point below the counted range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 12 13 20
+
+   * - Corner
+     - Counted from VC (V)
+     - Least counted R (kOhm)
+     - Least R of the sweep (kOhm)
+     - at VC (V)
+     - R at VC = 0 (kOhm)
+     - First refused point
+   * - tt
+     - 3.98
+     - 27.5
+     - 27.5
+     - 4.05
+     - 38.7
+     - X held, +0.5 V, -2.01%
+   * - ss
+     - 3.63
+     - 40.1
+     - 40.1
+     - 3.63
+     - 55.0
+     - X held, +0.5 V, -2.03%
+   * - ff
+     - 4.33
+     - 20.3
+     - 20.3
+     - 4.44
+     - 29.1
+     - X held, +0.5 V, -2.05%
+   * - sf
+     - 3.56
+     - 30.6
+     - 30.6
+     - 3.73
+     - 42.5
+     - X held, +0.5 V, -2.04%
+   * - fs
+     - 3.61
+     - 40.5
+     - 40.5
+     - 3.68
+     - 50.4
+     - X held, +0.5 V, -2.01%
+
+The least R of the whole sweep is the least counted R at every corner. Below it
+R rises again, to 29 kOhm to 55 kOhm at VC = 0, so the triode low end holds no
+lower R, whatever the counting. The points just below the counted range are
+refused by the port agreement in the X-held drive at +0.5 V, not by the slope
+condition. This lever therefore
+gives nothing towards span_low, and the best figures stay those of the table in
+Tuning.
+
+Attempt 3, a rival with cascoded mirrors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The rival in ``studies/closing/rival/`` keeps M1 to M6, M15 and M16 and replaces
+the four simple mirrors with cascoded ones, 26 devices in all. Each PMOS mirror
+is a wide-swing cascode with short, wide devices (120/12) and cascodes at 8/1
+on one gate bias, so that each diode and its copy see one drain voltage and
+the drain of M1 and M2 sits 1.24 V below VDD at ss instead of 1.60 V. Each NMOS
+mirror is a stacked cascode (5/20 under 10/4), so M14 sits at the drain voltage
+of M13 instead of at X. The cascode bias is a PMOS diode fed by an NMOS whose
+gate is the shifted control, so it carries current only at small a and limits
+the mirrors below the tuning range. ``studies/closing/rival/results.md``
+describes it with its hand calculation of the headroom, and
+``studies/closing/rival/run.sh`` netlists it and runs every bench on it with
+``signoff sim``. The figures below are from those runs on 2026-12-25, 30
+samples at each corner for the offset and port-mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - span_low (kOhm, at most 25)
+     - 25.65
+     - 37.11
+     - 19.17
+     - 24.24
+     - 39.43
+   * - span_high (kOhm, at least 100)
+     - 199.7
+     - 319.2
+     - 136.6
+     - 221.1
+     - 284.5
+   * - linearity (%, at most 2)
+     - 1.43
+     - 3.08
+     - 1.05
+     - 1.49
+     - 5.69
+   * - drain_headroom (mV, at least 0)
+     - 487
+     - 142
+     - 806
+     - 177
+     - 289
+   * - offset, mean ± 3 sigma (mV)
+     - -7.28, 5.94
+     - -7.49, 6.10
+     - -7.19, 5.82
+     - -7.10, 5.85
+     - -7.58, 6.16
+   * - port_mismatch_pos, mean ± 3 sigma (%)
+     - -1.24, 1.58
+     - -1.17, 1.44
+     - -1.30, 1.68
+     - -1.32, 1.63
+     - -1.19, 1.49
+   * - port_mismatch_neg, mean ± 3 sigma (%)
+     - -1.43, 1.16
+     - -1.33, 1.12
+     - -1.52, 1.20
+     - -1.47, 1.22
+     - -1.37, 1.14
+   * - supply_current (uA, at most 150)
+     - 88.2
+     - 53.1
+     - 134.3
+     - 77.3
+     - 53.2
+
+The rival meets span_high, offset, both port-mismatch rows and drain_headroom at
+every corner, and linearity at tt, ff and sf. Its nominal offset is under
+0.1 mV and its nominal port mismatch under 0.04%, so the channel-length errors
+of O4 and B3 are gone, and what is left of the offset is mostly the random
+mismatch of the bias pairs. It keeps the supply, hand, threshold-independence,
+top-reach and M15 rows. It leaves linearity at ss (3.08%) and fs (5.69%), where
+in the held drive at +0.5 V M3 leaves saturation by the inequality of
+"Floating resistor tile: architecture, Headroom", which the mirrors do not
+enter (balanced, 1.12% and 1.18%). It meets span_low at sf only, for the reason
+of attempt 2. It breaks the area row: the sizing's estimate from the library's
+primitives is 27,300 um2 against 20,000 um2, almost all of it in the four PMOS
+mirror devices, which are that large for their random mismatch. Below the
+tuning range its resistance rises instead of falling (about 780 kOhm at VC = 0
+at tt), because the cascode bias starves the mirrors there. The counted range
+is as wide as the base's, so no row sees it, but a user who drives VC below the
+range gets a high resistance.
+
+Where the rows stand
+^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 58
+
+   * - Row
+     - Best figure of the attempts (design)
+     - Limit of the lever
+   * - span_low
+     - 36.6 kOhm at ss with M1 and M2 4.75 um wide (attempt 1, which then
+       misses linearity at ff); 39.4 kOhm at fs (rival)
+     - M3 leaves saturation at 2 a = VDD - VX - 2 VTn + abs(VTp), and R rises
+       below that point (attempt 2). The plan's B1.
+   * - span_high
+     - met (rival); 87.2 kOhm at ff (z4)
+     - the channel-length error of the simple mirrors at ff
+   * - linearity
+     - 3.08% at ss, 5.69% at fs (rival); 6.83% (x_wp_60_l9)
+     - M3 or M5 leaves saturation in the held drive at fs and ss
+   * - drain_headroom
+     - met (rival, x_wp_60_l9)
+     - the source-gate voltage of the PMOS diodes against their copy error
+   * - offset
+     - met (rival, ±7.6 mV); -9.22 mV on the project's samples only (z4)
+     - the mirrors' systematic error and the bias pairs' mismatch
+   * - port_mismatch_pos, port_mismatch_neg
+     - met (rival, 1.68% and -1.52%)
+     - the mirrors' systematic error at ff
+
+The rival meets four of the six rows with margin, so cascoded mirrors are the
+way to the mirror rows. It is not taken into the design because its estimated
+area, 27,300 um2, is above the area row's 20,000 um2, so the layout must first
+show whether the mirrors fit, and because below the tuning range its
+resistance rises instead of falling, which a user of the tile would not expect
+without a clamp on VC. x_a of attempt 1 is not taken either, because it meets
+the offset row only inside the sampling uncertainty and spends 14 uA of the
+supply margin at ff that the bias for speed (design review, R3-10) needs. The
+rows stay in ``signoff/pending`` with these figures.
+
 Checks on the measurements
 --------------------------
 
