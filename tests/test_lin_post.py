@@ -86,7 +86,7 @@ def test_hand_calculation_by_drive_and_sign():
 def test_just_past_and_just_under_two_percent(case):
     result = lin.figures(LIN_CASES / case)
     expected = expected_by_sign(cases.good_cases()[case])
-    print(f"{case}: deviation_pct {result['deviation_pct']:.6f} %, y_held at +0.5 V by hand "
+    print(f"{case}: deviation_pct {result['deviation_pct']:.6f} %, y_held at +0.5 V from the closed form "
           f"{expected['deviation_y_held_pos_pct']:.6f} %")
     for name, value in expected.items():
         check_figure(result, name, value)

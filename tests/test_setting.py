@@ -27,7 +27,7 @@ def load(name, path):
 setting = load("setting_post", SCRIPT)
 cases = load("setting_cases", SETTING_CASES / "make_cases.py")
 
-# R in ohms rising with VC, for the search by hand
+# R in ohms rising with VC, whose crossings the closed form gives
 VC = np.array([0.0, 1.0, 2.0, 3.0])
 RISING = np.array([10e3, 20e3, 40e3, 80e3])
 
@@ -96,7 +96,7 @@ def test_nearest_by_ratio_in_both_orders(r, vc):
 def test_read_square_law_run(target):
     expected_vc, expected_r, expected_reached = cases.square_law_setting(target)
     found = setting.read(SETTING_CASES / "square_law", target)
-    print(f"{target} kOhm: {found}, by hand VC {expected_vc:.4f} V, R {expected_r:.4f} kOhm")
+    print(f"{target} kOhm: {found}, closed form VC {expected_vc:.4f} V, R {expected_r:.4f} kOhm")
     assert found["vc"] == pytest.approx(expected_vc, abs=1e-9)
     assert found["r_kohm"] == pytest.approx(expected_r, rel=1e-9)
     assert found["reached"] == bool(expected_reached)

@@ -37,7 +37,7 @@ PORT_ERROR = 0.24
 
 
 def square_law_setting(target_kohm):
-    """VC, R in kOhm and reached of the square-law run, by hand"""
+    """VC, R in kOhm and reached of the square-law run, from its closed form"""
     overdrive = 1 / (2 * K * target_kohm * 1e3)
     vc = VDD + OVERDRIVE - overdrive
     if vc <= VDD:
