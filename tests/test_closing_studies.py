@@ -274,13 +274,12 @@ def test_sweep_line(records):
     assert lines[0].count("|") == lines[1].count("|") == lines[2].count("|") == 14
 
 
-@pytest.mark.xfail(strict=True, raises=(TypeError, ValueError),
-                   reason="sweep() formats every figure without the check that table() makes, so a figure "
-                          "printed as none or a corner that did not run stops the whole sweep")
 def test_sweep_line_with_gaps(records):
+    """A figure printed as none, or a corner that did not run, shows as a dash"""
     lines = table.sweep(["small", "gap"])
     print("\n".join(lines))
     assert len(lines) == 4 and lines[3].startswith("| gap |")
+    assert "| 3.20 - 1.73 10.79 10.95 |" in lines[3] and "| -224 - -82 |" in lines[3]
 
 
 # Check the rival's run.sh

@@ -92,7 +92,9 @@ def sweep(names):
         sizes = record["sizes"]
 
         def row(bench, figure, corners, style):
-            return " ".join(style.format(value(record, bench, figure, corner)) for corner in corners)
+            # print a dash where a corner did not run or printed no number
+            found = [value(record, bench, figure, corner) for corner in corners]
+            return " ".join(style.format(item) if isinstance(item, float) else "-" for item in found)
         lines.append(
             f"| {name} | {sizes['w1']:g}/{sizes['l1']:g} | {sizes['w3']:g}/{sizes['l3']:g} | {sizes['wp']:g}/{sizes['lp']:g} "
             f"| {sizes['wn']:g}/{sizes['ln']:g} | {record['area_um2']:.0f} "
