@@ -81,7 +81,7 @@ check: layouts
 	done; exit $$status
 
 # Run every configuration whole; a FAIL stops the test. Then print each
-# bench's figures at every nominal corner.
+# bench's figures at every corner and the time that each bench took.
 signoff: layouts netlists
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -89,6 +89,7 @@ signoff: layouts netlists
 	  signoff run $$config || exit 1; \
 	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	  $(PYTHON) tools/figures.py build/signoff/$$(basename $$config .toml) || exit 1; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
 # Plot R against VC from the last sign-off run of the floating resistor

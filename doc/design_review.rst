@@ -239,10 +239,13 @@ Findings
      - ``.ci/run`` prints the time of each stage and ``make signoff`` the time
        of each configuration. Every bench is one deck that sweeps inside
        ngspice, one process for each corner or sample, and each sample finds its
-       own setting in the same process. The two Monte Carlo benches (offset and
-       ports, 300 runs) take about 2 core-seconds a run, and the whole
-       ``signoff run`` of the floating resistor took 151 s on 8 cores
-       (646 core-seconds) on 2026-12-25.
+       own setting in the same process. After each configuration
+       ``make signoff`` prints the seconds of every bench with the Monte Carlo
+       samples apart (``tools/bench_times.py``). In the ``.ci/run`` of a clean
+       clone at commit a7ff2dc on 2026-12-25, the runs of the floating
+       resistor took 803 s of simulation, of which the 300 samples of the
+       offset and ports benches took 668 s (83%), about 2.2 s a sample, and
+       its whole ``signoff run`` took 105 s on 8 cores.
    * - R2-1
      - The circuit is symmetric under swapping X and Y, so the resistances
        seen at X and at Y are equal and the 2% condition can never reject a

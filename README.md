@@ -47,8 +47,8 @@ its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
 `make doc/floating_resistor_tune.svg` redraws the plot of R against VC from the
 last sign-off run.
 After each sign-off run `make test` prints every bench figure at every corner,
-and the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo
-benches.
+the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo benches,
+and the seconds that each bench took.
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
 Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror. `.ci/run` is the CI job. It installs what it needs,
 runs both commands above and prints the open items and the time of each stage.
