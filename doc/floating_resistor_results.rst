@@ -354,10 +354,11 @@ A wider M1 and M2 lowers a at 50 kOhm and gains drain headroom and linearity at
 every corner but ff, where from 4.55 um one port device cuts off near 0.5 V and
 the linearity row is missed instead. Wider bias pairs reduce the random offset,
 most of which comes from them, but raise the supply at ff, where VC = 0 lets
-M4 alone set their current. Short, wide PMOS diodes close drain_headroom and
-bring the linearity to 2.6% to 6.8%, but their channel-length error moves the
-nominal offset to -8.8 mV and the port mismatch to 2%, so span_high falls to
-29 kOhm at ff, and the supply misses its row. The NMOS mirror width moves the
+M4 alone set their current. Short, wide PMOS diodes (60/9) close
+drain_headroom and bring the worst linearity down to 6.8% at fs, but their
+channel-length error moves the nominal offset to -8.8 mV and the port mismatch
+to 2% at ff, so span_high falls to 29 kOhm there, and the supply misses its
+row. The NMOS mirror width moves the
 systematic port mismatch up or down at every corner together, so it cannot
 centre ff and ss at once.
 
