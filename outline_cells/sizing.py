@@ -745,7 +745,10 @@ def corner_from_env(environ=os.environ):
 
 
 def run_post(name, figures, errors, argv=sys.argv):
-    """A bench's post script: characterise the run's corner, compute its figures and print them"""
+    """A bench's post script: characterise the run's corner, compute its figures and print them
+
+    errors is the tuple of the script's own exceptions, which stop it with exit 1.
+    """
     folder = os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else None)
     if not folder:
         print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
@@ -754,7 +757,7 @@ def run_post(name, figures, errors, argv=sys.argv):
         sizes = load_sizes()
         print(f"{name}: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
         results = figures(folder, characterise(corner_from_env(), sizes), sizes["w15"])
-    except (SizingError, errors) as error:
+    except (SizingError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for figure, value in results.items():

@@ -220,7 +220,7 @@ def test_report_names_failures(designed):
 
 def test_run_post_without_folder_gives_usage(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    code = sizing.run_post("hand", lambda folder, kit, w15: {}, RuntimeError, argv=["hand.py"])
+    code = sizing.run_post("hand", lambda folder, kit, w15: {}, (RuntimeError,), argv=["hand.py"])
     output = capsys.readouterr()
     print(output.err)
     assert code == 2 and "give the run folder" in output.err and output.out == ""

@@ -87,7 +87,7 @@ def figures(folder, kit, w15):
 
 
 def main():
-    return sizing.run_post("hand", figures, BenchError)
+    return sizing.run_post("hand", figures, (BenchError,))
 
 
 if __name__ == "__main__":

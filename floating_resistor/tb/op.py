@@ -3,43 +3,21 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from outline_cells import sizing  # noqa: E402
-
-
-DRIVES = ("balanced", "y_held", "x_held")
+import lin  # noqa: E402
+from setting import SettingError, read_named  # noqa: E402
 
 
 class BenchError(RuntimeError):
     """The bench's output is missing or unreadable"""
 
 
-def read_named(path):
-    """A one-row wrdata file as a dict, by its header's names"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise BenchError(f"{path.name} must hold a header and one row, not {len(lines)} lines")
-    names, fields = lines[0].split(), lines[1].split()
-    if len(names) != len(fields):
-        raise BenchError(f"{path.name}: {len(names)} names against {len(fields)} values")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise BenchError(f"{path.name}: a value is not numeric: {lines[1].strip()!r}") from None
-    if not np.all(np.isfinite(values)):
-        raise BenchError(f"{path.name}: a value is not finite")
-    return dict(zip(names, values))
-
-
 def drain_margins(folder):
     """VDS - VDSAT in mV of M1 and M2 at VX - VY = +-0.5 V in each drive, and the least of them"""
     result = {}
-    for drive in DRIVES:
+    for drive in lin.DRIVES:
         for sense, step in (("pos", "0.5"), ("neg", "-0.5")):
             row = read_named(Path(folder, f"op_{drive}_{step}.txt"))
             for device in ("m1", "m2"):
@@ -67,7 +45,7 @@ def figures(folder, kit, w15):
 
 
 def main():
-    return sizing.run_post("op", figures, BenchError)
+    return sizing.run_post("op", figures, (BenchError, SettingError))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ import lin  # noqa: E402
 import setting  # noqa: E402
 
 U = 0.5
-GRID_TOLERANCE = 1e-6
 
 
 class PortsError(RuntimeError):
@@ -19,7 +18,7 @@ class PortsError(RuntimeError):
 
 def mismatch(u, i_x, i_y, at):
     """100 (I_X - I_Y) / I_X at VX - VY = at"""
-    index = np.flatnonzero(np.abs(u - at) < GRID_TOLERANCE)
+    index = np.flatnonzero(np.abs(u - at) < lin.GRID_TOLERANCE)
     if index.size != 1:
         raise PortsError(f"the run has no single point at VX - VY = {at:g} V")
     k = index[0]
