@@ -1,6 +1,8 @@
 """GDS check of centroids, guard rings and dummies"""
 
 import math
+import re
+import string
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,9 +11,6 @@ import gdstk
 from . import recipe as recipes
 from . import rules
 from .layout import LayoutError
-from .mim import MimArray
-from .mirror import InterdigitatedMirror
-from .pair import CommonCentroidPair
 
 # GDS layers of the sky130 stack as Magic writes them
 LAYERS = {
@@ -37,8 +36,10 @@ CUTS = {
 
 CENTROID_LIMIT_NM = 5.0
 
-# Primitives the check knows
-CHECKED = (CommonCentroidPair, InterdigitatedMirror, MimArray)
+# Primitives the check knows, by their recipe's name
+CHECKED = ("pair", "mirror", "mim")
+# Group letters of a mirror, the reference first
+LETTERS = string.ascii_uppercase
 
 # Half the 5 nm grid, in um: steps a probe point just off an edge
 NUDGE = 0.0025
@@ -116,22 +117,72 @@ class Report:
         yield f"CHECK {'PASS' if self.passed else 'FAIL'} {self.name}"
 
 
-def expectation(primitive):
-    """Ports, devices, rows, dummies and rings that the recipe asks for"""
-    body = "VDD" if rules.DEVICES.get(primitive.device, {}).get("polarity") == "p" else "VSS"
-    if isinstance(primitive, InterdigitatedMirror):
+def ratio_counts(recipe, groups=None):
+    """'1:4' as [1, 4], read from the recipe's ratio; anything else is an input error"""
+    text = recipe.get("ratio")
+    parts = text.split(":") if isinstance(text, str) else []
+    if len(parts) < 2 or not all(re.fullmatch(r"\s*\+?\d+\s*", part) and int(part) > 0 for part in parts):
+        raise CheckError(f"recipe {recipe['name']}: ratio {text!r} is not whole numbers of 1 or more "
+                         "separated by :")
+    if groups is not None and len(parts) != groups:
+        raise CheckError(f"recipe {recipe['name']}: ratio {text!r} must name {groups} groups")
+    return [int(part) for part in parts]
+
+
+def whole(recipe, key, default):
+    """A count the recipe gives, or its default; 1 or more"""
+    value = recipe.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CheckError(f"recipe {recipe['name']}: {key} = {value!r} must be a whole number, 1 or more")
+    return value
+
+
+def mirror_rows(recipe):
+    """How many rows the mirror's recipe asks for, and each group's fingers in all of them
+
+    A pattern gives both. Without one, one row is mirror-symmetric about its
+    centre, and two gates that share a drain belong to one group, so the row
+    falls into classes of four gates (two drain-sharing pairs and their mirror
+    images) and at most two classes of two (the end gates, and the pair on the
+    centre). One row therefore holds the ratio when every group is even and at
+    most two groups are twice an odd number. Otherwise two rows hold the ratio
+    twice, and a group of odd count takes one of a row's two ends.
+    """
+    counts = [count * whole(recipe, "fingers", 1) for count in ratio_counts(recipe)]
+    letters = LETTERS[:len(counts)]
+    pattern = recipe.get("pattern", "")
+    if pattern:
+        text = pattern if isinstance(pattern, str) else ""
+        rows = text.split("/")
+        found = [text.count(letter) for letter in letters]
+        if recipe.get("fingers", 1) != 1 or any(not row or set(row) - set(letters) for row in rows) \
+                or any(n * counts[0] != found[0] * c for n, c in zip(found, counts)):
+            raise CheckError(f"recipe {recipe['name']}: pattern {pattern!r} does not hold the ratio "
+                             f"{recipe['ratio']} in rows of {', '.join(letters)}, or comes with fingers")
+        return len(rows), found
+    if all(count % 2 == 0 for count in counts) and sum(count % 4 == 2 for count in counts) <= 2:
+        return 1, counts
+    if sum(count % 2 for count in counts) > 2:
+        raise CheckError(f"recipe {recipe['name']}: ratio {recipe['ratio']} cannot be centred: more than two "
+                         "groups have an odd number of fingers")
+    return 2, [2 * count for count in counts]
+
+
+def expectation(recipe):
+    """Ports, devices, rows, dummies and rings that a pair's or mirror's recipe asks for"""
+    body = "VDD" if rules.DEVICES.get(recipe["device"], {}).get("polarity") == "p" else "VSS"
+    if recipe["primitive"] == "mirror":
         # the reference's drain is every finger's gate; every output shares the source
-        try:
-            rows = primitive.arrange()
-        except LayoutError as error:
-            raise CheckError(str(error)) from error
-        letters = primitive.letters()
-        counts = [count * len(rows) for count in primitive.counts()]
+        rows, counts = mirror_rows(recipe)
+        letters = LETTERS[:len(counts)]
         devices = [Device(name, "DA", frozenset({"D" + name, "S"}), count) for name, count in zip(letters, counts)]
         partners = [("A", name) for name in letters[1:]]
-        return Expectation(primitive.ports() + [body], devices, partners, len(rows), 2 * len(rows), 1)
+        ports = ["D" + name for name in letters] + ["S", body]
+        return Expectation(ports, devices, partners, rows, 2 * rows, 1)
 
-    pattern = primitive.pattern
+    pattern = recipe.get("pattern", "ABBA")
+    if not isinstance(pattern, str) or not pattern:
+        raise CheckError(f"recipe {recipe['name']}: pattern {pattern!r} must be rows of A and B")
     if "|" in pattern:
         # one row of wells, each in its own ring, inside an n-tap and a p-tap ring
         sources = {"A": "SA", "B": "SB"}
@@ -535,9 +586,9 @@ def check_rings(stream, gates, expect, report, what="gate"):
         report.fail("ring", f"no closed ring encloses every {what}")
 
 
-def check_transistors(stream, nets, primitive, top, report):
+def check_transistors(stream, nets, recipe, top, report):
     """Devices, rows, dummies, rings and centroids of a finger array"""
-    expect = expectation(primitive)
+    expect = expectation(recipe)
     names = name_nets(stream, nets, report, expect.ports)
     gates = read_gates(stream, nets, report)
     rows = rows_of(gates)
@@ -555,16 +606,33 @@ def check_transistors(stream, nets, primitive, top, report):
     check_centroids(gates, found, expect, report)
 
 
-def capacitor_expectation(primitive):
+def capacitor_expectation(recipe):
     """Ports, units of A and B, rows, columns and dummies that a MiM array's recipe asks for
 
-    Each group stands as a device whose gate is its top-plate port.
+    Each group stands as a device whose gate is its top-plate port. A group of
+    the ratio a:b is a or b whole columns, or as many as the pattern gives it;
+    every active row holds each column once, and a ring of dummy units goes
+    round them. Without a pattern the columns must read the same backwards,
+    which two groups of odd count cannot do.
     """
-    counts = primitive.unit_counts()
-    rows, columns = primitive.active_rows() + 2, len(primitive.columns()) + 2
-    devices = [Device(group, "T" + group, frozenset({"BOT"}), counts[group]) for group in "AB"]
-    dummies = rows * columns - sum(counts.values())
-    return Expectation(["TA", "TB", "BOT", "VSS"], devices, [("A", "B")], rows, dummies, 1, columns)
+    counts = ratio_counts(recipe, groups=2)
+    pattern = recipe.get("pattern")
+    if pattern is None:
+        if counts[0] % 2 and counts[1] % 2:
+            raise CheckError(f"recipe {recipe['name']}: ratio {recipe['ratio']} has an odd number of columns "
+                             "in both groups, so no column pattern reads the same backwards")
+        columns = counts
+    else:
+        columns = [pattern.count(group) for group in "AB"] if isinstance(pattern, str) else [0, 0]
+        if not isinstance(pattern, str) or not pattern or set(pattern) - {"A", "B"} \
+                or columns[0] * counts[1] != columns[1] * counts[0]:
+            raise CheckError(f"recipe {recipe['name']}: pattern {pattern!r} is not columns of A and B "
+                             f"in the ratio {recipe['ratio']}")
+    active = whole(recipe, "rows", 1)
+    devices = [Device(group, "T" + group, frozenset({"BOT"}), active * n) for group, n in zip("AB", columns)]
+    rows, width = active + 2, sum(columns) + 2
+    dummies = rows * width - active * sum(columns)
+    return Expectation(["TA", "TB", "BOT", "VSS"], devices, [("A", "B")], rows, dummies, 1, width)
 
 
 def read_units(stream, nets, report):
@@ -644,13 +712,10 @@ def check_array_dummies(units, rows, columns, names, expect, report):
         report.fail("dummy", f"found {len(dummies)} dummies, the recipe asks for {expect.dummies}")
 
 
-def check_capacitors(stream, nets, primitive, top, report):
+def check_capacitors(stream, nets, recipe, top, report):
     """Groups, dummies, ring and centroids of a MiM unit array"""
-    try:
-        expect = capacitor_expectation(primitive)
-        size = tuple(value / 1000 for value in primitive.size())
-    except LayoutError as error:
-        raise CheckError(f"recipe for {primitive.name}: {error}") from error
+    expect = capacitor_expectation(recipe)
+    size = (recipe["w"], recipe["l"])
     names = name_nets(stream, nets, report, expect.ports)
     units = read_units(stream, nets, report)
     rows, columns = bands(units, 1), bands(units, 0)
@@ -674,22 +739,24 @@ def check_capacitors(stream, nets, primitive, top, report):
 def check(gds, recipe_path):
     """Check one GDS against its recipe; return a Report"""
     try:
-        primitive = recipes.load(recipe_path)
+        kind, recipe = recipes.read(recipe_path)
     except LayoutError as error:
         raise CheckError(str(error)) from error
-    if primitive.kit != rules.KIT:
-        raise CheckError(f"recipe {recipe_path}: kit {primitive.kit!r} is not supported; "
+    recipe["primitive"] = kind
+    kit = recipe.get("kit", rules.KIT)
+    if kit != rules.KIT:
+        raise CheckError(f"recipe {recipe_path}: kit {kit!r} is not supported; "
                          f"the check reads {rules.KIT!r} layers only")
-    if not isinstance(primitive, CHECKED):
-        raise CheckError(f"the check has no expectation for {type(primitive).__name__}")
+    if kind not in CHECKED:
+        raise CheckError(f"the check has no expectation for a {kind}")
     top, polygons, labels = read_stream(gds)
-    report = Report(primitive.name)
+    report = Report(recipe["name"])
     stream = Stream(polygons, labels)
     if stream.untyped_tap:
         report.fail("gates", f"tap at {fmt(stream.untyped_tap[0].bounding_box()[0])} has no implant")
     nets = connect(stream)
-    if isinstance(primitive, MimArray):
-        check_capacitors(stream, nets, primitive, top, report)
+    if kind == "mim":
+        check_capacitors(stream, nets, recipe, top, report)
     else:
-        check_transistors(stream, nets, primitive, top, report)
+        check_transistors(stream, nets, recipe, top, report)
     return report

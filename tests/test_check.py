@@ -1,6 +1,9 @@
 """The library's GDS check against its written cases"""
 
+import re
 import shutil
+import subprocess
+import sys
 import tomllib
 
 import gdstk
@@ -10,6 +13,9 @@ import gds_edits
 import layout_edits
 from conftest import CASES, ROOT
 from outline_cells import check, magic, recipe
+from outline_cells.layout import LayoutError
+from outline_cells.mim import MimArray
+from outline_cells.mirror import InterdigitatedMirror
 from outline_cells.__main__ import main
 
 CHECK_CASES = sorted((CASES / "check").glob("*.toml"))
@@ -125,3 +131,89 @@ def test_worst_is_picked_in_either_order():
         assert figures["centroid.worst_nm"] == pytest.approx(7.0)
         worst = "A" if offsets[0] > offsets[1] else "B"
         assert f"{worst} is 7.000 nm" in report.failures[0][1]
+
+
+def test_check_imports_no_primitive_module():
+    # the check reads recipes on its own, so none of the generator's modules is loaded with it
+    code = ("import sys, outline_cells.check; "
+            "print(' '.join(sorted(m for m in sys.modules if m.startswith('outline_cells'))))")
+    loaded = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    print(f"loaded with the check: {loaded.stdout.strip()}")
+    drawn = {"outline_cells." + name for name in ("pair", "mirror", "mim", "mos", "ring", "rows", "route", "tcl")}
+    assert not drawn & set(loaded.stdout.split())
+
+
+MIRROR_RATIOS = [f"{a}:{b}" for a in range(1, 7) for b in range(1, 7)] + \
+    [f"{a}:{b}:{c}" for a in range(1, 4) for b in range(1, 4) for c in range(1, 4)]
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_mirror_rows_agree_with_the_generator(fingers):
+    # the check's rule for rows and fingers, and the generator's search, are written apart
+    for ratio in MIRROR_RATIOS:
+        recipe = {"name": "m", "primitive": "mirror", "ratio": ratio, "fingers": fingers}
+        generator = InterdigitatedMirror("m", "sky130_fd_pr__nfet_g5v0d10v5", 2.0, 1.0, ratio, fingers)
+        try:
+            rows = generator.arrange()
+        except LayoutError:
+            with pytest.raises(check.CheckError, match="cannot be centred"):
+                check.mirror_rows(recipe)
+            continue
+        counts = [sum(row.count(letter) for row in rows) for letter in generator.letters()]
+        print(f"{ratio} x {fingers}: {len(rows)} rows, fingers {counts}")
+        assert check.mirror_rows(recipe) == (len(rows), counts), ratio
+
+
+def test_mim_expectation_agrees_with_the_generator():
+    # units, rows and columns of the check and of the generator's pattern, for every ratio it draws
+    for a in range(1, 9):
+        for b in range(1, 9):
+            for rows in (1, 2, 3):
+                recipe = {"name": "c", "primitive": "mim", "ratio": f"{a}:{b}", "rows": rows, "w": 10.0, "l": 10.0}
+                array = MimArray("c", f"{a}:{b}", 10.0, 10.0, rows)
+                try:
+                    columns = array.columns()
+                except LayoutError:
+                    with pytest.raises(check.CheckError, match="odd number of columns in both groups"):
+                        check.capacitor_expectation(recipe)
+                    continue
+                expect = check.capacitor_expectation(recipe)
+                units = {device.name: device.fingers for device in expect.devices}
+                assert units == array.unit_counts(), recipe
+                assert (expect.rows, expect.columns) == (rows + 2, len(columns) + 2), recipe
+                assert expect.dummies == (rows + 2) * (len(columns) + 2) - rows * len(columns), recipe
+
+
+@pytest.mark.parametrize("recipe, message", [
+    ({"primitive": "mirror", "ratio": "1:x"}, "ratio '1:x' is not whole numbers"),
+    ({"primitive": "mirror", "ratio": "1:0"}, "ratio '1:0' is not whole numbers"),
+    ({"primitive": "mirror", "ratio": "4"}, "ratio '4' is not whole numbers"),
+    ({"primitive": "mirror", "ratio": 4}, "ratio 4 is not whole numbers"),
+    ({"primitive": "mirror", "ratio": "1:4", "fingers": 0}, "fingers = 0 must be a whole number"),
+    ({"primitive": "mirror", "ratio": "1:4", "fingers": True}, "fingers = True must be a whole number"),
+    ({"primitive": "mirror", "ratio": "1:1:1"}, "cannot be centred"),
+    ({"primitive": "mirror", "ratio": "1:2", "pattern": "ABBB"}, "does not hold the ratio"),
+    ({"primitive": "mirror", "ratio": "1:1", "pattern": "ABBA", "fingers": 2}, "comes with fingers"),
+    ({"primitive": "mirror", "ratio": "1:1", "pattern": "AXXA"}, "does not hold the ratio"),
+    ({"primitive": "mirror", "ratio": "1:1", "pattern": 5}, "pattern 5 does not hold the ratio"),
+    ({"primitive": "mim", "ratio": "2:1", "pattern": 5}, "pattern 5 is not columns of A and B"),
+    ({"primitive": "pair", "pattern": ""}, "pattern '' must be rows of A and B"),
+    ({"primitive": "mim", "ratio": "2:1:1"}, "must name 2 groups"),
+    ({"primitive": "mim", "ratio": "2:1", "rows": 0}, "rows = 0 must be a whole number"),
+    ({"primitive": "mim", "ratio": "2:1", "pattern": "ABBA"}, "is not columns of A and B in the ratio 2:1"),
+    ({"primitive": "mim", "ratio": "2:1", "pattern": ""}, "is not columns of A and B"),
+], ids=lambda value: value if isinstance(value, str) else None)
+def test_a_recipe_the_check_cannot_read_stops_it(recipe, message):
+    recipe = {"name": "r", "device": "sky130_fd_pr__nfet_g5v0d10v5", "w": 10.0, "l": 10.0, **recipe}
+    with pytest.raises(check.CheckError, match=re.escape(message)) as raised:
+        if recipe["primitive"] == "mim":
+            check.capacitor_expectation(recipe)
+        else:
+            check.expectation(recipe)
+    print(raised.value)
+
+
+def test_a_mirror_pattern_gives_rows_and_fingers():
+    # a given pattern sets the rows and counts, here 1:1 as ABBA over BAAB
+    recipe = {"name": "m", "primitive": "mirror", "ratio": "1:1", "pattern": "ABBA/BAAB"}
+    assert check.mirror_rows(recipe) == (2, [4, 4])

@@ -43,7 +43,7 @@ BAD_RECIPES = {
 
 
 # Recipes in tests/cases that must build
-GOOD_RECIPES = {"good_pair.toml", "mirror_1to4_wide.toml", "mim_one_row.toml"}
+GOOD_RECIPES = {"good_pair.toml", "mirror_1to4_wide.toml", "mirror_1to3_n.toml", "mim_one_row.toml"}
 
 
 def fake_magic(folder, body):

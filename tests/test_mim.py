@@ -264,8 +264,7 @@ def test_wider_b_sets_the_sign(tmp_path):
 @pytest.mark.parametrize("dx", [0.005, -0.005])
 def test_check_flags_a_unit_of_another_size(dx):
     # a cap 5 nm wider or narrower than the recipe's unit fails, an exact one passes
-    array = MimArray("mim", "2:1", 10.0, 10.0)
-    expect = check.capacitor_expectation(array)
+    expect = check.capacitor_expectation({"name": "mim", "ratio": "2:1", "w": 10.0, "l": 10.0})
     names = {"top": "TA", "bottom": "BOT"}
     exact = check.Unit((0, 0, 10.0, 10.0), 100.0, (5.0, 5.0), "top", "bottom")
     other = check.Unit((20.0, 0, 30.0 + dx, 10.0), 100.0, (25.0, 5.0), "top", "bottom")
