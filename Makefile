@@ -1,12 +1,26 @@
 # outline-cells build and tests
 
-PYTHON ?= python3
+# The project's virtual environment, made from pyproject.toml with its test
+# extra by the first target that needs Python, and again when pyproject.toml
+# is newer than its stamp. Every target runs Python from it, and signoff's
+# post scripts find it first on PATH.
+BOOTSTRAP_PYTHON ?= python3
+# Find it on PATH before the environment's own python3 is put ahead of it
+BOOTSTRAP := $(shell command -v $(BOOTSTRAP_PYTHON))
+VENV := $(CURDIR)/.venv
+VENV_STAMP := $(VENV)/installed.stamp
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 RECIPES := $(wildcard primitives/*.toml)
 LAYOUTS := $(RECIPES:primitives/%.toml=build/gds/%.gds)
 LIBRARY := $(wildcard outline_cells/*.py)
 CONFIGS := signoff/primitives.toml signoff/floating_resistor.toml
 
+# xschem runs with a home of its own under build/, which holds the .xschem
+# folder it needs, so that netlists do not depend on your ~/.xschem
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM ?= xschem
+RUN_XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) $(XSCHEM)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SCHEMATIC := floating_resistor/floating_resistor.sch floating_resistor/floating_resistor.sym
 BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildcard floating_resistor/tb/*.sch))
@@ -15,9 +29,21 @@ BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildc
 # port for waveform viewers in batch
 XSCHEM_TCL := set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/floating_resistor
 
-.PHONY: all layouts netlists pictures sizing test unit check signoff bench clean
+.PHONY: all venv layouts netlists pictures sizing test unit check signoff bench clean distclean
 
-all: layouts netlists
+all: venv layouts netlists
+
+venv: $(VENV_STAMP)
+
+# Make the environment and install the project into it. The stamp is written
+# only after pip succeeds, so a failed install is tried again by the next make.
+$(VENV_STAMP): pyproject.toml
+	@rm -f $@
+	@echo "making the project's environment in $(VENV)"
+	@test -n "$(BOOTSTRAP)" || { echo "make: $(BOOTSTRAP_PYTHON) is not on PATH"; exit 1; }
+	$(BOOTSTRAP) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 layouts: $(LAYOUTS)
 
@@ -26,10 +52,10 @@ netlists: build/netlist/floating_resistor.spice $(BENCH_NETLISTS)
 pictures: doc/floating_resistor_schematic.svg
 
 # Print the sizing's figures and broken inequalities at every corner
-sizing:
-	$(PYTHON) -m outline_cells.sizing
+sizing: | $(VENV_STAMP)
+	$(PYTHON) -m floating_resistor.sizing
 
-build/gds/%.gds: primitives/%.toml $(LIBRARY)
+build/gds/%.gds: primitives/%.toml $(LIBRARY) | $(VENV_STAMP)
 	$(PYTHON) -m outline_cells build $< --out build/gds
 
 # Netlist $< into $@ with xschem, $(1) being its Tcl. xschem exits 0 even when
@@ -39,7 +65,7 @@ build/gds/%.gds: primitives/%.toml $(LIBRARY)
 define xschem_netlist
 	@rm -f $@ $@.tmp
 	@mkdir -p $(@D)
-	$(XSCHEM) -n -s -q -x --pipe --rcfile $(XSCHEMRC) --tcl '$(1)' \
+	$(RUN_XSCHEM) -n -s -q -x --pipe --rcfile $(XSCHEMRC) --tcl '$(1)' \
 	  -o $(abspath $(@D)) -N $(@F).tmp $< > $(@:.spice=.log) 2>&1 \
 	  || { cat $(@:.spice=.log); echo "xschem failed on $<"; rm -f $@.tmp; exit 1; }
 	@if grep -E 'not found|Error' $(@:.spice=.log) || grep 'IS MISSING' $@.tmp; then \
@@ -63,7 +89,7 @@ build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC) floating_resistor
 doc/floating_resistor_schematic.svg: floating_resistor/floating_resistor.sch
 	@rm -f $@.tmp
 	@mkdir -p build
-	$(XSCHEM) -q -x --pipe --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL); set dark_colorscheme 0' \
+	$(RUN_XSCHEM) -q -x --pipe --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL); set dark_colorscheme 0' \
 	  --svg --plotfile $(abspath $@).tmp $< > build/floating_resistor_schematic.log 2>&1 \
 	  || { cat build/floating_resistor_schematic.log; rm -f $@.tmp; exit 1; }
 	@grep -q '</svg>' $@.tmp || { echo "xschem drew no picture of $<"; rm -f $@.tmp; exit 1; }
@@ -71,18 +97,18 @@ doc/floating_resistor_schematic.svg: floating_resistor/floating_resistor.sch
 
 test: unit check sizing signoff
 
-unit: netlists
+unit: netlists | $(VENV_STAMP)
 	$(PYTHON) -m pytest -v tests
 
 # Check every built primitive's centroids, rings and dummies; report them all before failing
-check: layouts
+check: layouts | $(VENV_STAMP)
 	@status=0; for recipe in $(RECIPES); do \
 	  $(PYTHON) -m outline_cells check build/gds/$$(basename $$recipe .toml).gds $$recipe || status=1; \
 	done; exit $$status
 
 # Run every configuration whole; a FAIL stops the test. Then print each
 # bench's figures at every corner and the time that each bench took.
-signoff: layouts netlists
+signoff: layouts netlists | $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -93,11 +119,16 @@ signoff: layouts netlists
 	done
 
 # Plot R against VC from the last sign-off run of the floating resistor
-doc/floating_resistor_tune.svg: tools/plot_tune.py
+doc/floating_resistor_tune.svg: tools/plot_tune.py | $(VENV_STAMP)
 	$(PYTHON) tools/plot_tune.py --out $@
 
-bench: layouts
+bench: layouts | $(VENV_STAMP)
 	$(PYTHON) tools/bench.py $(RECIPES)
 
+# Remove what make built; the environment stays
 clean:
 	rm -rf build
+
+# Remove the environment too
+distclean: clean
+	rm -rf $(VENV) outline_cells.egg-info

@@ -300,11 +300,18 @@ Findings
      - A clean clone and ``make`` stop at a missing Python package, because
        only ``.ci/run`` installs the pinned packages.
      - serious
-     - ``make`` is to make the project's environment from ``pyproject.toml``
-       when it is missing or stale, and ``.ci/run`` is to run the README's two
-       commands.
-     - Not built yet: a clean clone with an empty HOME and no environment
-       passing ``make`` and ``make test``.
+     - ``make`` makes the project's environment in ``.venv/`` from
+       ``pyproject.toml`` when it is missing or older than ``pyproject.toml``,
+       writes its stamp only after pip succeeds, and runs xschem with a home
+       of its own under ``build/``. ``.ci/run`` installs the apt packages,
+       checks the tools and runs the README's two commands.
+     - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv/``: it
+       fails if ``make test`` installs the environment again.
+       ``tests/test_make.py`` runs the Makefile with a stand-in ``python3``:
+       a second ``make`` installs nothing, a newer ``pyproject.toml``
+       reinstalls, a failed pip stops ``make`` with pip's message and leaves
+       no stamp, a missing ``python3`` stops it, and ``make clean`` keeps the
+       environment that ``make distclean`` removes.
    * - R3-2
      - signoff prints stretch rows and gates nothing, so the THD, admittance,
        temperature-coefficient and linearity-end rows never appear as open
@@ -338,10 +345,18 @@ Findings
        the generator's own functions, so a fault shared by both would not show
        in the counts.
      - minor
-     - None now; the review repeats its random draw of layout mutations with a
-       new seed.
-     - The review's draw (seed 61742: 139 of 139 mutations that must fail
-       caught, 17 of 17 moves of 4 nm or less passed).
+     - The check works out the rows, fingers, units and dummies from the
+       recipe's keys alone (the ratio, ``fingers``, the pattern and the rows)
+       and loads none of the drawing modules. The review repeats its random
+       draw of layout mutations with a new seed.
+     - ``tests/test_check.py``: the check imports no drawing module; its
+       rules agree with the generator's arrangement for every mirror ratio up
+       to 6:6 and 3:3:3 at one to three fingers a step and every MiM ratio up
+       to 8:8 in one to three rows; the case ``mirror_1to3_for_1to4``, a clean
+       1:3 mirror checked against the 1:4 recipe, fails on the output's 6
+       fingers against 8. The review's draw (seed 61742: 139 of 139 mutations
+       that must fail caught, 17 of 17 moves of 4 nm or less passed) is not
+       repeated here.
    * - R3-6
      - A lagging admittance raises the filter's Q, and ten times the cutoff
        moves it by 15%, so bias_speed at ten times does not keep the filter

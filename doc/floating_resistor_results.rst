@@ -5,7 +5,7 @@ This page compares what the sizing predicts for the floating resistor with what
 its benches measure on the schematic, at the five corners of the
 specification. The figures of the sections Tuning and Checks on the
 measurements come from one ``make check sizing signoff`` run on 2026-12-25 at
-commit ba335c5: the sizing's report (``python3 -m outline_cells.sizing``) and
+commit ba335c5: the sizing's report (``python3 -m floating_resistor.sizing``, then named ``outline_cells.sizing``) and
 ``signoff run signoff/floating_resistor.toml``, which ended in SIGNOFF OPEN.
 Those of the linearity, offset and port-mismatch sections come from the
 ``.ci/run`` of a clean clone at commit ac0716f on the same day, whose design

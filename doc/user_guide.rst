@@ -9,6 +9,37 @@ a Magic Tcl script that paints them and labels the ports, and runs Magic in batc
 with the kit's magicrc to write the ``.mag`` and ``.gds``. Every rule value the
 drawing uses is kept once, beside its rule name, in ``outline_cells/rules.py``.
 
+Setting up
+----------
+
+You need Magic, netgen, ngspice and xschem on ``PATH``, the sky130A kit under
+``$PDK_ROOT``, Python 3.11 or newer as ``python3``, and ``signoff``. Everything
+else comes with the first ``make`` on a fresh clone:
+
+* ``make`` makes the project's virtual environment in ``.venv/`` with
+  ``python3 -m venv``, and installs the project into it in editable mode with
+  its test extra, which brings the packages pinned in ``pyproject.toml``
+  (gdstk, numpy and pytest). When pip succeeds it writes
+  ``.venv/installed.stamp``.
+* A later ``make`` or ``make test`` finds the stamp and installs nothing. It
+  makes the environment again only when ``pyproject.toml`` is newer than the
+  stamp, or when the stamp is missing.
+* A failed install stops ``make`` with pip's own message and writes no stamp,
+  so the next ``make`` tries again.
+* Every target runs Python from ``.venv/bin/python``, and ``make`` puts
+  ``.venv/bin`` first on ``PATH`` for the tools it calls, so ``signoff run``
+  under ``make test`` finds it too. The benches' post scripts in
+  ``signoff/floating_resistor.toml`` call ``.venv/bin/python`` by name, so
+  ``signoff sim`` run by itself uses the same environment.
+* ``make clean`` removes ``build/`` and leaves ``.venv/`` alone;
+  ``make distclean`` removes ``.venv/`` as well.
+
+xschem writes no netlist without a ``.xschem`` folder in its home, so ``make``
+runs it with ``HOME`` set to ``build/xschem_home``, which it makes. Your own
+``~/.xschem`` is neither needed nor read. The commands below call ``python3``
+with the environment active (``. .venv/bin/activate``); you can also call
+``.venv/bin/python`` in its place.
+
 Building a primitive
 --------------------
 
@@ -510,10 +541,24 @@ The recipe gives what the layout must hold: the ports, each device with its gate
 port, its two diffusion ports and its number of fingers, the number of rows, of
 dummies and of guard rings. A layout that holds fewer, more or none of any of
 these fails, so an empty cell or a pair drawn against another recipe cannot pass.
-For a mirror, every group is a device whose gate port is ``DA``. Its number of
-fingers is the ratio times ``fingers``, times two when the library needs two
-rows, so a mirror drawn in one row where its recipe needs two fails on its rows
-and dummies.
+The check works these out from the recipe's keys alone (the ratio, ``fingers``,
+the pattern and the rows), in ``outline_cells/check.py``. It loads none of the
+library's drawing code, so a counting fault in the generator would not also
+sit in what the layout is judged against.
+
+For a mirror, every group is a device whose gate port is ``DA``. With a
+pattern, the pattern gives the rows and each group's fingers. Without one, the
+ratio times ``fingers`` fits in one mirror-symmetric row when every group is
+even and at most two groups are twice an odd number: a row whose drain-sharing
+pairs belong to one group each falls into classes of four gates and at most two
+classes of two. Otherwise two rows hold the ratio twice. A mirror drawn in one
+row where its recipe needs two fails on its rows and dummies, and a clean 1:3
+mirror checked against the 1:4 recipe (both two rows) fails on the output's
+fingers. For a MiM array a group of the ratio a:b takes a or b columns (or what
+the pattern gives it) in each active row, inside a ring of dummy units.
+``tests/test_check.py`` compares these rules with the generator's arrangement
+for every mirror ratio up to 6:6 and 3:3:3 at one to three fingers a step, and
+for every MiM ratio up to 8:8 in one to three rows.
 
 .. list-table::
    :header-rows: 1
@@ -803,14 +848,14 @@ each of the eight files must hold 501 rows.
 Sizing the floating resistor
 ----------------------------
 
-``python3 -m outline_cells.sizing`` (or ``make sizing``) sizes the floating
+``python3 -m floating_resistor.sizing`` (or ``make sizing``) sizes the floating
 resistor from the kit's operating point. For each corner of the specification it
 runs one ngspice deck of device sweeps on the kit's models: M1 and M15 with the
 body at the source, a bias-pair pfet with its body at its source, the PMOS and
 NMOS mirror devices diode-connected and at 1.5 V and 3.5 V of drain, and M16.
 The threshold and K of a device come from the tangent of the square root of its
 drain current at its steepest point. The design's own choices are kept in
-``DESIGN`` in ``outline_cells/sizing.py``, and the sizes follow from them:
+``DESIGN`` in ``floating_resistor/sizing.py``, and the sizes follow from them:
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,7 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT
-from outline_cells import sizing
+from floating_resistor import sizing
 
 SIZING = ROOT / "studies" / "closing" / "sizing"
 RIVAL = ROOT / "studies" / "closing" / "rival"

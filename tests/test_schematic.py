@@ -261,7 +261,7 @@ def test_tune_deck_runs_at_tt(tmp_path):
 
 def test_sizes_are_the_sizings():
     """Every W and L of the schematic equals the committed choice of the sizing"""
-    from outline_cells import sizing
+    from floating_resistor import sizing
     sizes = sizing.load_sizes()
     expected = {
         "xm1": ("w1", "l1"), "xm2": ("w1", "l1"),

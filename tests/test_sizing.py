@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from outline_cells import sizing
+from floating_resistor import sizing
 
 SIZING_CASES = CASES / "sizing"
 TT = sizing.Corner("tt", "tt", 5.0, 27.0)
@@ -48,7 +48,7 @@ def within(hand, bench, factor=1.5):
 
 
 def test_unknown_corner_stops():
-    completed = subprocess.run([sys.executable, "-m", "outline_cells.sizing", "--corner", "nokit_corner"], cwd=ROOT,
+    completed = subprocess.run([sys.executable, "-m", "floating_resistor.sizing", "--corner", "nokit_corner"], cwd=ROOT,
                                capture_output=True, text=True, timeout=120)
     print(f"exit {completed.returncode}: {completed.stderr.strip()}")
     assert completed.returncode == 2

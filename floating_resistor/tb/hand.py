@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from outline_cells import sizing  # noqa: E402
+from floating_resistor import sizing  # noqa: E402
 
 TARGET = 50e3
 DROPS = ("1", "0.5", "0.25")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from outline_cells import sizing  # noqa: E402
+from floating_resistor import sizing  # noqa: E402
 import lin  # noqa: E402
 from setting import SettingError, read_named  # noqa: E402
 

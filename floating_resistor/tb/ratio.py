@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from outline_cells import sizing  # noqa: E402
+from floating_resistor import sizing  # noqa: E402
 
 VDD = 4.5
 TEMP = 27

@@ -27,7 +27,9 @@ echo "== netlist $here/floating_resistor.sch"
 mkdir -p "$here/build"
 out=$here/build/floating_resistor.spice
 rm -f "$out" "$out.tmp"
-xschem -n -s -q -x --pipe --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+# give xschem a home of its own, as the Makefile does
+mkdir -p "$here/build/xschem_home/.xschem"
+HOME="$root/$here/build/xschem_home" xschem -n -s -q -x --pipe --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
   --tcl "set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$root/$here; set lvs_netlist 1" \
   -o "$root/$here/build" -N floating_resistor.spice.tmp "$here/floating_resistor.sch" \
   > "$here/build/floating_resistor.log" 2>&1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
-from outline_cells import sizing  # noqa: E402
+from floating_resistor import sizing  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 

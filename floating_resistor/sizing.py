@@ -14,9 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .layout import LayoutError
-from .mirror import InterdigitatedMirror
-from .pair import CommonCentroidPair
+from outline_cells.layout import LayoutError
+from outline_cells.mirror import InterdigitatedMirror
+from outline_cells.pair import CommonCentroidPair
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
@@ -716,7 +716,7 @@ def report(sizes, kits, chosen, bounds, out=print):
 
 
 def write_sizes(path, sizes):
-    lines = ["# Floating resistor sizes in um, written by python3 -m outline_cells.sizing --write; do not edit",
+    lines = ["# Floating resistor sizes in um, written by python3 -m floating_resistor.sizing --write; do not edit",
              *[f"{key} = {sizes[key]:g}" for key in SIZE_KEYS], ""]
     Path(path).write_text("\n".join(lines))
 
@@ -766,7 +766,7 @@ def run_post(name, figures, errors, argv=sys.argv):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m outline_cells.sizing",
+    parser = argparse.ArgumentParser(prog="python3 -m floating_resistor.sizing",
                                      description="size the floating resistor from the kit's operating point")
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
     parser.add_argument("--limits", default=LIMITS)

@@ -1,0 +1,1 @@
+"""Floating resistor: its sizing, and the post scripts of its benches in tb/"""

@@ -16,7 +16,7 @@ interdigitated current mirror of any integer ratio and the MiM unit-capacitor
 array in a ring of dummy units. Its own GDS check reads each built layout and
 judges the centroids of devices and capacitor groups, closed guard rings and the
 dummies at the row and column ends. The floating resistor is sized from the
-kit's operating point by `outline_cells.sizing`, drawn in xschem with its
+kit's operating point by `floating_resistor.sizing`, drawn in xschem with its
 symbol, and judged on the schematic at five corners by its tune, hand,
 operating-point, linearity, offset and port-mismatch benches, the last two over
 30 Monte Carlo samples at each corner. Its layout is not built yet.
@@ -25,18 +25,24 @@ operating-point, linearity, offset and port-mismatch benches, the last two over
 ## What you need
 
 - Magic, netgen, ngspice and xschem on `PATH`, and the sky130A kit under `$PDK_ROOT`
-- Python 3.11 or newer, with the packages pinned in `pyproject.toml`
+- Python 3.11 or newer as `python3`, with its `venv` module (Debian's
+  `python3-venv`), and `make`. `make` installs the packages pinned in `pyproject.toml` itself.
 - `signoff`, the project's sign-off command. A design is signed off only when
   the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN`, `PARTIAL`,
   `FAIL` and `ERROR` are not a sign-off.
 
 ## Commands
 
-You build every layout and netlist into `build/` with
+On a fresh clone you set up the project and build every layout and netlist
+into `build/` with
 
     make
 
-and you run the unit tests, the library's GDS check on every built primitive
+The first `make` makes the project's Python environment in `.venv/` and
+installs the pinned packages into it; later runs reuse it until
+`pyproject.toml` changes. Every target runs Python from it.
+
+You run the unit tests, the library's GDS check on every built primitive
 (`make check`), the floating resistor's sizing report (`make sizing`) and
 `signoff run` on every configuration with
 
@@ -50,8 +56,13 @@ After each sign-off run `make test` prints every bench figure at every corner,
 the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo benches,
 and the seconds that each bench took.
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
-Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror. `.ci/run` is the CI job. It installs what it needs,
-runs both commands above and prints the open items and the time of each stage.
+Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror.
+
+`.ci/run` is the CI job. It installs `make` and `python3-venv` with apt when
+they are missing, checks that the tools are on `PATH`, runs exactly the two
+commands above and prints the open items and the time of each stage. `make clean` removes `build/` and keeps `.venv/`;
+`make distclean` removes both. The user guide's section Setting up says what
+`make` installs and where.
 
 ## Layout
 

@@ -1,7 +1,7 @@
 # Sizing cases
 
 These small files have no generator. Each one breaks exactly one thing that
-`outline_cells/sizing.py` reads, and `tests/test_sizing.py` asserts that the
+`floating_resistor/sizing.py` reads, and `tests/test_sizing.py` asserts that the
 sizing stops with a `SizingError` that names it.
 
 | File | Change | Read by |
