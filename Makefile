@@ -2,8 +2,8 @@
 
 # The project's virtual environment, made from pyproject.toml with its test
 # extra by the first target that needs Python, and again when pyproject.toml
-# is newer than its stamp. Every target runs Python from it, and signoff's
-# post scripts find it first on PATH.
+# is newer than its stamp. Every target runs Python from it, and the tools
+# that make calls find it first on PATH.
 BOOTSTRAP_PYTHON ?= python3
 # Find it on PATH before the environment's own python3 is put ahead of it
 BOOTSTRAP := $(shell command -v $(BOOTSTRAP_PYTHON))
