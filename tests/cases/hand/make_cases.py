@@ -1,11 +1,18 @@
 """Hand bench test cases"""
 
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(HERE.parent))
+from case_files import drop_line, edit_field, remove  # noqa: E402
+
+# Width of a field in the files the bench writes
+WIDTH = 15
 DC_HEADER = "".join(f" {name:<15}" for name in ["v-sweep", "i_x", "i_y"])
 AC_HEADER = "".join(f" {name:<15}" for name in ["frequency", "r_ac"])
 DROPS = ("1", "0.5", "0.25")
@@ -83,34 +90,11 @@ def good_cases():
 
 def bad_cases():
     """Damaged copies of square_law: folder name and the change to its files"""
-    def edit_field(name, number, column, change):
-        def damage(folder):
-            path = folder / name
-            lines = path.read_text().splitlines()
-            fields = lines[number - 1].split()
-            fields[column] = change(fields[column])
-            lines[number - 1] = "".join(f"{field:>15} " for field in fields)
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def drop_line(name, number):
-        def damage(folder):
-            path = folder / name
-            lines = path.read_text().splitlines()
-            del lines[number - 1]
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def remove(name):
-        def damage(folder):
-            (folder / name).unlink()
-        return damage
-
     return {
         "bad_missing_file": remove("hand_ac_0.5.txt"),
-        "bad_garbled_line": edit_field("hand_0.1.txt", 5, 1, lambda field: field.replace("e", "S")),
-        "bad_nan": edit_field("hand_-0.1.txt", 7, 1, lambda field: "nan"),
-        "bad_sweeps_shifted": edit_field("hand_-0.1.txt", 11, 0, lambda field: f"{float(field) + 0.01:.8e}"),
+        "bad_garbled_line": edit_field("hand_0.1.txt", 5, 1, lambda field: field.replace("e", "S"), WIDTH),
+        "bad_nan": edit_field("hand_-0.1.txt", 7, 1, lambda field: "nan", WIDTH),
+        "bad_sweeps_shifted": edit_field("hand_-0.1.txt", 11, 0, lambda field: f"{float(field) + 0.01:.8e}", WIDTH),
         "bad_sweeps_short": drop_line("hand_-0.1.txt", len(GRID) + 1),
     }
 

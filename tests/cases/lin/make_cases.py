@@ -1,23 +1,22 @@
 """Linearity bench test cases"""
 
-import importlib.util
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(HERE.parent))
+from case_files import drop_line, edit_field, load, remove  # noqa: E402
+
+# Width of a field in the files the bench writes
+WIDTH = 17
 HEADER = "".join(f" {name:<17}" for name in ["v-sweep", "i_x", "i_y"])
 DRIVES = ("balanced", "y_held", "x_held")
 GRID = np.round(np.linspace(-0.5, 0.5, 21), 10)
 U_END = 0.5
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 setting_cases = load("setting_cases_for_lin", HERE.parent / "setting" / "make_cases.py")
@@ -80,33 +79,10 @@ def good_cases():
 
 def bad_cases():
     """Damaged copies of the hand case: folder name and the change to its files"""
-    def edit_field(name, number, column, change):
-        def damage(folder):
-            path = folder / name
-            lines = path.read_text().splitlines()
-            fields = lines[number - 1].split()
-            fields[column] = change(fields[column])
-            lines[number - 1] = "".join(f"{field:>17} " for field in fields)
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def drop_line(name, number):
-        def damage(folder):
-            path = folder / name
-            lines = path.read_text().splitlines()
-            del lines[number - 1]
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def remove(name):
-        def damage(folder):
-            (folder / name).unlink()
-        return damage
-
     middle = len(GRID) // 2 + 2
     return {
         "bad_missing_file": remove("lin_50k_x_held.txt"),
-        "bad_garbled_line": edit_field("lin_50k_balanced.txt", 5, 1, lambda field: field.replace("e", "S")),
+        "bad_garbled_line": edit_field("lin_50k_balanced.txt", 5, 1, lambda field: field.replace("e", "S"), WIDTH),
         "bad_no_zero": drop_line("lin_50k_y_held.txt", middle),
         "bad_short_range": drop_line("lin_50k_balanced.txt", len(GRID) + 1),
     }

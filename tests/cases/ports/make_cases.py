@@ -1,23 +1,20 @@
 """Port-mismatch bench test cases"""
 
-import importlib.util
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(HERE.parent))
+from case_files import load  # noqa: E402
+
 HEADER = "".join(f" {name:<17}" for name in ["v-sweep", "i_x", "i_y"])
 DRIVES = ("balanced", "y_held", "x_held")
 POINTS = np.array([-0.5, 0.5])
 CONDUCTANCE = 1 / 50e3
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 setting_cases = load("setting_cases_for_ports", HERE.parent / "setting" / "make_cases.py")

@@ -1,19 +1,16 @@
 """Setting search test cases"""
 
-import importlib.util
 import shutil
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(HERE.parent))
+from case_files import load  # noqa: E402
+
 NAMES = ["vc", "r_kohm", "reached", "r_check_kohm"]
 TARGETS_KOHM = (25, 50, 100)
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 tune_cases = load("tune_cases_for_setting", HERE.parent / "tune" / "make_cases.py")

@@ -2,11 +2,16 @@
 
 import argparse
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(HERE.parent))
+from case_files import cut_lines, drop_line, remove, replace_line, set_text  # noqa: E402
+
 HEADER = "".join(f" {name:<15}" for name in ["v-sweep", "i_x", "i_y", "i_dd"])
 DRIVES = ["balanced", "y_held", "x_held"]
 FILES = {
@@ -126,46 +131,13 @@ def good_cases():
 
 def bad_cases():
     """Damaged copies of the square-law case: folder name and the change to its files"""
-    def replace_line(name, number, line):
-        def damage(folder):
-            path = folder / name
-            lines = path.read_text().splitlines()
-            lines[number - 1] = line
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def drop_line(name, number):
-        def damage(folder):
-            path = folder / name
-            lines = path.read_text().splitlines()
-            del lines[number - 1]
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def drop_column(name):
-        def damage(folder):
-            path = folder / name
-            lines = [line[:48] for line in path.read_text().splitlines()]
-            path.write_text("\n".join(lines) + "\n")
-        return damage
-
-    def set_text(name, content):
-        def damage(folder):
-            (folder / name).write_text(content)
-        return damage
-
-    def remove(name):
-        def damage(folder):
-            (folder / name).unlink()
-        return damage
-
     return {
         "bad_missing_file": remove("tune_x_held_-0.5.txt"),
         "bad_garbled_line": replace_line("tune_y_held_0.5.txt", 5,
                                          " 1.50000000e+00  1.0934e-0S  1.10373739e-05  5.44634300e-05 "),
         "bad_short_line": replace_line("tune_balanced_0.5.txt", 7,
                                        " 2.50000000e+00  1.23426446e-05  1.31916023e-05"),
-        "bad_missing_column": drop_column("tune_balanced_-0.1.txt"),
+        "bad_missing_column": cut_lines("tune_balanced_-0.1.txt", 48),
         "bad_nan": replace_line("tune_balanced_-0.5.txt", 4,
                                 " 1.00000000e+00 -1.31916023e-05 nan  7.22372646e-05 "),
         "bad_grid_shifted": replace_line("tune_x_held_0.5.txt", 6,
