@@ -15,11 +15,13 @@ from pathlib import Path
 import numpy as np
 
 from outline_cells.layout import LayoutError
+from outline_cells.mim import MimArray
 from outline_cells.mirror import InterdigitatedMirror
 from outline_cells.pair import CommonCentroidPair
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
+PROJECT = ROOT / "signoff" / "floating_resistor.toml"
 CHOSEN = ROOT / "floating_resistor" / "sizing.toml"
 SIZE_KEYS = ("w1", "l1", "w3", "l3", "wp", "lp", "wn", "ln", "w15", "w16", "l16")
 KIT_MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -41,6 +43,8 @@ DESIGN = {
     "routing": 1.3,      # area factor for wiring between the primitives
 }
 SETTINGS = (25e3, 50e3, 100e3)
+# the filter row's capacitors in MiM units of 10 x 10 um
+FILTER_UNITS = (68, 34)
 DRIVES = ("balanced", "y_held", "x_held")
 DRIVE_WORDS = {"balanced": "balanced", "y_held": "with Y held", "x_held": "with X held"}
 
@@ -92,8 +96,8 @@ def corners(limits=LIMITS):
     return found
 
 
-def limits(path=LIMITS):
-    """The limits the sizing judges: span, supply current, area, offset and port mismatch"""
+def limits(path=LIMITS, project=PROJECT):
+    """The limits the sizing judges: span, supply current, area, offset, port mismatch and bias speed"""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -106,9 +110,22 @@ def limits(path=LIMITS):
                 "idd": rows["supply_current"]["max"] * 1e-6, "area": rows["area"]["max"],
                 "offset": (rows["offset"]["min"] * 1e-3, rows["offset"]["max"] * 1e-3),
                 "port_pos": (rows["port_mismatch_pos"]["min"] * 1e-2, rows["port_mismatch_pos"]["max"] * 1e-2),
-                "port_neg": (rows["port_mismatch_neg"]["min"] * 1e-2, rows["port_mismatch_neg"]["max"] * 1e-2)}
+                "port_neg": (rows["port_mismatch_neg"]["min"] * 1e-2, rows["port_mismatch_neg"]["max"] * 1e-2),
+                "speed": project_row(project, "bias_speed")["min"]}
     except KeyError as error:
         raise SizingError(f"{path}: row or bound {error} is missing") from None
+
+
+def project_row(path, name):
+    """One of the project's own rows, from its signoff configuration"""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    for row in data.get("spec", []):
+        if row.get("name") == name:
+            return row
+    raise SizingError(f"{path}: the project's row {name} is missing")
 
 
 def pick(names, known):
@@ -151,6 +168,16 @@ PROBES = [
     ("p_diode", "pfet_g5v0d10v5", ("wp", "lp"), "dp dp vdd vdd", [], "vdp dp 0", "vdp", "down"),
     ("p16", "pfet_g5v0d10v5", ("w16", "l16"), "0 0 s16 vdd", [], "vs16 s16 0", "vs16", "up"),
 ]
+
+
+# Gate capacitance probes, one op each in saturation: name, model, size keys, d g s b, sources
+CAPACITANCE_PROBES = [
+    ("c1", "nfet_g5v0d10v5", ("w1", "l1"), "cd1 cg1 0 0", ["vcd1 cd1 0 2", "vcg1 cg1 0 1.3"]),
+    ("c3", "pfet_g5v0d10v5", ("w3", "l3"), "cd3 cg3 vdd vdd", ["vcd3 cd3 0 {drain2}", "vcg3 cg3 0 {gate13}"]),
+    ("cp", "pfet_g5v0d10v5", ("wp", "lp"), "cdp cdp vdd vdd", ["vcdp cdp 0 {gate13}"]),
+    ("cn", "nfet_g5v0d10v5", ("wn", "ln"), "cdn cdn 0 0", ["vcdn cdn 0 1.3"]),
+]
+CAPACITANCES = ("cgg_c1", "cgd_c3", "cgg_c3", "cgg_cp", "cgg_cn")
 
 
 @dataclass
@@ -211,6 +238,17 @@ def characterise(corner, sizes, workdir=None):
         lines += [source.format(drain2=vdd - 2.0, drain15=vdd - 1.5, drain35=vdd - 3.5) for source in fixed]
         lines.append(f"{swept} {0 if bias == 'up' else vdd:g}")
         control += [f"dc {swept.split()[0]} 0 {vdd:g} 0.005", f"wrdata {name}.txt i({current})"]
+
+    # read the gate capacitances at one bias in saturation
+    for name, model, (w, l), pins, sources in CAPACITANCE_PROBES:
+        lines.append(f"x{name} {pins} {KIT_MODELS[model]} w={sizes[w]:g} l={sizes[l]:g}")
+        lines += [source.format(drain2=vdd - 2.0, gate13=vdd - 1.3) for source in sources]
+    control.append("op")
+    for vector in CAPACITANCES:
+        quantity, name = vector.split("_")
+        model = KIT_MODELS[next(probe[1] for probe in CAPACITANCE_PROBES if probe[0] == name)]
+        control.append(f"let {vector} = @m.x{name}.m{model}[{quantity}]")
+    control.append(f"wrdata capacitances.txt {' '.join(CAPACITANCES)}")
     deck = "\n".join([f"* device sweeps at {corner.name}", f".lib {library()} {corner.process}",
                       f".temp {corner.temp:g}", ".option reltol=1e-5", *lines,
                       ".control", *control, ".endc", ".end", ""])
@@ -227,7 +265,22 @@ def characterise(corner, sizes, workdir=None):
         if result.returncode or errors:
             raise SizingError(f"ngspice failed at corner {corner.name}: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
         curves = {name: read_curve(Path(folder, f"{name}.txt"), vdd, bias) for name, *_, bias in PROBES}
-    return Kit(corner, curves, sizes["w15"])
+        capacitances = read_capacitances(Path(folder, "capacitances.txt"))
+    return Kit(corner, curves, sizes["w15"], capacitances)
+
+
+def read_capacitances(path):
+    """The probes' gate capacitances in F, by name, from one wrdata row after its scale column"""
+    try:
+        row = np.loadtxt(path, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    if row.shape != (len(CAPACITANCES) + 1,) or not np.all(np.isfinite(row)):
+        raise SizingError(f"{path}: not one row of {len(CAPACITANCES)} capacitances")
+    values = dict(zip(CAPACITANCES, (abs(float(value)) for value in row[1:])))
+    if not all(values.values()):
+        raise SizingError(f"{path}: a gate capacitance reads zero")
+    return values
 
 
 @dataclass
@@ -236,6 +289,7 @@ class Kit:
     corner: Corner
     curves: dict
     w15_probe: float
+    capacitances: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.vt1, self.k1 = self.curves["n1"].threshold()
@@ -360,6 +414,49 @@ def supply_at_zero(kit):
         i1, i2 = port_current(g1, vx), port_current(g2, vy)
         worst = max(worst, 2 * (i1 + i2) + i3 + i5 + kit.curves["p16"].amps_at(vcs))
     return worst
+
+
+@functools.lru_cache(maxsize=None)
+def mim_unit():
+    """One 10 x 10 um MiM unit at the typical corner in F, as the library computes it"""
+    try:
+        return MimArray("unit", "2:2", 10, 10).capacitance()["A"] / 2 * 1e-15
+    except LayoutError as error:
+        raise SizingError(f"MiM unit: {error}") from None
+
+
+def filter_cutoff(r):
+    """Cutoff of the filter row's Sallen-Key on its MiM units at resistance r, typical capacitors"""
+    c1, c2 = (units * mim_unit() for units in FILTER_UNITS)
+    return 1 / (2 * math.pi * r * math.sqrt(c1 * c2))
+
+
+def first_drop(frequency, response):
+    """Where a response normalised to 1 at low frequency first falls below 1/sqrt(2), or inf"""
+    below = np.flatnonzero(np.abs(response) < 1 / math.sqrt(2))
+    return float(frequency[below[0]]) if below.size else math.inf
+
+
+def speed(kit, vc, a, w15):
+    """Hand estimate of where abs(Y) falls 3 dB with X driven and Y held, from three poles
+
+    The gate of M2 follows X through M4's gm into M2's gate capacitance. The copy of each port
+    device's current passes a PMOS and an NMOS mirror, each a diode's gm into the gates of its
+    pair. Of the low-frequency value, I_X is (1 + Pf Pp Pn) / 2 and I_Y is (Pf + Pp Pn) / 2.
+    """
+    vdd, caps = kit.corner.vdd, kit.capacitances
+    vcs, _ = kit.shift(vc, w15)
+    bias = kit.curves["p3"].amps_at(vdd - vcs)
+    port = kit.k1 / 2 * a ** 2
+    poles = {
+        "follower": bias * kit.curves["p3"].gm_over_id(bias) / (2 * math.pi * (caps["cgg_c1"] + caps["cgd_c3"])),
+        "pmos": port * kit.curves["p_diode"].gm_over_id(port) / (2 * math.pi * 2 * caps["cgg_cp"]),
+        "nmos": port * kit.curves["n_diode"].gm_over_id(port) / (2 * math.pi * 2 * caps["cgg_cn"]),
+    }
+    frequency = np.logspace(2, 9, 1401)
+    follower, pmos, nmos = (1 / (1 + 1j * frequency / poles[name]) for name in ("follower", "pmos", "nmos"))
+    f3db = min(first_drop(frequency, (1 + follower * pmos * nmos) / 2), first_drop(frequency, (follower + pmos * nmos) / 2))
+    return {"bias": bias, "poles": poles, "f3db": f3db}
 
 
 def port_voltages(vdd, u, drive):
@@ -630,11 +727,16 @@ def study(kit, sizes, bounds, mismatch=None):
         amps = kit.k1 / 2 * (a + u) ** 2
         sink = vdd / 2 - (kit.curves["n_diode"].volts_at(amps) - kit.vtn_mirror) if amps < kit.curves["n_diode"].amps[-1] else -math.inf
         _, i16 = kit.shift(vc, sizes["w15"])
+        fast = speed(kit, vc, a, sizes["w15"])
         figures["settings"][r] = {"vc": vc, "a": a, "vov15": vov15, "r_hand": r_hand(kit, vc, sizes["w15"]),
                                   "m3_margin": m3, "drains": drains, "drain_margin": least(drains)[1][-1],
-                                  "sink_margin": sink, "bias_ua": kit.k3 / 2 * max(a + kit.vt1 - kit.vtp3, 0) ** 2 * 1e6,
-                                  "i16_ua": i16 * 1e6}
+                                  "sink_margin": sink, "bias_ua": fast["bias"] * 1e6,
+                                  "i16_ua": i16 * 1e6, "poles": fast["poles"], "f3db": fast["f3db"],
+                                  "speed_ratio": fast["f3db"] / filter_cutoff(r)}
         name = f"{r / 1e3:g} kOhm"
+        if figures["settings"][r]["speed_ratio"] < bounds["speed"]:
+            fails.append(f"bias_speed at {name}: f3dB estimate {fast['f3db'] / 1e3:.0f} kHz is"
+                         f" {figures['settings'][r]['speed_ratio']:.2f} times the filter's cutoff, below {bounds['speed']:g}")
         if vc > vdd:
             fails.append(f"span_high: {name} needs VC = {vc:.2f} V, above VDD")
         if vc < 0:
@@ -695,7 +797,14 @@ def report(sizes, kits, chosen, bounds, out=print):
         for r, s in figures["settings"].items():
             drains = "".join(f"{s['drains'][drive][-1]:14.2f}" for drive in DRIVES)
             out(f"  {r / 1e3:8.0f} {s['a']:7.3f} {s['vc']:7.3f} {s['vov15']:10.3f} {s['r_hand'] / 1e3:14.1f} "
-                f"{s['m3_margin']:14.2f} {drains} {s['sink_margin']:16.2f} {s['bias_ua']:15.3f} {s['i16_ua']:9.3f}")
+                f"{s['m3_margin']:14.2f} {drains} {s['sink_margin']:16.2f} {s['bias_ua']:15.4f} {s['i16_ua']:9.3f}")
+
+        # print the speed estimate beside the filter's cutoff at each setting
+        out("  R (kOhm)  follower pole (kHz)  PMOS mirror (kHz)  NMOS mirror (kHz)  f3dB estimate (kHz)  cutoff (kHz)  f3dB / cutoff")
+        for r, s in figures["settings"].items():
+            poles = s["poles"]
+            out(f"  {r / 1e3:8.0f} {poles['follower'] / 1e3:20.1f} {poles['pmos'] / 1e3:18.1f} {poles['nmos'] / 1e3:18.1f} "
+                f"{s['f3db'] / 1e3:20.1f} {filter_cutoff(r) / 1e3:13.1f} {s['speed_ratio']:14.2f}")
 
         # print the least drain margin and the budgets at r_mid
         drive, (device, sign, margin) = least(figures["settings"][r_mid]["drains"])

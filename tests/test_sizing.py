@@ -428,3 +428,70 @@ def test_budgets_against_bench(designed):
     ff_offset = ff["offset"][0] - 3 * ff["offset"][1]
     print(f"ff offset mean - 3 sigma {ff_offset * 1e3:+.2f} mV against -11.3 mV")
     assert within(ff_offset * 1e3, -11.3)
+
+
+# f3dB in kHz of the schematic's ac bench at 50 and 100 kOhm, where both settings are reached
+# (signoff sim signoff/floating_resistor.toml ac --schematic at each corner, runs of 2026-12-25 on the
+# schematic of commit fb8dd8a)
+BENCH_F3DB_KHZ = {"tt": (647.2, 145.2), "ss": (718.4, 224.5), "sf": (274.1, 8.99), "fs": (849.3, 434.4)}
+
+
+def test_speed_against_bench(designed):
+    """The hand speed estimate lands within a factor of 1.5 of the ac bench, 14% to 43% above it
+
+    The estimate leaves out the junctions and M4's own capacitance on the gates of M1 and M2,
+    so it is high at every corner, most at sf, where the follower pole alone sets f3dB.
+    """
+    sizes, kits = designed
+    bounds = sizing.limits(ROOT / sizing.LIMITS)
+    for name, bench in BENCH_F3DB_KHZ.items():
+        figures, fails = sizing.study(kits[name], sizes, bounds)
+        for r, measured in zip((50e3, 100e3), bench):
+            estimate = figures["settings"][r]["f3db"] / 1e3
+            print(f"{name} at {r / 1e3:g} kOhm: estimate {estimate:.1f} kHz, bench {measured:.1f} kHz")
+            assert 1.0 < estimate / measured < 1.5, (name, r)
+        assert any(fail.startswith("bias_speed at 100 kOhm:") for fail in fails)
+
+
+def test_filter_cutoff_by_hand():
+    # 68 and 34 units of 10 x 10 um at about 2 fF/um2 put 50 kOhm near 320 kHz
+    unit = sizing.mim_unit()
+    want = 1 / (2 * np.pi * 50e3 * unit * np.sqrt(68 * 34))
+    print(f"MiM unit {unit * 1e15:.2f} fF, cutoff at 50 kOhm {sizing.filter_cutoff(50e3) / 1e3:.1f} kHz")
+    assert 200e-15 < unit < 215e-15
+    assert sizing.filter_cutoff(50e3) == pytest.approx(want, rel=1e-12)
+    assert sizing.filter_cutoff(25e3) == pytest.approx(2 * sizing.filter_cutoff(50e3), rel=1e-12)
+
+
+def test_first_drop_of_one_pole():
+    frequency = np.logspace(2, 9, 1401)
+    found = sizing.first_drop(frequency, 1 / (1 + 1j * frequency / 1e6))
+    print(f"one pole at 1 MHz drops below -3 dB at {found:.4g} Hz")
+    assert 1e6 <= found < 1e6 * 10 ** (7 / 1400)
+    assert sizing.first_drop(frequency, np.ones(frequency.size)) == float("inf")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("", "not one row of 5 capacitances"),
+    (" 5.0 1e-13 2e-14 8e-14 3e-12\n", "not one row of 5 capacitances"),
+    (" 5.0 1e-13 2e-14 8e-14 3e-12 nan\n", "not one row of 5 capacitances"),
+    (" 5.0 1e-13 0 8e-14 3e-12 1e-13\n", "a gate capacitance reads zero"),
+    (" 5.0 1e-13 2e-14 8e-14 3e-12 1e-1S\n", "capacitances.txt"),
+])
+def test_read_capacitances_refuses(tmp_path, change, message):
+    path = tmp_path / "capacitances.txt"
+    path.write_text(change)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_capacitances(path)
+
+
+def test_speed_ratio_just_past_the_row(designed, monkeypatch):
+    # a bias_speed bound just above the estimate's ratio fails, one just below does not
+    sizes, kits = designed
+    bounds = sizing.limits(ROOT / sizing.LIMITS)
+    figures, _ = sizing.study(kits["fs"], sizes, bounds)
+    ratio = min(entry["speed_ratio"] for entry in figures["settings"].values())
+    for bound, fails in ((ratio * 1.001, True), (ratio * 0.999, False)):
+        _, found = sizing.study(kits["fs"], sizes, {**bounds, "speed": bound})
+        print(f"bound {bound:.4f}: {[fail for fail in found if fail.startswith('bias_speed')]}")
+        assert any(fail.startswith("bias_speed") for fail in found) == fails
