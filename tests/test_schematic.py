@@ -50,6 +50,9 @@ SETTING_SOURCES = {
     "ex": ("x", "mid", "u 0 {(1 + hold) / 2}"),
     "ey": ("y", "mid", "u 0 {(hold - 1) / 2}"),
 }
+# Sources that a bench sets apart from the setting search's: the ac bench drives u through a step,
+# the thd bench with a sine
+SOURCES_OF = {"ac": {"vu": ("u0", "0", "dc 0 ac 1")}, "thd": {"vu": ("u", "0", "dc 0 sin(0 0.5 10k)")}}
 TUNE_FILES = [f"tune_balanced_{u}.txt" for u in ("0.1", "-0.1", "0.5", "-0.5")] + \
              [f"tune_{held}_held_{u}.txt" for held in ("y", "x") for u in ("0.5", "-0.5")]
 
@@ -292,12 +295,12 @@ def test_other_decks_sources_and_files(bench, sources):
     assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)
 
 
-@pytest.mark.parametrize("bench", ["lin", "offset", "ports", "op"])
+@pytest.mark.parametrize("bench", ["lin", "offset", "ports", "op", "tempco", "ac", "thd"])
 def test_setting_decks_sources_and_files(bench):
     lines = statements(built(ROOT / "build" / "tb" / f"{bench}.spice"))
     found = sources_in(lines, SETTING_SOURCES)
     print(found)
-    assert found == SETTING_SOURCES
+    assert found == {**SETTING_SOURCES, **SOURCES_OF.get(bench, {})}
 
     # find the setting search once, ahead of the bench's own files
     control = [line for line in lines[lines.index(".control"):] if line not in (".control", ".endc")]
@@ -321,3 +324,14 @@ def test_op_deck_sets_m15_below_the_supply():
     assert control[start + 1:start + 3] == ["alter vvc dc = $&vc_m15", "op"]
     assert any(line.startswith("wrdata op_m15.txt") for line in control[start:])
     assert any(line.startswith("wrdata op_{$drive}_{$u}.txt m1_vds m1_vdsat") for line in control[start:])
+
+
+def test_ac_deck_steps_and_measures_a_unit():
+    # put the step in series with the ac drive, and one MiM unit on its own source
+    lines = statements(built(ROOT / "build" / "tb" / "ac.spice"))
+    found = sources_in(lines, {"vstep", "vcap"})
+    print(found)
+    assert found == {"vstep": ("u", "u0", "dc 0 pulse(0 0.01 1n 1n 1n 1 2)"), "vcap": ("cu", "0", "dc 0 ac 1")}
+    assert "xcunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1" in lines
+    control = lines[lines.index(".control"):]
+    assert control.index("alterparam hold = 1") < control.index("ac dec 40 10 100meg") < control.index("tran 2n 50u 0 2n")
