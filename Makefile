@@ -122,6 +122,10 @@ signoff: layouts netlists | $(VENV_STAMP)
 doc/floating_resistor_tune.svg: tools/plot_tune.py | $(VENV_STAMP)
 	$(PYTHON) tools/plot_tune.py --out $@
 
+# Plot abs(Y) against frequency at tt, ss and sf from the last sign-off run
+doc/floating_resistor_admittance.svg: tools/plot_admittance.py | $(VENV_STAMP)
+	$(PYTHON) tools/plot_admittance.py --out $@
+
 bench: layouts | $(VENV_STAMP)
 	$(PYTHON) tools/bench.py $(RECIPES)
 

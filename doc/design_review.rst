@@ -24,7 +24,8 @@ A test that belongs to a part not built yet is named in its row with that part.
 The layout primitives (pair, mirror, MiM array and guard ring) are signed off,
 and the library's GDS check judges their centroids, rings and dummies. The
 floating resistor has its sizing code, its xschem schematic and the tune, hand,
-operating-point, linearity, offset and port-mismatch benches, run by
+operating-point, linearity, offset, port-mismatch, admittance, distortion and
+temperature benches, run by
 ``signoff run signoff/floating_resistor.toml`` on the schematic at the five
 corners. Its layout and its model are not built yet. A case of the second review
 whose rule is not yet followed by a built part stays on the pending list as the
@@ -279,10 +280,11 @@ Findings
      - The filter bench runs at 25, 50 and 100 kOhm with stated capacitors
        and a stated highest cutoff, on the schematic before sizing closes.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 3
-       (sf, 4.5 V, 0 C). ``signoff/floating_resistor.toml`` states the
-       capacitors (0.9 nF and 0.45 nF, highest cutoff 10 kHz) and holds the
-       project row ``bias_speed``, at least 100 kHz. Not built yet: the
-       Sallen-Key system bench and the admittance bench.
+       (sf, 4.5 V, 0 C), and the ac bench of ``signoff/floating_resistor.toml``
+       at 25, 50 and 100 kOhm at every corner, which reads 9.0 kHz at 100 kOhm
+       at sf on the schematic. The project row ``bias_speed`` now asks for 30
+       times the cutoff of the on-chip filter (rows R3-3 and R3-6). Not built
+       yet: the Sallen-Key system bench.
    * - R2-4
      - A bias pair ratio N above 1 brings the thresholds back into R. Every
        corner row searches for its own setting and the hand and model rows
@@ -331,15 +333,21 @@ Findings
      - serious
      - C1 = 68 and C2 = 34 MiM units, and bias_speed judged at every setting
        and corner.
-     - Not built yet: the ac bench at 25, 50 and 100 kOhm at every corner, and
-       the filter row.
+     - The ac bench at 25, 50 and 100 kOhm at every corner, whose post script
+       measures one MiM unit of 10 x 10 um in the same deck (180 fF at ff,
+       206 fF at tt, 234 fF at ss) and prints ``ac.f3db_ratio_min``, the least
+       f3dB over the cutoff of 68 and 34 such units. On the schematic it reads
+       0.056 (sf) to 2.64 (fs), and ``bias_speed`` stays open with the attempts
+       of the results page, Speed. Not built yet: the filter row.
    * - R3-4
      - Magic's extraction of the signed-off A|BB|A pair gives the drain of A
        32.5 fF against 12.2 fF for B.
      - serious for the tile
      - The tile routes X, Y and the drains of M1 and M2 for equal capacitance
        and prints the high-frequency port asymmetry.
-     - Not built yet: ``ac.port_asymmetry_pct`` on the extracted tile.
+     - ``ac.port_asymmetry_pct``, printed at every corner (-0.50% to -1.43% on
+       the schematic, which has no wiring). Not built yet: the same figure on
+       the extracted tile.
    * - R3-5
      - The check takes the expected arrangement of mirrors and MiM arrays from
        the generator's own functions, so a fault shared by both would not show
@@ -363,8 +371,11 @@ Findings
        row.
      - serious
      - bias_speed is at least 30 times the cutoff at every setting and corner.
-     - Not built yet: the filter bench beside the ac bench at the same setting
-       and corner.
+     - The project row ``bias_speed`` (``ac.f3db_ratio_min`` at least 30 at every
+       corner), and ``tests/test_ac_post.py``, whose one-pole cases put the least
+       ratio at each of the three settings in turn. The sizing names the row
+       where its estimate falls short (``make sizing``). Not built yet: the
+       filter bench beside the ac bench at the same setting and corner.
    * - R3-7
      - The MiM unit moves by +13.6% and -12.7% at the capacitor corners, so a
        reference built from nominal capacitance is off by 12% to 14.5%.
@@ -387,14 +398,24 @@ Findings
        nearest R by ratio in both orders and a sweep with no counted point, in
        Python and in ngspice on stub cells. In the run of 2026-12-25 at
        ac0716f the lin bench used 27.5 kOhm to 40.5 kOhm for 25 kOhm at four
-       corners and 68.8 kOhm for 100 kOhm at ff, and printed them.
+       corners and 68.8 kOhm for 100 kOhm at ff, and printed them. The ac, thd
+       and tempco benches take their settings from the same search, and the ac
+       bench prints the R it used beside each f3dB and cutoff
+       (``ac.r_25k_kohm``, ``ac.r_100k_kohm``).
    * - R3-9
      - abs(Y) named no current and no drive, and three readings differ by up
        to 47% in the 3 dB frequency.
      - serious
      - abs(Y) is the worse of abs(I_X / V_X) and abs(I_Y / V_X) with X driven
        and Y held at VDD/2.
-     - Not built yet: the ac post script's tests.
+     - The ac bench drives X with 1 V of ac and holds Y at VDD/2, and its post
+       script takes each figure on both currents and keeps the worse one (the
+       lower f3dB, the larger flatness). ``tests/test_ac_post.py`` gives I_X
+       and I_Y different poles in both orders and finds the same f3dB and
+       flatness, with the asymmetry's sign turned. The project row
+       ``ac_step_agreement`` reads f3dB at 50 kOhm again from the transform of
+       a 10 mV step in the same run, within ±10% at every corner (-0.68% to
+       +0.06% on the schematic).
    * - R3-10
      - Faster bias pairs raise the supply at ff, VC = 0 and the held drive to
        155.8 uA (8/20) and 163.2 uA (2/4), above the 150 uA row.
@@ -403,14 +424,21 @@ Findings
        VC = 0, and a bias that adds current only at small a is preferred.
      - ``make sizing`` models the supply at VC = 0 in the balanced and held
        drives, and the supply row judges each attempt (132.7 uA at ff on the
-       sized schematic, 134.3 uA for the rival with cascoded mirrors). Not built
-       yet: the speed attempts.
+       sized schematic, 134.3 uA for the rival with cascoded mirrors). Of the
+       speed attempts in the results page, Speed, bias pairs at 2/4 draw
+       163.3 uA at ff and are not kept; 1/4 draws 140.1 uA.
    * - R3-11
      - The THD drive was not named, and a held drive keeps the even harmonics
        that the balanced one cancels.
      - minor
      - THD is the worst of the three drives.
-     - Not built yet: the thd bench in all three drives.
+     - The thd bench in all three drives, on both port currents, with its
+       coherent FFT compared with the harmonics that the DC sweep of the same
+       run predicts (within 4% at every corner). ``tests/test_thd_post.py``
+       picks the worst drive and port in both orders. A held drive is the
+       worst at every corner on the schematic (0.51% at ff to 3.84% at ss,
+       against 0.34% to 0.98% balanced), with the second harmonic above the
+       review's estimate of 0.4% at sf (2.66%).
 
 Second review cases
 -------------------

@@ -969,6 +969,38 @@ post script reads the files the deck wrote and prints the figures.
        50 kOhm and an operating point at VX - VY = ±0.5 V in each drive, where
        it prints VDS - VDSAT of M1 and M2 from the kit's model and the least of
        them, ``drain_margin_mv``.
+   * - ``ac``
+     - The setting search for 25, 50 and 100 kOhm, then with Y held at VDD/2
+       and 1 V of ac on X an ac sweep from 10 Hz to 100 MHz at each setting.
+       ``ac.py`` takes abs(I_X / V_X) and abs(I_Y / V_X) and keeps, for each
+       figure, the worse of the two: ``f3db_25k_khz``, ``f3db_50k_khz`` and
+       ``f3db_100k_khz`` where abs(Y) first falls 3 dB below its value at
+       10 Hz, ``f3db_ratio_min``, the least of f3dB / fc over the settings with
+       fc = 1 / (2 pi R sqrt(C1 C2)), ``flatness_db``, the largest deviation
+       up to 1 MHz at 50 kOhm, and ``port_asymmetry_pct``, 100 (abs(I_X) -
+       abs(I_Y)) / abs(I_X) at 1 MHz and 50 kOhm. R is the one the setting
+       used (``r_25k_kohm`` and so on), and C1 and C2 are 68 and 34 MiM units
+       of 10 x 10 um, one of which the same deck measures at the corner
+       (``c_unit_ff``). A 10 mV step of X at 50 kOhm gives f3dB a second time
+       from the transform of the step's currents (``f3db_step_50k_khz``,
+       ``step_error_pct``).
+   * - ``thd``
+     - The setting search for 50 kOhm, then in each drive a transient of
+       VX - VY = 0.5 sin(2 pi 10 kHz t) with a fixed step of 1/512 of a
+       period, which settles for two periods and records four, and a DC sweep
+       of VX - VY over ±0.5 V. ``thd.py`` takes a coherent FFT of I_X and of
+       I_Y and prints ``thd_pct``, the worst THD over harmonics 2 to 9 of the
+       three drives and both currents, each drive's own, and
+       ``thd_quasistatic_pct``, the same predicted from the DC sweep. It
+       refuses a record that is not a whole number of periods on an even grid,
+       or whose energy outside the harmonics is above 0.01% of the
+       fundamental.
+   * - ``tempco``
+     - The setting search for 50 kOhm at the corner's temperature, then R at
+       that VC at 0, 27 and 70 C, balanced. ``tempco.py`` prints
+       ``tc_ppm_per_k``, 1e6 (R(70 C) - R(0 C)) / (R(27 C) 70), the three R,
+       and ``tc_hand_ppm_per_k``, the same from the sizing's K and Vov15 at
+       the three temperatures at that VC.
 
 The drives are the three of the specification: balanced about VDD/2, Y held at
 VDD/2, and X held at VDD/2. The lin, offset, ports and op benches drive X and Y
@@ -1008,11 +1040,13 @@ rows fail as unmeasured. A missing or garbled file stops every post script with
 a message and a non-zero exit, and no figure is printed.
 
 ``signoff/floating_resistor.toml`` includes the locked limits and adds the
-project's rows: ``bias_speed`` and ``threshold_independence`` from the second
-review, ``top_reach`` (R at VC = VDD at least 100 kOhm), ``m15_body`` (within
+project's rows: ``bias_speed`` (``ac.f3db_ratio_min`` at least 30 at every
+corner, third review R3-6) and ``threshold_independence`` from the second
+review, ``ac_step_agreement`` (the step's f3dB within ±10% of the ac sweep's), ``top_reach`` (R at VC = VDD at least 100 kOhm), ``m15_body`` (within
 ±1 mV), ``m15_bias`` (within ±10%), ``drain_headroom`` (``op.drain_margin_mv``
 at least 0 at every corner, design review row O3), and stretch rows that print
-the hand error and the nominal offset and port mismatch at every corner. The
+the hand error, the nominal offset and port mismatch, the f3dB of each setting,
+the port asymmetry, the quasi-static THD and the hand temperature coefficient. The
 cell has no layout yet, so every row is judged on the schematic and also stands
 open for the layout. ``make signoff`` runs both configurations and then prints
 every figure of every bench at each corner. The measured figures and their

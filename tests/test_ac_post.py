@@ -122,10 +122,27 @@ def test_step_transform_of_a_first_order_step():
     assert magnitude == pytest.approx(want, rel=2e-3)
 
 
-def test_f3db_refuses_a_flat_curve():
+def test_f3db_of_a_flat_curve_is_infinite():
     frequency = 10 ** (1 + np.arange(81) / 40)
-    with pytest.raises(ac.AcError, match=r"does not fall 3 dB by 1000 Hz"):
-        ac.f3db(frequency, np.full(frequency.size, 2e-5), "flat")
+    assert ac.f3db(frequency, np.full(frequency.size, 2e-5), "flat") == math.inf
+    assert ac.bounded(math.inf, frequency[-1]) == (1000.0, True)
+    assert ac.bounded(400.0, frequency[-1]) == (400.0, False)
+
+
+def test_neither_current_falls_gives_the_sweep_top():
+    # take 100 MHz, the top of the sweep, as a lower bound of f3dB at 50 kOhm and say so
+    figures = ac.figures(AC_CASES / "neither_falls")
+    print({name: value for name, value in figures.items() if name.startswith("f3db_")})
+    assert figures["f3db_50k_khz"] == pytest.approx(1e5) and figures["f3db_50k_above_sweep"] == 1
+    assert figures["f3db_25k_above_sweep"] == 0 and figures["f3db_100k_above_sweep"] == 0
+
+
+def test_one_flat_current_takes_the_other():
+    # I_X rises with frequency and never falls 3 dB, so f3dB is I_Y's at every setting
+    figures = ac.figures(AC_CASES / "x_never_falls")
+    print({name: figures[name] for name in ("f3db_25k_khz", "f3db_50k_khz", "f3db_100k_khz")})
+    for target, (_, pole_y) in cases.HAND.items():
+        assert figures[f"f3db_{target}k_khz"] == pytest.approx(pole_y / 1e3, rel=GRID_TOLERANCE)
 
 
 def test_post_prints_every_figure():

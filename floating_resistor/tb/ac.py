@@ -63,14 +63,17 @@ def at_frequency(frequency, values, where, name):
 
 
 def f3db(frequency, magnitude, name):
-    """Where a magnitude first falls 3 dB below its value at the lowest frequency, interpolated in log f and dB"""
+    """Where a magnitude first falls 3 dB below its value at the lowest frequency, interpolated in log f and dB
+
+    A curve that does not fall 3 dB inside the sweep gives inf.
+    """
     if magnitude[0] <= 0:
         raise AcError(f"{name}: abs(Y) is {magnitude[0]:g} S at {frequency[0]:g} Hz")
     with np.errstate(divide="ignore"):
         level = 20 * np.log10(magnitude / magnitude[0])
     below = np.flatnonzero(level < DROP_DB)
     if below.size == 0:
-        raise AcError(f"{name}: abs(Y) does not fall 3 dB by {frequency[-1]:g} Hz")
+        return math.inf
     k = below[0]
     span = (DROP_DB - level[k - 1]) / (level[k] - level[k - 1])
     return float(math.exp(math.log(frequency[k - 1]) + span * math.log(frequency[k] / frequency[k - 1])))
@@ -88,6 +91,17 @@ def worse(first, second, lower_is_worse):
     if lower_is_worse:
         return (first, "x") if first <= second else (second, "y")
     return (first, "x") if first >= second else (second, "y")
+
+
+def bounded(value, top):
+    """The worse f3dB of the two currents, or the top of the sweep where neither falls 3 dB inside it
+
+    The top is then a lower bound of f3dB, so a row that needs f3dB high enough is judged on less
+    than the tile has. The second value says whether the bound was taken.
+    """
+    if math.isfinite(value):
+        return value, False
+    return float(top), True
 
 
 def step_response(time, drive, current, frequency):
@@ -157,9 +171,11 @@ def figures(folder):
 
         # take each figure on both port currents and keep the worse
         f3db_value, _ = worse(f3db(frequency, y_x, f"{name}, I_X"), f3db(frequency, y_y, f"{name}, I_Y"), True)
+        f3db_value, above = bounded(f3db_value, frequency[-1])
         fc = 1 / (2 * math.pi * r_used * c_unit * math.sqrt(C1_UNITS * C2_UNITS))
         ratios[target] = f3db_value / fc
         result[f"f3db_{target}k_khz"] = f3db_value / 1e3
+        result[f"f3db_{target}k_above_sweep"] = int(above)
         result[f"r_{target}k_kohm"] = chosen["r_kohm"]
         result[f"fc_{target}k_khz"] = fc / 1e3
         result[f"f3db_ratio_{target}k"] = ratios[target]
@@ -174,6 +190,7 @@ def figures(folder):
     # read f3dB again from the step at 50 kOhm
     by_port = step_f3db(folder, mid_frequency)
     step_value, _ = worse(by_port["x"], by_port["y"], True)
+    step_value, _ = bounded(step_value, mid_frequency[-1])
     result["f3db_step_50k_khz"] = step_value / 1e3
     result["step_error_pct"] = 100 * (step_value / mid_f3db - 1)
     return result

@@ -46,6 +46,9 @@ def table(header, columns):
 
 
 def magnitude(conductance, pole):
+    """A one-pole admittance, or for a pole of None one that rises by 1% a decade and never falls"""
+    if pole is None:
+        return conductance * (1 + 0.01 * np.log10(FREQUENCY / FREQUENCY[0]))
     return conductance / np.sqrt(1 + (FREQUENCY / pole) ** 2)
 
 
@@ -70,7 +73,10 @@ def step_columns(conductance, poles):
 
 
 def write(folder, poles, low_frequency_error=0.0, step_poles=None):
-    """The square-law run with its settings, the three admittance sweeps, the MiM unit and the step"""
+    """The square-law run with its settings, the three admittance sweeps, the MiM unit and the step
+
+    The step follows the hand case's poles at 50 kOhm unless step_poles are given.
+    """
     setting_cases.write_run(folder)
     for target, (pole_x, pole_y) in poles.items():
         _, r_kohm, _ = setting_cases.square_law_setting(target)
@@ -81,7 +87,7 @@ def write(folder, poles, low_frequency_error=0.0, step_poles=None):
         (folder / f"ac_{target}k.txt").write_text(
             table(["frequency", "y_x", "y_y"], [FREQUENCY, y_x, magnitude(conductance, pole_y)]))
     (folder / "ac_cap.txt").write_text(table(["frequency", "c_unit"], [FREQUENCY, np.full(FREQUENCY.size, C_UNIT)]))
-    columns = step_columns(1 / 50e3, step_poles or poles[50])
+    columns = step_columns(1 / 50e3, step_poles or HAND[50])
     (folder / "ac_step_50k.txt").write_text(table(["time", "v_x", "i_x", "i_y"], columns))
 
 
@@ -110,6 +116,8 @@ def write_cases(out):
     for case, error in LOW_FREQUENCY.items():
         write(fresh(out, case), HAND, low_frequency_error=error)
     write(fresh(out, "step_unsettled"), HAND, step_poles=(UNSETTLED_POLE, UNSETTLED_POLE))
+    write(fresh(out, "x_never_falls"), {target: (None, pole_y) for target, (_, pole_y) in HAND.items()})
+    write(fresh(out, "neither_falls"), {**HAND, 50: (None, None)})
     for case, damage in bad_cases().items():
         folder = fresh(out, case)
         write(folder, HAND)

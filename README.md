@@ -18,8 +18,10 @@ judges the centroids of devices and capacitor groups, closed guard rings and the
 dummies at the row and column ends. The floating resistor is sized from the
 kit's operating point by `floating_resistor.sizing`, drawn in xschem with its
 symbol, and judged on the schematic at five corners by its tune, hand,
-operating-point, linearity, offset and port-mismatch benches, the last two over
-30 Monte Carlo samples at each corner. Its layout is not built yet.
+operating-point, linearity, offset, port-mismatch, admittance (`ac`) and
+distortion (`thd`) benches, the offset and port-mismatch ones over 30 Monte
+Carlo samples at each corner, and at tt by its temperature bench (`tempco`).
+Its layout is not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
 ## What you need
@@ -50,8 +52,9 @@ You run the unit tests, the library's GDS check on every built primitive
 
 `make netlists` writes only the xschem netlists of the floating resistor and
 its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
-`make doc/floating_resistor_tune.svg` redraws the plot of R against VC from the
-last sign-off run.
+`make doc/floating_resistor_tune.svg` redraws the plot of R against VC, and
+`make doc/floating_resistor_admittance.svg` the plot of abs(Y) against
+frequency, from the last sign-off run.
 After each sign-off run `make test` prints every bench figure at every corner,
 the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo benches,
 and the seconds that each bench took.
@@ -74,7 +77,7 @@ commands above and prints the open items and the time of each stage. `make clean
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `studies/` | short simulation studies of the plan, the attempts to close the sizing and the effects of the circuit faults |
 | `tests/` | unit tests, with inputs written here in `cases/` and planted faults in `faults/` |
-| `tools/` | bench timings, the figure table printed after sign-off, and the tuning plot |
+| `tools/` | bench timings, the figure table printed after sign-off, and the tuning and admittance plots |
 | `doc/` | the user guide, the floating resistor's results and the design review table |
 
 The user guide is `doc/user_guide.rst`, `doc/floating_resistor_results.rst`

@@ -16,7 +16,7 @@ the script writes.
 Each port current is a one-pole admittance G / (1 + j f / fp), with G = 1/R of
 the setting that the square-law run gives (25 and 50 kOhm reached, 100 kOhm out
 of reach at 83.3 kOhm). The step's currents follow the same poles as the
-50 kOhm sweep, on 88 nA that stands in each port.
+50 kOhm sweep of `hand`, on 88 nA that stands in each port.
 
 | Folder | Poles of I_X and I_Y (kHz) at 25, 50 and 100 kOhm | What it shows |
 |---|---|---|
@@ -25,6 +25,8 @@ of reach at 83.3 kOhm). The step's currents follow the same poles as the
 | `least_at_25k` | as `hand`, 500/600 at 25 kOhm | least ratio at 25 kOhm |
 | `least_at_100k` | as `hand`, 100/120 at 100 kOhm | least ratio at 100 kOhm |
 | `low_frequency_just_under` | as `hand`, I_X at 50 kOhm 4.99% above 1/R | passes |
+| `x_never_falls` | I_X rises by 1% a decade at every setting, I_Y as `hand` | f3dB is I_Y's |
+| `neither_falls` | I_X and I_Y at 50 kOhm both rise by 1% a decade | f3dB at 50 kOhm is the sweep's top, 100 MHz, with `f3db_50k_above_sweep` 1 |
 
 ## Refused cases
 
