@@ -574,6 +574,351 @@ the offset row only inside the sampling uncertainty and spends 14 uA of the
 supply margin at ff that the bias for speed (design review, R3-10) needs. The
 rows stay in ``signoff/pending`` with these figures.
 
+Speed, distortion and temperature
+---------------------------------
+
+The figures of this section come from ``signoff run signoff/floating_resistor.toml``
+on 2026-12-25 at commit ad1007a (SIGNOFF OPEN), whose design is the one above,
+and ``make sizing`` at the same commit. The attempts at the end name their own
+runs.
+
+Admittance
+^^^^^^^^^^
+
+The ac bench holds Y at VDD/2 and drives X with 1 V of ac at each of the three
+settings, and takes every figure on both port currents, keeping the worse. The
+cutoff fc beside each f3dB is that of the Sallen-Key filter of the filter row,
+1 / (2 pi R sqrt(C1 C2)), with the R that the setting used and 68 and 34 MiM
+units whose capacitance the same deck measured at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - MiM unit of 10 x 10 um (fF)
+     - 206.0
+     - 234.1
+     - 180.0
+     - 206.0
+     - 206.0
+   * - R used for 25 kOhm (kOhm)
+     - 27.5
+     - 40.1
+     - 25.0
+     - 30.6
+     - 40.5
+   * - f3dB at 25 kOhm (kHz)
+     - 1236
+     - 908
+     - 1305
+     - 869
+     - 1098
+   * - f3dB at 50 kOhm (kHz)
+     - 647
+     - 718
+     - 592
+     - 274
+     - 849
+   * - f3dB at 100 kOhm (kHz)
+     - 145.2
+     - 224.5
+     - 317.8 (68.8 kOhm)
+     - 9.0
+     - 434.4
+   * - f3dB / fc, least of the settings (bias_speed, at least 30)
+     - 0.90 (100k)
+     - 1.59 (100k)
+     - 1.19 (100k)
+     - 0.056 (100k)
+     - 2.64 (50k)
+   * - Largest deviation of abs(Y) to 1 MHz at 50 kOhm (admittance, at most 1 dB)
+     - 5.73
+     - 5.00
+     - 6.38
+     - 11.34
+     - 3.92
+   * - Port asymmetry at 1 MHz, 50 kOhm (%)
+     - -0.58
+     - -1.00
+     - -0.59
+     - -1.43
+     - -0.50
+   * - f3dB at 50 kOhm from the 10 mV step against the sweep (%)
+     - -0.12
+     - -0.11
+     - -0.17
+     - -0.41
+     - -0.05
+
+.. image:: floating_resistor_admittance.svg
+
+The plot shows both port currents at tt, ss and sf against their value at
+10 Hz, drawn by ``tools/plot_admittance.py`` from the same run
+(``make doc/floating_resistor_admittance.svg``). Above a few MHz abs(Y) rises
+again, because the gate capacitances then couple each port to the other
+directly.
+
+The bias_speed row is missed at every corner, and by far the most at
+100 kOhm with a slow PMOS. Two poles set the speed. The gate of M2 follows X
+through M4 into M2's own gate capacitance (145 fF at tt), and M4 runs on M3's
+current, Kp (a + VTn - abs(VTp))^2, which falls below threshold at small a:
+0.14 uA at 50 kOhm and 10 nA at 100 kOhm at tt, and 0.4 nA at 100 kOhm at sf,
+where abs(VTp) exceeds VTn by 0.32 V. The copied half of each port current also
+passes the PMOS mirror, whose diode carries the port current into the gates of
+two 30/18 devices, about 1.4 MHz at 50 kOhm and 0.6 MHz at 100 kOhm. The ac
+bench on the schematic has no junction capacitance, so the extracted tile will
+be slower.
+
+``make sizing`` now prints its estimate of both poles and of the NMOS mirror's
+at each setting and corner, with f3dB from I_X = (1 + Pf Pp Pn) / 2 and
+I_Y = (Pf + Pp Pn) / 2 of the low-frequency value, and names bias_speed where
+the estimate falls short of 30 times the cutoff. The estimate lies 2% to 43%
+above the bench at 50 and 100 kOhm, most at sf, where the follower alone sets
+f3dB (``tests/test_sizing.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - f3dB, estimate and bench (kHz)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 50 kOhm
+     - 750, 647
+     - 822, 718
+     - 692, 592
+     - 372, 274
+     - 912, 849
+   * - 100 kOhm
+     - 186, 145
+     - 269, 224
+     - 145, at 68.8 kOhm on the bench
+     - 12.9, 9.0
+     - 442, 434
+
+The step agrees with the ac sweep within 0.41% at every corner. The bench reads
+it from the transform of the two currents' response to a 10 mV step of X at
+50 kOhm, each signal taken as piecewise linear, so a wrong frequency scale or a
+swapped port would show as a factor, and the project row ``ac_step_agreement``
+holds the two within ±10%.
+
+Distortion
+^^^^^^^^^^
+
+The thd bench drives VX - VY = 0.5 sin(2 pi 10 kHz t) at the 50 kOhm setting
+in each drive and takes a coherent FFT of four whole periods of I_X and I_Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure (%)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - THD, worst drive (thd, at most 0.3)
+     - 0.86
+     - 3.84
+     - 0.51
+     - 3.02
+     - 2.99
+   * - Balanced
+     - 0.46
+     - 0.98
+     - 0.34
+     - 0.49
+     - 0.66
+   * - Second and third harmonic of the worst
+     - 0.73, 0.45
+     - 3.29, 1.88
+     - 0.45, 0.07
+     - 2.66, 1.29
+     - 2.48, 1.54
+   * - THD predicted from the DC sweep of the same run
+     - 0.86
+     - 3.84
+     - 0.53
+     - 3.03
+     - 2.99
+   * - Energy outside the harmonics, of the fundamental
+     - 4.3e-6
+     - 1.0e-5
+     - 3.5e-6
+     - 6.4e-6
+     - 1.9e-6
+
+Both held drives give the same THD at every corner and are the worst, because
+the port device that conducts sees its drain headroom shrink at +0.5 V, as in
+the linearity row (14.4% at ss), and the distortion is mostly second harmonic.
+Balanced, the even harmonics largely cancel, and what is left of them follows
+the 0.3% to 1.4% by which the two port currents differ. The FFT agrees with the
+harmonics that the DC sweep predicts within 4% at ff and 0.3% elsewhere, so at
+10 kHz the distortion is static. The stretch row is missed at every corner.
+The third review estimated about 0.4% of second harmonic in a held drive at sf
+by hand; the bench gives 2.66%.
+
+Temperature coefficient
+^^^^^^^^^^^^^^^^^^^^^^^
+
+At the VC that gives 50 kOhm at 27 C on the typical models (4.605 V), R is
+43.18 kOhm at 0 C and 61.55 kOhm at 70 C, so ``tempco.tc_ppm_per_k`` is
++5,249 ppm/K. The sizing's K and Vov15 at the three temperatures give 42.38,
+49.15 and 60.64 kOhm and +5,306 ppm/K, 1.1% from the bench. The coefficient is
+that of K, which falls by a third from 0 C to 70 C, because the circuit cancels
+the thresholds but not the mobility. At a fixed VC the tile is therefore a
+resistor of about +0.5%/K, and holding R over temperature needs VC to follow
+it.
+
+Closing bias_speed
+^^^^^^^^^^^^^^^^^^
+
+Four levers of the sizing and a rival variant were tried on the schematic, each
+with every bench at the five corners. The sizing candidates are folders of
+``studies/closing/sizing/`` run by its ``run.py`` with the ac bench added, and
+their full tables, every row at every corner, are in that folder's
+``results.md``, section Speed levers (runs of 2026-12-25 on the benches of commit
+fb8dd8a, 30 Monte Carlo samples at each corner for the offset and
+port-mismatch rows where named). The rival is ``studies/closing/bootstrap/``.
+No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 13 13 11
+
+   * - bias_speed, f3dB / fc (at least 30)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Area (um2)
+   * - base, as committed
+     - 0.90
+     - 1.59
+     - 1.19
+     - 0.056
+     - 2.64
+     - 18,196
+   * - s_bias_1_4: bias pairs 1/4
+     - 3.13
+     - 4.27
+     - 3.29
+     - 0.36
+     - 4.37
+     - 16,342
+   * - s_bias_2_4: bias pairs 2/4
+     - 3.41
+     - 4.75
+     - 3.37
+     - 0.29
+     - 4.69
+     - 16,380
+   * - s_mirror_l6: mirrors 10/6 and 0.42/6.55
+     - 0.94
+     - 1.71
+     - 1.60
+     - 0.06
+     - 3.56
+     - 12,240
+   * - s_pair_l8: M1, M2 and M15 at L = 8 um
+     - 2.78
+     - 4.18
+     - 2.94
+     - 0.24
+     - 4.49
+     - 13,601
+   * - s_m15_bias: M16 twice as wide
+     - 0.90
+     - 1.59
+     - 1.22
+     - 0.06
+     - 2.64
+     - 18,209
+   * - s_all: bias pairs, mirrors and pair together
+     - 18.1
+     - 26.3
+     - 22.3
+     - 1.72
+     - 28.9
+     - 5,791
+   * - b25: rival, 25 MiM units from each port to the gate that follows it
+     - 4.06
+     - 4.88
+     - 3.12
+     - 4.04
+     - 4.32
+     - 18,196 and the capacitors
+
+What each one costs, at its worst corner where it differs from the base:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Candidate
+     - Effect on the other rows
+   * - s_bias_1_4
+     - The offset over 30 samples reaches -18.8 mV at ff (base -11.3 mV),
+       because the bias pairs carry most of its random part and their area
+       falls from 40 to 4 um2. Linearity at ff goes from 1.73% to 2.65% and
+       supply at ff from 132.7 to 140.1 uA. Not kept.
+   * - s_bias_2_4
+     - Supply at ff 163.3 uA, over the 150 uA row (design review, R3-10). Not
+       kept.
+   * - s_mirror_l6
+     - 7 of 150 Monte Carlo samples have no counted VC point, because the short
+       mirrors' mismatch puts the ports more than 2% apart over the whole sweep,
+       so those samples have no setting. span_high at ff falls to 59.6 kOhm.
+       At sf and 100 kOhm the follower still starves, so its f3dB stays 9.0 kHz.
+       Not kept.
+   * - s_pair_l8
+     - threshold_independence -1.98% (limit ±2%, base -0.37%), linearity at ss
+       17.5%, offset -13.0 mV at ff. Not kept.
+   * - s_m15_bias
+     - No change of speed, as expected: M3's source-gate voltage is VDD - VC +
+       VGS15 = a + VTn whatever M15 carries, so its current at a given R does
+       not depend on M15's bias. top_reach at ff falls to 97.0 kOhm (at least
+       100). Not kept.
+   * - s_all
+     - threshold_independence -2.74%, hand at ff -10.0%, 12 of 150 samples
+       without a counted point, linearity at ss 19.2%. It meets the admittance
+       row (0.04 dB to 0.15 dB) but still misses bias_speed at sf, where the
+       follower starves at 100 kOhm. Not kept.
+   * - b25
+     - No DC figure changes, because the capacitors carry no DC current. The
+       follower no longer starves (670 kHz at 100 kOhm and sf), so the PMOS
+       mirror then sets f3dB. Between the two corner frequencies of the
+       capacitor and M4, abs(Y) sits 1.6% below its DC value, which a filter
+       sees as a higher R. The capacitors need about 10,600 um2 as a MiM array
+       beside the devices, against 1,800 um2 left under the area row. With the
+       short mirrors of s_mirror_l6 as well (b25_mirror_l6) the least ratio is
+       20.9 at ff and 29.06 at sf and the admittance row is met, on mirrors
+       that lose samples as s_mirror_l6 does. Not kept.
+
+The design therefore keeps its sizes, and bias_speed stays in
+``signoff/pending`` with its figure (0.056 at sf). Three limits stand against
+it. At 100 kOhm with a slow PMOS the bias pairs run below threshold whatever
+their size, because their current follows (a + VTn - abs(VTp))^2 and no sizing
+moves the thresholds. Only a path that does not depend on that current lifts
+it, such as the rival's capacitors. The mirrors that copy half of each port
+current then set the speed, and a mirror fast enough (its pole above about
+5 MHz at 100 kOhm) is too small to keep the port currents within 2% over the
+samples. The cascoded rival of attempt 3 above keeps its mirrors large and is
+as slow as the base (0.060 at sf, 0.63 at ff, ``studies/closing/rival/run.sh ac``
+on 2026-12-25). Every lever that shortens a device also moves the thresholds'
+cancellation or the mismatch rows, which pass or nearly pass today.
+
 Checks on the measurements
 --------------------------
 

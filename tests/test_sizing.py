@@ -437,7 +437,7 @@ BENCH_F3DB_KHZ = {"tt": (647.2, 145.2), "ss": (718.4, 224.5), "sf": (274.1, 8.99
 
 
 def test_speed_against_bench(designed):
-    """The hand speed estimate lands within a factor of 1.5 of the ac bench, 14% to 43% above it
+    """The hand speed estimate lands within a factor of 1.5 of the ac bench, 2% to 43% above it
 
     The estimate leaves out the junctions and M4's own capacitance on the gates of M1 and M2,
     so it is high at every corner, most at sf, where the follower pole alone sets f3dB.

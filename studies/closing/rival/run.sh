@@ -2,7 +2,7 @@
 # Rival floating resistor: netlist and benches
 #
 # Usage: studies/closing/rival/run.sh [BENCH ...] [-- SIGNOFF SIM OPTIONS]
-# With no bench named, runs tune, hand, lin, op, offset and ports, one after the other.
+# With no bench named, runs tune, hand, lin, op, offset, ports, ac, thd and tempco, one after the other.
 set -euo pipefail
 
 root=$(git -C "$(dirname "$0")" rev-parse --show-toplevel)
@@ -15,7 +15,7 @@ while [[ $# -gt 0 && $1 != "--" ]]; do
   shift
 done
 [[ ${1:-} == "--" ]] && shift
-[[ ${#benches[@]} -eq 0 ]] && benches=(tune hand lin op offset ports)
+[[ ${#benches[@]} -eq 0 ]] && benches=(tune hand lin op offset ports ac thd tempco)
 
 # Make the benches' decks, which are the project's own
 echo "== make netlists"

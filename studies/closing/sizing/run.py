@@ -17,7 +17,7 @@ import candidate  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 OUT = ROOT / "build" / "closing"
-BENCHES = ["tune", "hand", "lin", "op", "offset", "ports"]
+BENCHES = ["tune", "hand", "lin", "op", "offset", "ports", "ac"]
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 

@@ -22,7 +22,7 @@ The bias vbp comes from the PMOS diode M25 and the NMOS M26, whose gate is the s
 
 You netlist the schematic and run the benches with
 
-    studies/closing/rival/run.sh                      # tune, hand, lin, op, offset, ports
+    studies/closing/rival/run.sh                      # tune, hand, lin, op, offset, ports, ac, thd, tempco
     studies/closing/rival/run.sh lin op -- -j 8       # some benches, with options for signoff sim
 
 The script netlists `floating_resistor.sch` as the Makefile netlists the cell (xschem with `set lvs_netlist 1`) into `build/floating_resistor.spice` beside it. It then runs `signoff sim floating_resistor.toml BENCH --schematic` for each bench, one at a time, into `build/signoff/BENCH`. The configuration is the project's own with the schematic path changed. The hand and op posts size the kit from the committed `floating_resistor/sizing.toml`. They use only M1, M2, M15 and M16 from it, which the rival keeps, so the hand row, M15's rows and the drain margins hold for the rival. The mirror sizes in that file describe the base and are not used.
@@ -78,3 +78,9 @@ It breaks the area row. The sum of W times L grows from 3,209 um2 to 7,332 um2, 
 ## Behaviour below the tuning range
 
 Below the counted range the cascode bias starves the mirrors. The resistance at mid common mode rises again as VC falls (about 780 kOhm at VC = 0 at tt, against about 21 kOhm in the base), and I_X and I_Y no longer agree, so the tune bench counts none of those points. The lowest counted VC is 3.81 V at tt, 3.56 V at ss, 3.98 V at ff, 3.60 V at sf and 3.53 V at fs (base: 3.98, 3.63, 4.33, 3.56 and 3.61 V), so the counted range is as wide as the base's or wider. A user who drives VC below the range sees a high resistance and not a low one.
+
+## Speed
+
+`studies/closing/rival/run.sh ac thd -- -j 5` on 2026-12-25, on the benches of commit ad1007a, gives the rival's admittance and distortion. Its mirrors are larger than the base's (PMOS 120/12 with cascodes), and it is as slow. The least f3dB over the filter's cutoff is 0.90, 1.47, 0.63, 0.060 and 2.13 at tt, ss, ff, sf and fs (bias_speed asks for 30), with f3dB at 100 kOhm of 144.5, 207.7, 115.2, 9.6 and 342.2 kHz. The follower M3/M4 is the base's, so at sf it starves just as the base's does.
+
+Its THD at 10 kHz and 50 kOhm in the worst drive is 0.42, 0.80, 0.44, 0.58 and 1.56% at tt, ss, ff, sf and fs, against 0.51% to 3.84% for the base, because its drain headroom keeps the conducting port device saturated. The DC sweep of the same run predicts 0.33, 0.79, 0.37, 0.47 and 1.54%, so at tt, ff and sf a fifth of the rival's distortion at 10 kHz is not static. Why was not studied further.

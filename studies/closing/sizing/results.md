@@ -235,3 +235,237 @@ x_c (both mirrors at L = 20 with the W/L of x_a) was only run through `mirror.py
 z4 (M1 M2 4.35/17, M3 to M6 5/20, M7 M8 M11 M12 30/20, M9 M10 M13 M14 1.1/20, M15 39/17, M16 0.42/20, area estimate 19,544 um2) meets offset (-9.22 mV) and both port-mismatch rows (1.91 % and -1.96 %) on the project's draw, and keeps supply (145.7 uA), hand, threshold_independence, top_reach, m15_body and m15_bias met. It improves linearity at tt, ss, sf and fs (worst 14.18 % against 14.44 %) and span_high at ff (87.2 kOhm against 68.8 kOhm), but closes neither. Two figures of the missed rows get worse. span_low at ss goes from 40.1 to 41.5 kOhm, so the row's worst corner moves from 40.45 kOhm (fs) to 41.5 kOhm (ss). Linearity at ff goes from 1.73 % to 1.82 %, which still meets its limit there. Of the met rows, supply at ff rises from 132.7 to 145.7 uA and top_reach at ff falls from 131.6 to 119.5 kOhm. On a second draw of samples z4 misses offset by 0.46 mV and port mismatch by 0.47 %, so its closing is not robust. x_a keeps every met row met (supply 146.4 uA) and moves the worst figure of no missed row the wrong way, but it meets only offset, and only on the project's draw.
 
 Linearity (ss, sf, fs), span_low and span_high stay open after this attempt. Linearity at fs needs M3 saturated with margin, so a well below the 0.58 V at which M3 just saturates there, while ff needs a above about 0.38 V, and K falls by 1.5 between them. Drain headroom at ss and sf needs a PMOS diode whose low-current lambda then breaks offset, port mismatch and span_high. span_low is the plan's contradiction B1. Robust offset and port mismatch need lower mirror sigma or copy error than 1:1 simple mirrors at L <= 20.2 um give, which points to the cascoded rival variant.
+
+## Speed levers
+
+The second set of candidates tries to meet the project row bias_speed (f3dB of abs(Y) at least 30 times the filter's cutoff at 25, 50 and 100 kOhm, at every corner) by sizing alone. Each moves one lever from the committed sizing, and s_all moves three together. They were run on 2026-12-25 on the benches of commit fb8dd8a, which add the ac bench, with
+
+    python3 studies/closing/sizing/run.py NAME --benches tune,hand,lin,op,offset,ports,ac -j 4
+    python3 studies/closing/sizing/run.py NAME --benches offset,ports --samples 30 -j 7
+
+and `table.py NAME` prints the tables below. The ac rows of the base come from the same command. In s_all and s_mirror_l6, 12 and 7 of the 150 sampled runs of each Monte Carlo bench found no counted VC point (the ports disagree by more than 2% over the whole sweep), so those runs have no setting and signoff gives the sampled rows no figure. The failing samples are ff 5, 8, 9, 10, 15 and 18, fs 18, sf 17 and 18, ss 17 and 18 and tt 18 for s_all, and ff 9 and 18, fs 18, sf 17 and 18, ss 17 and tt 18 for s_mirror_l6.
+
+#### base
+
+Sizes (W/L in um): M1 M2 3.95/17, M3-M6 2/20, M7 M8 M11 M12 30/18, M9 M10 M13 M14 1.15/18, M15 39/17, M16 0.42/20. Area estimate 18196 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 27.5 | 40.1 | 20.4 | 30.6 | 40.5 |
+| span_high (kOhm) | >= 100 | 121.1 | 285.5 | 68.8 | 213.6 | 223.8 |
+| linearity (%) | <= 2 | 3.20 | 14.44 | 1.73 | 10.79 | 10.95 |
+|   balanced (%) |  | 1.94 | 4.06 | 1.37 | 2.39 | 2.80 |
+|   Y held (%) |  | 3.20 | 14.44 | 1.73 | 10.79 | 10.95 |
+|   X held (%) |  | 2.01 | 13.16 | 1.08 | 9.52 | 9.67 |
+| drain_headroom (mV) | >= 0 | 127 | -224 | 465 | -147 | -82 |
+| offset, nominal (mV) |  | -4.41 | -2.56 | -5.83 | -3.30 | -2.92 |
+| port_mismatch_pos, nominal (%) |  | 0.68 | -0.54 | 1.42 | 0.33 | -0.36 |
+| port_mismatch_neg, nominal (%) |  | -0.68 | 0.53 | -1.44 | -0.33 | 0.36 |
+| supply_current (uA) | <= 150 | 90.2 | 57.1 | 132.7 | 74.9 | 58.7 |
+| top_reach (kOhm) | >= 100 | 192.2 | 307.7 | 131.6 | 213.6 | 274.3 |
+| threshold_independence (%) | +-2, tt | -0.37 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.002 | -0.001 | -0.004 | -0.002 | -0.002 |
+| hand, own sizes (%) | +-15, tt | -1.7 | -3.4 | -1.0 | -2.2 | -3.1 |
+| m15_bias, own sizes (%) | +-10 | -0.02 | -0.02 | -0.01 | -0.03 | -0.02 |
+| bias_speed, f3dB / cutoff | >= 30 | 0.90 | 1.59 | 1.19 | 0.06 | 2.64 |
+|   f3dB at 25 kOhm (kHz) |  | 1236 | 908 | 1305 | 869 | 1098 |
+|   f3dB at 50 kOhm (kHz) |  | 647 | 718 | 592 | 274 | 849 |
+|   f3dB at 100 kOhm (kHz) |  | 145.2 | 224.5 | 317.8 | 9.0 | 434.4 |
+|   R used at 25 kOhm (kOhm) |  | 27.5 | 40.1 | 25.0 | 30.6 | 40.5 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 68.8 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 5.73 | 5.00 | 6.38 | 11.34 | 3.92 |
+| port asymmetry at 1 MHz (%) |  | -0.58 | -1.00 | -0.59 | -1.43 | -0.50 |
+
+#### s_bias_1_4
+
+Sizes (W/L in um): M1 M2 3.95/17, M3-M6 1/4, M7 M8 M11 M12 30/18, M9 M10 M13 M14 1.15/18, M15 39/17, M16 0.42/20. Area estimate 16342 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 28.1 | 41.0 | 22.2 | 30.7 | 42.0 |
+| span_high (kOhm) | >= 100 | 124.7 | 276.6 | 67.4 | 203.6 | 234.8 |
+| linearity (%) | <= 2 | 3.25 | 15.51 | 2.65 | 10.73 | 13.21 |
+|   balanced (%) |  | 1.95 | 4.11 | 1.33 | 2.39 | 3.01 |
+|   Y held (%) |  | 3.25 | 15.51 | 2.65 | 10.73 | 13.21 |
+|   X held (%) |  | 2.05 | 14.22 | 1.67 | 9.45 | 11.93 |
+| drain_headroom (mV) | >= 0 | 127 | -215 | 472 | -148 | -65 |
+| offset, nominal (mV) |  | -4.41 | -2.56 | -5.88 | -3.30 | -2.91 |
+| port_mismatch_pos, nominal (%) |  | 0.68 | -0.54 | 1.45 | 0.33 | -0.37 |
+| port_mismatch_neg, nominal (%) |  | -0.68 | 0.54 | -1.47 | -0.33 | 0.37 |
+| supply_current (uA) | <= 150 | 97.5 | 61.8 | 140.1 | 80.0 | 64.5 |
+| top_reach (kOhm) | >= 100 | 186.4 | 297.7 | 138.2 | 203.6 | 268.9 |
+| threshold_independence (%) | +-2, tt | -1.08 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.002 | -0.001 | -0.004 | -0.002 | -0.002 |
+| hand, own sizes (%) | +-15, tt | -1.6 | -4.0 | -9.6 | -1.6 | -4.2 |
+| m15_bias, own sizes (%) | +-10 | -0.02 | -0.02 | -0.01 | -0.03 | -0.02 |
+| bias_speed, f3dB / cutoff | >= 30 | 3.13 | 4.27 | 3.29 | 0.36 | 4.37 |
+|   f3dB at 25 kOhm (kHz) |  | 2148 | 1588 | 2419 | 1737 | 1706 |
+|   f3dB at 50 kOhm (kHz) |  | 1246 | 1304 | 1295 | 880 | 1405 |
+|   f3dB at 100 kOhm (kHz) |  | 502.2 | 603.9 | 928.0 | 57.6 | 736.7 |
+|   R used at 25 kOhm (kOhm) |  | 28.1 | 41.0 | 25.0 | 30.7 | 42.0 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 67.4 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 2.06 | 1.90 | 1.94 | 3.71 | 1.68 |
+| port asymmetry at 1 MHz (%) |  | -0.14 | -0.24 | 0.12 | -0.65 | -0.01 |
+| offset (mV), mean - 3 sigma to mean + 3 sigma, 30 samples | +-10 | -18.34 to 12.53 | -16.62 to 14.55 | -18.82 to 10.10 | -16.96 to 13.29 | -17.18 to 14.45 |
+| port_mismatch_pos (%), mean - 3 sigma to mean + 3 sigma, 30 samples | +-2 | -0.24 to 1.57 | -1.94 to 1.20 | 0.52 to 2.34 | -1.10 to 1.54 | -1.73 to 1.38 |
+| port_mismatch_neg (%), mean - 3 sigma to mean + 3 sigma, 30 samples | +-2 | -1.54 to 0.04 | -1.26 to 1.85 | -2.29 to -0.76 | -1.52 to 0.84 | -1.54 to 1.62 |
+
+#### s_bias_2_4
+
+Sizes (W/L in um): M1 M2 3.95/17, M3-M6 2/4, M7 M8 M11 M12 30/18, M9 M10 M13 M14 1.15/18, M15 39/17, M16 0.42/20. Area estimate 16380 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 28.0 | 40.7 | 20.8 | 30.7 | 41.5 |
+| span_high (kOhm) | >= 100 | 125.1 | 277.7 | 68.4 | 203.9 | 235.1 |
+| linearity (%) | <= 2 | 3.41 | 15.00 | 1.84 | 10.77 | 12.26 |
+|   balanced (%) |  | 1.97 | 4.11 | 1.39 | 2.40 | 2.92 |
+|   Y held (%) |  | 3.41 | 15.00 | 1.84 | 10.77 | 12.26 |
+|   X held (%) |  | 2.21 | 13.72 | 1.05 | 9.49 | 10.98 |
+| drain_headroom (mV) | >= 0 | 128 | -220 | 466 | -148 | -72 |
+| offset, nominal (mV) |  | -4.41 | -2.56 | -5.83 | -3.30 | -2.91 |
+| port_mismatch_pos, nominal (%) |  | 0.68 | -0.54 | 1.43 | 0.33 | -0.37 |
+| port_mismatch_neg, nominal (%) |  | -0.68 | 0.54 | -1.45 | -0.33 | 0.37 |
+| supply_current (uA) | <= 150 | 111.3 | 71.1 | 163.3 | 89.7 | 75.4 |
+| top_reach (kOhm) | >= 100 | 187.3 | 298.9 | 128.9 | 203.9 | 269.4 |
+| threshold_independence (%) | +-2, tt | -1.03 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.002 | -0.001 | -0.004 | -0.002 | -0.002 |
+| hand, own sizes (%) | +-15, tt | -1.7 | -3.9 | -0.8 | -1.6 | -4.1 |
+| m15_bias, own sizes (%) | +-10 | -0.02 | -0.02 | -0.01 | -0.03 | -0.02 |
+| bias_speed, f3dB / cutoff | >= 30 | 3.41 | 4.75 | 3.37 | 0.29 | 4.69 |
+|   f3dB at 25 kOhm (kHz) |  | 2404 | 1800 | 2478 | 2112 | 1815 |
+|   f3dB at 50 kOhm (kHz) |  | 1391 | 1451 | 1347 | 1025 | 1508 |
+|   f3dB at 100 kOhm (kHz) |  | 547.4 | 671.4 | 934.8 | 47.3 | 783.1 |
+|   R used at 25 kOhm (kOhm) |  | 28.0 | 40.7 | 25.0 | 30.7 | 41.5 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 68.4 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 1.73 | 1.61 | 1.83 | 2.87 | 1.51 |
+| port asymmetry at 1 MHz (%) |  | -0.06 | -0.07 | -0.09 | -0.53 | 0.06 |
+
+#### s_mirror_l6
+
+Sizes (W/L in um): M1 M2 3.95/17, M3-M6 2/20, M7 M8 M11 M12 10/6, M9 M10 M13 M14 0.42/6.55, M15 39/17, M16 0.42/20. Area estimate 12240 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 27.6 | 43.6 | 20.3 | 30.4 | 40.6 |
+| span_high (kOhm) | >= 100 | 110.7 | 266.4 | 59.6 | 214.0 | 210.7 |
+| linearity (%) | <= 2 | 3.13 | 14.24 | 1.60 | 10.19 | 10.76 |
+|   balanced (%) |  | 1.97 | 4.31 | 1.26 | 2.35 | 2.95 |
+|   Y held (%) |  | 3.13 | 14.24 | 1.60 | 10.19 | 10.76 |
+|   X held (%) |  | 2.04 | 12.69 | 0.97 | 9.03 | 9.36 |
+| drain_headroom (mV) | >= 0 | 137 | -218 | 478 | -139 | -73 |
+| offset, nominal (mV) |  | -4.34 | -2.47 | -5.69 | -3.30 | -2.97 |
+| port_mismatch_pos, nominal (%) |  | 0.76 | -1.14 | 1.64 | 0.42 | -0.60 |
+| port_mismatch_neg, nominal (%) |  | -0.77 | 1.12 | -1.67 | -0.42 | 0.60 |
+| supply_current (uA) | <= 150 | 90.2 | 56.3 | 133.8 | 75.3 | 58.6 |
+| top_reach (kOhm) | >= 100 | 192.7 | 308.6 | 131.8 | 214.0 | 275.1 |
+| threshold_independence (%) | +-2, tt | -0.42 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.002 | -0.001 | -0.004 | -0.002 | -0.002 |
+| hand, own sizes (%) | +-15, tt | -1.6 | -3.4 | -0.9 | -2.1 | -3.0 |
+| m15_bias, own sizes (%) | +-10 | -0.02 | -0.02 | -0.01 | -0.03 | -0.02 |
+| bias_speed, f3dB / cutoff | >= 30 | 0.94 | 1.71 | 1.60 | 0.06 | 3.56 |
+|   f3dB at 25 kOhm (kHz) |  | 1587 | 1038 | 1698 | 1066 | 1462 |
+|   f3dB at 50 kOhm (kHz) |  | 780 | 897 | 697 | 283 | 1143 |
+|   f3dB at 100 kOhm (kHz) |  | 150.7 | 242.2 | 492.4 | 9.0 | 574.9 |
+|   R used at 25 kOhm (kOhm) |  | 27.6 | 43.6 | 25.0 | 30.4 | 40.6 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 59.6 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 4.15 | 3.48 | 4.74 | 9.60 | 2.47 |
+| port asymmetry at 1 MHz (%) |  | -0.08 | -0.09 | -0.11 | -0.22 | -0.03 |
+
+#### s_pair_l8
+
+Sizes (W/L in um): M1 M2 1.85/8, M3-M6 2/20, M7 M8 M11 M12 30/18, M9 M10 M13 M14 1.15/18, M15 18.35/8, M16 0.42/20. Area estimate 13601 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 29.2 | 42.9 | 21.4 | 31.9 | 43.4 |
+| span_high (kOhm) | >= 100 | 118.5 | 256.4 | 66.1 | 222.8 | 205.9 |
+| linearity (%) | <= 2 | 3.76 | 17.53 | 2.12 | 11.63 | 15.01 |
+|   balanced (%) |  | 2.19 | 4.27 | 1.56 | 3.09 | 3.20 |
+|   Y held (%) |  | 3.76 | 17.53 | 2.12 | 11.63 | 15.01 |
+|   X held (%) |  | 2.57 | 16.35 | 1.13 | 10.34 | 13.79 |
+| drain_headroom (mV) | >= 0 | 138 | -210 | 483 | -136 | -50 |
+| offset, nominal (mV) |  | -4.46 | -2.45 | -5.94 | -3.34 | -2.85 |
+| port_mismatch_pos, nominal (%) |  | 0.72 | -0.53 | 1.45 | 0.35 | -0.34 |
+| port_mismatch_neg, nominal (%) |  | -0.73 | 0.52 | -1.47 | -0.35 | 0.34 |
+| supply_current (uA) | <= 150 | 87.0 | 54.7 | 128.9 | 72.7 | 56.2 |
+| top_reach (kOhm) | >= 100 | 206.7 | 341.2 | 137.9 | 222.8 | 304.6 |
+| threshold_independence (%) | +-2, tt | -1.98 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.005 | -0.003 | -0.009 | -0.003 | -0.003 |
+| hand, own sizes (%) | +-15, tt | -2.3 | -5.0 | -1.3 | -3.0 | -4.3 |
+| m15_bias, own sizes (%) | +-10 | -0.03 | -0.03 | -0.02 | -0.03 | -0.03 |
+| bias_speed, f3dB / cutoff | >= 30 | 2.78 | 4.18 | 2.94 | 0.24 | 4.49 |
+|   f3dB at 25 kOhm (kHz) |  | 2215 | 1661 | 2300 | 1916 | 1709 |
+|   f3dB at 50 kOhm (kHz) |  | 1260 | 1355 | 1185 | 857 | 1441 |
+|   f3dB at 100 kOhm (kHz) |  | 446.4 | 591.5 | 818.0 | 39.3 | 756.1 |
+|   R used at 25 kOhm (kOhm) |  | 29.2 | 42.9 | 25.0 | 31.9 | 43.4 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 66.1 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 2.05 | 1.80 | 2.27 | 3.71 | 1.62 |
+| port asymmetry at 1 MHz (%) |  | -0.22 | -0.22 | -0.26 | -0.54 | -0.11 |
+| offset (mV), mean - 3 sigma to mean + 3 sigma, 30 samples | +-10 | -11.63 to 4.12 | -9.77 to 6.30 | -13.01 to 2.58 | -10.38 to 5.09 | -10.23 to 5.98 |
+| port_mismatch_pos (%), mean - 3 sigma to mean + 3 sigma, 30 samples | +-2 | -0.21 to 1.63 | -2.03 to 1.35 | 0.52 to 2.34 | -1.09 to 1.58 | -1.75 to 1.66 |
+| port_mismatch_neg (%), mean - 3 sigma to mean + 3 sigma, 30 samples | +-2 | -1.60 to 0.01 | -1.48 to 1.95 | -2.30 to -0.76 | -1.57 to 0.83 | -1.77 to 1.56 |
+
+#### s_m15_bias
+
+Sizes (W/L in um): M1 M2 3.95/17, M3-M6 2/20, M7 M8 M11 M12 30/18, M9 M10 M13 M14 1.15/18, M15 39/17, M16 0.84/20. Area estimate 18209 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 27.5 | 40.1 | 20.4 | 30.6 | 40.4 |
+| span_high (kOhm) | >= 100 | 123.9 | 210.2 | 67.5 | 152.0 | 191.5 |
+| linearity (%) | <= 2 | 3.20 | 14.44 | 1.73 | 10.79 | 10.95 |
+|   balanced (%) |  | 1.94 | 4.06 | 1.37 | 2.39 | 2.80 |
+|   Y held (%) |  | 3.20 | 14.44 | 1.73 | 10.79 | 10.95 |
+|   X held (%) |  | 2.01 | 13.16 | 1.08 | 9.52 | 9.67 |
+| drain_headroom (mV) | >= 0 | 127 | -224 | 465 | -147 | -82 |
+| offset, nominal (mV) |  | -4.41 | -2.56 | -5.83 | -3.30 | -2.92 |
+| port_mismatch_pos, nominal (%) |  | 0.68 | -0.54 | 1.42 | 0.33 | -0.36 |
+| port_mismatch_neg, nominal (%) |  | -0.68 | 0.53 | -1.44 | -0.33 | 0.36 |
+| supply_current (uA) | <= 150 | 90.2 | 57.1 | 132.7 | 74.8 | 58.7 |
+| top_reach (kOhm) | >= 100 | 137.0 | 210.2 | 97.0 | 152.0 | 191.5 |
+| threshold_independence (%) | +-2, tt | 0.02 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.004 | -0.002 | -0.007 | -0.003 | -0.003 |
+| hand, own sizes (%) | +-15, tt | -1.7 | -3.4 | -1.0 | -2.2 | -3.1 |
+| m15_bias, own sizes (%) | +-10 | -0.02 | -0.02 | -0.01 | -0.03 | -0.02 |
+| bias_speed, f3dB / cutoff | >= 30 | 0.90 | 1.59 | 1.22 | 0.06 | 2.64 |
+|   f3dB at 25 kOhm (kHz) |  | 1239 | 903 | 1305 | 865 | 1107 |
+|   f3dB at 50 kOhm (kHz) |  | 647 | 718 | 592 | 274 | 849 |
+|   f3dB at 100 kOhm (kHz) |  | 145.2 | 224.5 | 333.4 | 9.0 | 434.4 |
+|   R used at 25 kOhm (kOhm) |  | 27.5 | 40.1 | 25.0 | 30.6 | 40.4 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 67.5 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 5.73 | 5.00 | 6.38 | 11.34 | 3.92 |
+| port asymmetry at 1 MHz (%) |  | -0.57 | -1.00 | -0.59 | -1.43 | -0.50 |
+
+#### s_all
+
+Sizes (W/L in um): M1 M2 1.85/8, M3-M6 1/4, M7 M8 M11 M12 10/6, M9 M10 M13 M14 0.42/6.55, M15 18.35/8, M16 0.42/20. Area estimate 5791 um2.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| span_low (kOhm) | <= 25 | 29.9 | 45.1 | 23.3 | 31.8 | 45.1 |
+| span_high (kOhm) | >= 100 | 107.5 | 249.8 | 58.5 | 212.8 | 192.9 |
+| linearity (%) | <= 2 | 3.76 | 19.24 | 3.00 | 11.01 | 17.64 |
+|   balanced (%) |  | 2.23 | 4.68 | 1.41 | 3.04 | 3.98 |
+|   Y held (%) |  | 3.76 | 19.24 | 3.00 | 11.01 | 17.64 |
+|   X held (%) |  | 2.67 | 17.79 | 2.25 | 9.82 | 16.30 |
+| drain_headroom (mV) | >= 0 | 149 | -189 | 503 | -128 | -22 |
+| offset, nominal (mV) |  | -4.42 | -2.33 | -5.86 | -3.35 | -2.91 |
+| port_mismatch_pos, nominal (%) |  | 0.81 | -1.18 | 1.69 | 0.45 | -0.62 |
+| port_mismatch_neg, nominal (%) |  | -0.81 | 1.17 | -1.72 | -0.45 | 0.62 |
+| supply_current (uA) | <= 150 | 94.2 | 58.6 | 136.4 | 78.2 | 61.8 |
+| top_reach (kOhm) | >= 100 | 201.0 | 331.0 | 145.0 | 212.8 | 299.3 |
+| threshold_independence (%) | +-2, tt | -2.74 |  |  |  |  |
+| m15_body (mV) | +-1 | -0.005 | -0.003 | -0.009 | -0.003 | -0.003 |
+| hand, own sizes (%) | +-15, tt | -2.2 | -5.8 | -10.0 | -2.3 | -5.7 |
+| m15_bias, own sizes (%) | +-10 | -0.03 | -0.03 | -0.02 | -0.03 | -0.03 |
+| bias_speed, f3dB / cutoff | >= 30 | 18.12 | 26.32 | 22.31 | 1.72 | 28.88 |
+|   f3dB at 25 kOhm (kHz) |  | 13434 | 9173 | 16974 | 10300 | 11108 |
+|   f3dB at 50 kOhm (kHz) |  | 7772 | 8289 | 8431 | 5031 | 9278 |
+|   f3dB at 100 kOhm (kHz) |  | 2910.5 | 3722.5 | 7011.9 | 275.6 | 4915.3 |
+|   R used at 25 kOhm (kOhm) |  | 29.9 | 45.1 | 25.0 | 31.8 | 45.1 |
+|   R used at 100 kOhm (kOhm) |  | 100.0 | 100.0 | 58.5 | 100.0 | 100.0 |
+| admittance flatness to 1 MHz (dB) | <= 1 | 0.06 | 0.05 | 0.05 | 0.15 | 0.04 |
+| port asymmetry at 1 MHz (%) |  | 0.03 | 0.11 | -0.00 | 0.01 | 0.09 |
+
+What the levers show is summed up in "Floating resistor results", section Closing bias_speed. The bias pairs speed up the follower, but at 1/4 their mismatch takes the offset over the samples to -18.8 mV at ff, and at 2/4 their current at VC = 0 breaks the supply row. The mirrors' length moves the PMOS mirror pole and leaves the starved follower as it is. Shorter M1 and M2 lower the gate capacitance that the follower drives but move threshold_independence to its limit. M16's width changes nothing in the speed, as M3's source-gate voltage at a given R does not depend on M15's current. At 100 kOhm and sf the bias pairs run below threshold with every size.
