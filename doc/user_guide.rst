@@ -1002,6 +1002,16 @@ post script reads the files the deck wrote and prints the figures.
        and ``tc_hand_ppm_per_k``, the same from the sizing's K and Vov15 at
        the three temperatures at that VC.
 
+You run one bench alone at one corner while you design, for example
+
+.. code-block:: sh
+
+   signoff sim signoff/floating_resistor.toml ac --schematic --corner sf
+   signoff sim signoff/floating_resistor.toml thd tempco --schematic
+
+and each run's deck, log and files are kept under ``build/signoff/``. The
+tempco bench runs at tt only, because its row is taken on the typical models.
+
 The drives are the three of the specification: balanced about VDD/2, Y held at
 VDD/2, and X held at VDD/2. The lin, offset, ports and op benches drive X and Y
 from one source ``vu`` (VX - VY) through two voltage-controlled sources about
@@ -1085,12 +1095,17 @@ The floating resistor misses these rows on the schematic, and each stands in
 ``signoff/pending`` with its figure: span_low (27.5 kOhm to 40.5 kOhm at every
 corner but ff), span_high (68.8 kOhm at ff), linearity (14.4% at ss, met at ff
 only), drain_headroom (-224 mV at ss, also failing at sf and fs), offset
-(-11.3 mV at ff) and both port-mismatch rows (+2.32% and -2.29% at ff). The page
-"Floating resistor results" gives the three attempts to close them. Until the
+(-11.3 mV at ff), both port-mismatch rows (+2.32% and -2.29% at ff) and
+bias_speed (0.056 at sf, where f3dB at 100 kOhm is 9.0 kHz). The page
+"Floating resistor results" gives the attempts to close them. Of the stretch
+rows, thd (0.51% to 3.84%) and admittance (3.9 dB to 11.3 dB) are missed at
+every corner, and tempco prints +5,249 ppm/K at tt. Until the
 offset and port-mismatch rows are met, the faults ``m1_widened`` and
 ``mirror_missized`` cannot turn a pass into a fail, so they are not entries of
 the configuration. The sizing models the supply current at VC = 0 only, where
 the benches find its peak. The cell netlist that sign-off simulates is in the
 kit's LVS format without junction areas, so ac and transient benches on the
 schematic see no junction capacitance. The operating-point bench reads M1, M2
-and M15 by their device names, which the extracted netlist will not keep.
+and M15 by their device names, which the extracted netlist will not keep. The ac bench measures its MiM unit
+on a kit capacitor of its own, which signoff notes as a kit device that is in no
+layout.
