@@ -272,7 +272,8 @@ def characterise(corner, sizes, workdir=None):
 def read_capacitances(path):
     """The probes' gate capacitances in F, by name, from one wrdata row after its scale column"""
     try:
-        row = np.loadtxt(path, ndmin=1)
+        text = Path(path).read_text()
+        row = np.loadtxt(text.splitlines(), ndmin=1) if text.strip() else np.array([])
     except (OSError, ValueError) as error:
         raise SizingError(f"{path}: {error}") from None
     if row.shape != (len(CAPACITANCES) + 1,) or not np.all(np.isfinite(row)):
