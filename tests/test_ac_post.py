@@ -48,7 +48,7 @@ def hand_fc(r_ohm, c_unit=cases.C_UNIT):
 
 
 def expected(poles):
-    """Every figure of a one-pole case from its poles, by hand"""
+    """Every figure of a one-pole case from its poles, in closed form"""
     worst = {target: min(pair) for target, pair in poles.items()}
     r_used = {target: cases.setting_cases.square_law_setting(target)[1] * 1e3 for target in poles}
     ratios = {target: worst[target] / hand_fc(r_used[target]) for target in poles}

@@ -1,6 +1,7 @@
 """Shared pieces of the case generators: loading another generator, and damaging a good case's files"""
 
 import importlib.util
+import shutil
 
 
 def load(name, path):
@@ -9,6 +10,15 @@ def load(name, path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def fresh(out, case):
+    """An empty place for one case's folder, saying which case is written"""
+    print(f"writing {case}", flush=True)
+    folder = out / case
+    if folder.exists():
+        shutil.rmtree(folder)
+    return folder
 
 
 def rewrite(path, change):

@@ -1,7 +1,6 @@
 """Admittance bench test cases"""
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 
 sys.path.insert(0, str(HERE.parent))
-from case_files import edit_field, load, remove, replace_line  # noqa: E402
+from case_files import edit_field, fresh, load, remove, replace_line  # noqa: E402
 
 setting_cases = load("setting_cases_for_ac", HERE.parent / "setting" / "make_cases.py")
 
@@ -100,14 +99,6 @@ def bad_cases():
         "bad_header": replace_line("ac_25k.txt", 1, "".join(f" {name:<17}" for name in ["frequency", "y_x"])),
         "bad_step_nan": edit_field("ac_step_50k.txt", 40, 2, lambda field: "nan", WIDTH),
     }
-
-
-def fresh(out, case):
-    print(f"writing {case}", flush=True)
-    folder = out / case
-    if folder.exists():
-        shutil.rmtree(folder)
-    return folder
 
 
 def write_cases(out):

@@ -1,13 +1,12 @@
 """Temperature coefficient bench test cases"""
 
-import shutil
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
 sys.path.insert(0, str(HERE.parent))
-from case_files import drop_line, edit_field, load, remove  # noqa: E402
+from case_files import drop_line, edit_field, fresh, load, remove  # noqa: E402
 
 # Width of a field in the files the bench writes
 WIDTH = 17
@@ -58,14 +57,6 @@ def bad_cases():
         "bad_r_zero": edit_field(TABLE, 2, 2, lambda field: f"{0: .10e}", WIDTH),
         "bad_vc_moved": edit_field(TABLE, 3, 1, lambda field: f"{float(field) - 0.01: .10e}", WIDTH),
     }
-
-
-def fresh(out, case):
-    print(f"writing {case}", flush=True)
-    folder = out / case
-    if folder.exists():
-        shutil.rmtree(folder)
-    return folder
 
 
 def write_cases(out):

@@ -1,6 +1,5 @@
 """Distortion bench test cases"""
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 
 sys.path.insert(0, str(HERE.parent))
-from case_files import cut_lines, edit_field, load, remove, set_text  # noqa: E402
+from case_files import cut_lines, edit_field, fresh, load, remove, set_text  # noqa: E402
 
 # Width of a field in the files the bench writes
 WIDTH = 17
@@ -123,14 +122,6 @@ def bad_cases():
         "bad_short_sweep": set_text("thd_dc_balanced.txt",
                                     sweep(MIX["balanced"], u=np.linspace(-0.4, 0.4, len(SWEEP)))),
     }
-
-
-def fresh(out, case):
-    print(f"writing {case}", flush=True)
-    folder = out / case
-    if folder.exists():
-        shutil.rmtree(folder)
-    return folder
 
 
 def write_cases(out):
