@@ -31,27 +31,10 @@ class AcError(RuntimeError):
 
 
 def read_table(path, header, least=10):
-    """A wrdata file as an array of its columns, refusing a wrong header or an unparsed line"""
-    path = Path(path)
-    if not path.is_file():
-        raise AcError(f"{path.name} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != header:
-        raise AcError(f"{path.name}: header is not '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise AcError(f"{path.name}: line {number} is not numeric: {line.strip()!r}") from None
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise AcError(f"{path.name}: line {number} does not hold {len(header)} finite numbers")
-        rows.append(values)
-    if len(rows) < least:
-        raise AcError(f"{path.name}: {len(rows)} points, fewer than {least}")
-    data = np.array(rows)
+    """A wrdata file as an array of its columns, whose first column must rise"""
+    data = setting.read_table(path, header, least, AcError)
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise AcError(f"{path.name}: the {header[0]} column does not rise")
+        raise AcError(f"{Path(path).name}: the {header[0]} column does not rise")
     return data
 
 

@@ -51,6 +51,28 @@ def from_sweeps(folder, target):
     return find(vc, (r_x + r_y) / 2, tune.counted(run), target)
 
 
+def read_table(path, header, least, error=SettingError):
+    """A wrdata file as an array of rows under its header's names, raising `error` on a bad file"""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path.name} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != header:
+        raise error(f"{path.name}: header is not '{' '.join(header)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise error(f"{path.name}: line {number} is not numeric: {line.strip()!r}") from None
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise error(f"{path.name}: line {number} does not hold {len(header)} finite numbers")
+        rows.append(values)
+    if len(rows) < least:
+        raise error(f"{path.name}: {len(rows)} points, fewer than {least}")
+    return np.array(rows)
+
+
 def read_named(path):
     """A wrdata file of one operating point as a dict, by its header's names"""
     path = Path(path)

@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -109,31 +108,24 @@ def hand_figures(kits, vc, w15):
     return out
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
-    if not folder:
-        print("tempco: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        corner = sizing.corner_from_env()
-        print(f"tempco: reading the table of {folder}", flush=True)
-        result = figures(folder, corner.temp)
+def all_figures(folder):
+    """The bench's figures, then the hand equation's from the kit at the run's process and supply"""
+    corner = sizing.corner_from_env()
+    result = figures(folder, corner.temp)
 
-        # characterise the kit at the run's process and supply at each temperature
-        sizes = sizing.load_sizes()
-        kits = {}
-        for temp in TEMPS:
-            print(f"tempco: characterising the kit at {corner.process}, {corner.vdd:g} V, {temp:g} C", flush=True)
-            kits[temp] = sizing.characterise(dataclasses.replace(corner, name=f"{corner.name} at {temp:g} C",
-                                                                 temp=temp), sizes)
-        result.update(hand_figures(kits, result["vc_v"], sizes["w15"]))
-    except (sizing.SizingError, setting.SettingError, TempcoError) as error:
-        print(f"tempco: {error}", file=sys.stderr)
-        return 1
-    for figure, value in result.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    # characterise the kit at each temperature, once the bench's files are accepted
+    sizes = sizing.load_sizes()
+    kits = {}
+    for temp in TEMPS:
+        print(f"tempco: characterising the kit at {corner.process}, {corner.vdd:g} V, {temp:g} C", flush=True)
+        kits[temp] = sizing.characterise(dataclasses.replace(corner, name=f"{corner.name} at {temp:g} C",
+                                                             temp=temp), sizes)
+    result.update(hand_figures(kits, result["vc_v"], sizes["w15"]))
+    return result
+
+
+def main(argv=None):
+    return setting.run_post("tempco", all_figures, (sizing.SizingError, TempcoError), argv)
 
 
 if __name__ == "__main__":

@@ -34,25 +34,7 @@ class ThdError(RuntimeError):
 
 
 def read_table(path, header, least):
-    """A wrdata file as an array of rows, one column for each name of the header"""
-    path = Path(path)
-    if not path.is_file():
-        raise ThdError(f"{path.name} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != header:
-        raise ThdError(f"{path.name}: header is not '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise ThdError(f"{path.name}: line {number} is not numeric: {line.strip()!r}") from None
-        if len(values) != len(header) or not np.all(np.isfinite(values)):
-            raise ThdError(f"{path.name}: line {number} does not hold {len(header)} finite numbers")
-        rows.append(values)
-    if len(rows) < least:
-        raise ThdError(f"{path.name}: {len(rows)} points, fewer than {least}")
-    return np.array(rows)
+    return setting.read_table(path, header, least, ThdError)
 
 
 def read_record(folder):
