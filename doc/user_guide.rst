@@ -932,7 +932,11 @@ post script reads the files the deck wrote and prints the figures.
      - VC from 0 V to VDD in the three drives. ``tune.py`` prints
        ``r_min_kohm`` and ``r_max_kohm`` over the counted points,
        ``idd_max_ua`` over every point, ``points_counted`` and ``r_vdd_kohm``
-       (R at VC = VDD). ``ratio.py`` adds, at tt only, R at sf over R at fs at
+       (R at VC = VDD). It also prints ``r_rise_pct``, the largest rise of R
+       as VC falls over every point, counted or not, as 100 (R / R_min - 1)
+       with R_min the least R at any higher VC, with ``vc_rise_v`` where it
+       lies, and it stops on a point whose R is not a finite positive value.
+       ``ratio.py`` adds, at tt only, R at sf over R at fs at
        4.5 V, 27 C and VDD - VC = 0.35 V against K of M1 at fs over K at sf
        (``r_ratio_error_pct``), from its own two runs of the netlist that
        sign-off simulated.

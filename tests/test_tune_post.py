@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -25,6 +26,10 @@ def load(name, path):
 tune = load("tune_post", SCRIPT)
 cases = load("tune_cases", TUNE_CASES / "make_cases.py")
 PROBE = cases.index_of(cases.PROBE_VC)
+
+# Bar of the monotonic row, from the project's configuration
+CONFIG = tomllib.loads((ROOT / "signoff" / "floating_resistor.toml").read_text())
+RISE_MAX = next(row["max"] for row in CONFIG["spec"] if row["name"] == "monotonic")
 
 # Damaged cases and the message each must give
 BAD_CASES = {
@@ -183,6 +188,58 @@ def test_extremes_over_counted_points_only():
     assert result["r_min_kohm"] == pytest.approx(resistance[mask].min() / 1e3)
     assert result["r_min_kohm"] > 2 * resistance.min() / 1e3
     assert result["r_max_kohm"] == pytest.approx(resistance[mask].max() / 1e3)
+
+
+@pytest.mark.parametrize("case", sorted(cases.RISES))
+def test_planted_rise(case):
+    # take the larger of the planted rises, each against R one step above its VC
+    vc, rise = max(cases.RISES[case].items(), key=lambda item: item[1])
+    expected = 100 * rise
+    completed = run_script(TUNE_CASES / case)
+    figures = printed(completed.stdout)
+    print(f"{case}: planted {cases.RISES[case]}, r_rise_pct = {figures.get('r_rise_pct')}"
+          f" at {figures.get('vc_rise_v')} V, hand {expected:.4f} at {vc} V")
+    assert completed.returncode == 0, completed.stderr
+    assert figures["r_rise_pct"] == pytest.approx(expected, abs=1e-5)
+    assert figures["vc_rise_v"] == vc
+    assert (figures["r_rise_pct"] > RISE_MAX) == (expected > RISE_MAX)
+
+    # compare the unrounded figure too
+    result = tune.figures(read(case))
+    assert result["r_rise_pct"] == pytest.approx(expected, abs=1e-6)
+    assert result["vc_rise_v"] == vc
+
+
+def test_planted_rises_straddle_the_bar():
+    below, above = (100 * cases.RISES[case][2.5] for case in ("rise_just_under", "rise_just_past"))
+    print(f"rises of {below:.2f}% and {above:.2f}% against the bar of {RISE_MAX}%")
+    assert below < RISE_MAX < above
+
+
+@pytest.mark.parametrize("case", ["square_law", "square_law_falling"])
+def test_rise_of_square_law(case):
+    # R of 1/(2 K a) against R one step above at VC = 0, or against R at the top when R falls with VC
+    a = cases.overdrive(falling=case.endswith("falling"))
+    expected = 100 * (a[-1] / a[0] - 1) if case.endswith("falling") else 100 * (a[1] / a[0] - 1)
+    result = tune.figures(read(case))
+    print(f"{case}: r_rise_pct = {result['r_rise_pct']:.6g} at {result['vc_rise_v']} V, hand {expected:.6g}")
+    assert result["r_rise_pct"] == pytest.approx(expected, rel=1e-6)
+    assert result["vc_rise_v"] == 0
+    assert (result["r_rise_pct"] < 0) == (case == "square_law")
+
+
+@pytest.mark.parametrize("case", sorted(cases.SLOPE_FAULTS))
+def test_resistance_without_value_stops(case):
+    vc, factor = cases.SLOPE_FAULTS[case]
+    message = rf"R at VC = {vc:g} V is \S+ ohm, not a finite positive resistance"
+    completed = run_script(TUNE_CASES / case)
+    print(f"{case}: slopes {factor:g} times the square law's at {vc} V, exit {completed.returncode},"
+          f" {completed.stderr.strip()}")
+    assert completed.returncode == 1
+    assert re.search(message, completed.stderr)
+    assert printed(completed.stdout) == {}
+    with pytest.raises(tune.TuneError, match=message):
+        tune.figures(read(case))
 
 
 @pytest.mark.parametrize("case", sorted(cases.IDD_PEAKS))

@@ -127,6 +127,23 @@ def counted(run):
     return slope_agreement(r_x, r_y) & port_agreement(run)
 
 
+def rise(vc, resistance):
+    """Largest rise of R as VC falls in percent, against the least R at any higher VC, and the VC where it lies"""
+    # refuse a point whose R cannot be judged
+    for point, value in zip(vc, resistance):
+        if not (math.isfinite(value) and value > 0):
+            raise TuneError(f"R at VC = {point:.4g} V is {value:.4g} ohm, not a finite positive resistance,"
+                            " so the rise of R as VC falls cannot be judged")
+
+    # take the least R above each point, from the top of the sweep down
+    order = np.argsort(vc, kind="stable")
+    vc, resistance = vc[order], resistance[order]
+    least_above = np.minimum.accumulate(resistance[::-1])[::-1][1:]
+    rises = 100 * (resistance[:-1] / least_above - 1)
+    worst = int(np.argmax(rises))
+    return rises[worst], vc[worst]
+
+
 def figures(run):
     """Figures of the run by name, without r_min_kohm and r_max_kohm when no point is counted"""
     vc = run[sweep_names()[0]][:, 0]
@@ -144,6 +161,10 @@ def figures(run):
         result["r_max_kohm"] = resistance[highest] / 1e3
         result["vc_max_v"] = vc[highest]
     result["r_vdd_kohm"] = resistance[-1] / 1e3
+
+    # judge the rise over every point, counted or not
+    if len(vc) > 1:
+        result["r_rise_pct"], result["vc_rise_v"] = rise(vc, resistance)
     result["idd_max_ua"] = max(sweep[:, 3].max() for sweep in run.values()) * 1e6
     return result
 
@@ -177,6 +198,8 @@ def main(argv=None):
         print(f"{name} = {format_value(value)}")
     if not result["points_counted"]:
         print("tune: no VC point was counted, so r_min_kohm and r_max_kohm are left out")
+    if "r_rise_pct" not in result:
+        print("tune: the sweep holds one VC point, so r_rise_pct is left out")
     return 0
 
 

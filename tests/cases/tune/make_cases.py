@@ -39,6 +39,13 @@ PORT_POINTS = {1.0: 0.0199, 1.5: 0.0201, 2.0: -0.0199, 2.5: -0.0201}
 IDD_PEAKS = {"idd_peak_balanced": ("tune_balanced_-0.5.txt", 2.0, 123.4e-6),
              "idd_peak_held": ("tune_x_held_0.5.txt", 3.5, 117.9e-6)}
 
+# Rises of R as VC falls, each planted at one VC against R one step above it
+RISES = {"rise_just_past": {2.5: 0.0105}, "rise_just_under": {2.5: 0.0095},
+         "rises_larger_first": {1.5: 0.012, 3.5: 0.006}, "rises_larger_second": {1.5: 0.006, 3.5: 0.012}}
+
+# Slopes of both ports at one VC, as a multiple of the square law's, that leave R without a value
+SLOPE_FAULTS = {"bad_slope_zero": (2.0, 0.0), "bad_slope_negative": (3.0, -1.0)}
+
 
 def index_of(vc):
     return int(np.argmin(np.abs(GRID - vc)))
@@ -79,6 +86,26 @@ def split_ports(run, name, vc, mismatch):
     # set I_Y so that (I_X - I_Y) / I_X = mismatch at one point
     index = index_of(vc)
     run[name][index, 2] = (1 - mismatch) * run[name][index, 1]
+
+
+def raise_resistance(run, vc, rise):
+    # scale both slopes at one point so that its R is 1 + rise times R one step above
+    index = index_of(vc)
+    a = overdrive()
+    scale = (1 + rise) * a[index] / a[index + 1]
+    for name in ["tune_balanced_0.1.txt", "tune_balanced_-0.1.txt"]:
+        run[name][index, 1:3] /= scale
+
+
+def scale_slopes(run, vc, factor):
+    # move the +-0.1 V currents about their mean so that both slopes are factor times their own
+    index = index_of(vc)
+    plus = run["tune_balanced_0.1.txt"][index]
+    minus = run["tune_balanced_-0.1.txt"][index]
+    middle = (plus[1:3] + minus[1:3]) / 2
+    half = (plus[1:3] - minus[1:3]) / 2
+    plus[1:3] = middle + factor * half
+    minus[1:3] = middle - factor * half
 
 
 def text(sweep):
@@ -126,6 +153,23 @@ def good_cases():
         run = sweeps()
         run[name][index_of(vc), 3] = peak
         cases[case] = run
+
+    # plant rises of R as VC falls
+    for case, rises in RISES.items():
+        run = sweeps()
+        for vc, rise in rises.items():
+            raise_resistance(run, vc, rise)
+        cases[case] = run
+    return cases
+
+
+def refused_cases():
+    """Square-law cases with one point whose R has no value, which the post script must refuse"""
+    cases = {}
+    for case, (vc, factor) in SLOPE_FAULTS.items():
+        run = sweeps()
+        scale_slopes(run, vc, factor)
+        cases[case] = run
     return cases
 
 
@@ -149,7 +193,7 @@ def bad_cases():
 
 
 def write_cases(out):
-    for case, run in good_cases().items():
+    for case, run in {**good_cases(), **refused_cases()}.items():
         print(f"writing {case}", flush=True)
         write(out / case, run)
     for case, damage in bad_cases().items():

@@ -37,8 +37,8 @@ because the square law does not see the common mode.
 
 | Folder | Contents | Expected |
 |---|---|---|
-| `square_law` | e = 0, R rises with VC | every point counted, r_min at VC = 0, r_max at VC = 5 V |
-| `square_law_falling` | e = 0, a = VC + Vov, so R falls with VC | r_min at VC = 5 V, r_max at VC = 0 |
+| `square_law` | e = 0, R rises with VC | every point counted, r_min at VC = 0, r_max at VC = 5 V, r_rise_pct = -8.696 at VC = 0 (R at 0 V against R at 0.5 V) |
+| `square_law_falling` | e = 0, a = VC + Vov, so R falls with VC | r_min at VC = 5 V, r_max at VC = 0, r_rise_pct = 666.7 at VC = 0 (R at 0 V against R at 5 V) |
 | `mirror_error_2pct` | e = 2% (design review, L1) | slopes agree, ports 2.9% and 2.8% apart at +0.5 V and -0.5 V at the probe point, no point counted |
 | `mirror_error_1pct` | e = 1% | probe point counted, only VC = 4 V to 5 V counted |
 | `port_mismatch_6pct` | e = 4.1%, equal slopes (second review, R2-1) | ports 6.0% and 5.7% apart at +0.5 V and -0.5 V, probe point not counted |
@@ -47,11 +47,19 @@ because the square law does not see the common mode.
 | `port_limits_DRIVE_STEP` | e = 0, (I_X - I_Y) / I_X of +1.99%, +2.01%, -1.99% and -2.01% at VC = 1, 1.5, 2 and 2.5 V, in the one sweep named | counted at 1.99% only |
 | `idd_peak_balanced` | e = 0, I_DD of 123.4 uA in `tune_balanced_-0.5.txt` at VC = 2 V | idd_max_ua = 123.4 |
 | `idd_peak_held` | e = 0, I_DD of 117.9 uA in `tune_x_held_0.5.txt` at VC = 3.5 V | idd_max_ua = 117.9 |
+| `rise_just_past` | e = 0, R at VC = 2.5 V 1.05% above R at 3 V | r_rise_pct = 1.05 at VC = 2.5 V, over the monotonic row's 1% |
+| `rise_just_under` | e = 0, R at VC = 2.5 V 0.95% above R at 3 V | r_rise_pct = 0.95 at VC = 2.5 V, within the row |
+| `rises_larger_first` | e = 0, R 1.2% above the next point at VC = 1.5 V and 0.6% above it at 3.5 V | r_rise_pct = 1.2 at VC = 1.5 V |
+| `rises_larger_second` | e = 0, R 0.6% above the next point at VC = 1.5 V and 1.2% above it at 3.5 V | r_rise_pct = 1.2 at VC = 3.5 V |
 
 The slope limit cases divide I_X of both ±0.1 V sweeps by 1 + gap at their
 point. The port limit cases set I_Y to (1 - mismatch) I_X at their point. The
 six port folders cover every drive (`balanced`, `y_held`, `x_held`) at
 +0.5 V and at -0.5 V.
+
+The rise cases divide I_X and I_Y of both ±0.1 V sweeps at their point, so
+that R there becomes 1 + rise times R one step above it. R still rises with VC
+everywhere else, so that next point holds the least R above the planted one.
 
 ## Damaged cases
 
@@ -69,6 +77,11 @@ stop with a message on stderr and a non-zero exit.
 | `bad_grid_short` | the last row of `tune_y_held_-0.5.txt` removed |
 | `bad_empty_file` | `tune_balanced_0.1.txt` empty |
 | `bad_header_only` | `tune_balanced_0.1.txt` holds its header and no rows |
+| `bad_slope_zero` | the currents of both ±0.1 V sweeps at VC = 2 V set to their mean, so both slopes are zero and R is infinite |
+| `bad_slope_negative` | the currents of the two ±0.1 V sweeps at VC = 3 V swapped, so both slopes and R are negative |
+
+The two slope cases are read without fault and stop when the post script
+judges the rise of R, because R at their point has no finite positive value.
 
 ## Typical run
 
