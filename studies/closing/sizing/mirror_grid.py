@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT))
-from floating_resistor import sizing  # noqa: E402
+sys.path.insert(0, str(ROOT / "studies" / "closing" / "base"))
+import sizing  # noqa: E402
 
 NFET, PFET = sizing.KIT_MODELS["nfet_g5v0d10v5"], sizing.KIT_MODELS["pfet_g5v0d10v5"]
 STEPS = (-0.5, 0.0, 0.5)

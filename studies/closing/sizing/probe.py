@@ -10,8 +10,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT))
-from floating_resistor import sizing  # noqa: E402
+sys.path.insert(0, str(ROOT / "studies" / "closing" / "base"))
+import sizing  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11", "m12", "m13", "m14", "m15"]

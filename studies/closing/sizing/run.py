@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT))
-from floating_resistor import sizing  # noqa: E402
+sys.path.insert(0, str(ROOT / "studies" / "closing" / "base"))
+import sizing  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import candidate  # noqa: E402

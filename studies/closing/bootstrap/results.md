@@ -6,16 +6,17 @@ The price is a step in abs(Y) between gm4 / (2 pi (Cb + Cg)) and gm4 / (2 pi Cb)
 
 ## How it is run
 
-`make.py` writes each variant's netlist from `build/netlist/floating_resistor.spice` with the capacitors added inside the cell as repeated `sky130_fd_pr__cap_mim_m3_1` units, and a configuration that is `signoff/floating_resistor.toml` with the schematic pointing at that netlist. The variants are:
+`make.py` writes each variant's netlist from `studies/closing/base/build/floating_resistor.spice` with the capacitors added inside the cell as repeated `sky130_fd_pr__cap_mim_m3_1` units, and a configuration that is `signoff/floating_resistor.toml` with the schematic pointing at that netlist. The variants are:
 
 | Variant | Sizes | Units on each side | Cb |
 |---|---|---|---|
-| b8 | committed (`floating_resistor/sizing.toml`) | 8 | 1.65 pF |
+| b8 | committed (`studies/closing/base/sizing.toml`) | 8 | 1.65 pF |
 | b25 | committed | 25 | 5.15 pF |
 | b25_mirror_l6 | `studies/closing/sizing/s_mirror_l6` (PMOS mirrors 10/6, NMOS mirrors 0.42/6.55) | 25 | 5.15 pF |
 
 You run them with
 
+    studies/closing/base/netlist.sh
     python3 studies/closing/bootstrap/make.py
     signoff sim studies/closing/bootstrap/NAME/floating_resistor.toml ac thd --schematic -j 6 --out build/closing/boot_all_NAME
 

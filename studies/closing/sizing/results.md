@@ -1,10 +1,10 @@
 # Sizing lever on the schematic
 
-This page records the first attempt at closing the floating resistor's rows by sizing alone. The topology stays the committed 16-device circuit. M3 to M6 keep one size (N = 1), every length stays between 0.5 um and the 20.2 um that the kit's combined models bin, and the committed `floating_resistor/sizing.toml` is left as it is. Every figure below comes from the signoff benches on the schematic, run on 2026-12-25 on branch attempt-sizing from 559473b.
+This page records the first attempt at closing the floating resistor's rows by sizing alone. The topology stays the committed 16-device circuit. M3 to M6 keep one size (N = 1), every length stays between 0.5 um and the 20.2 um that the kit's combined models bin, and the committed sizing, kept in `studies/closing/base/sizing.toml`, is left as it is. Every figure below comes from the signoff benches on the schematic, run on 2026-12-25 on branch attempt-sizing from 559473b.
 
 ## How a candidate is run
 
-A candidate is a folder here holding a `sizing.toml` in the committed format. `candidate.py NAME` writes `NAME/floating_resistor.spice` from `build/netlist/floating_resistor.spice` with only W and L replaced, and `NAME/floating_resistor.toml`, which is `signoff/floating_resistor.toml` with `schematic` pointing at that netlist. `run.py NAME` does both and then runs
+A candidate is a folder here holding a `sizing.toml` in the committed format. The base netlist `studies/closing/base/build/floating_resistor.spice` is written first with `studies/closing/base/netlist.sh`. `candidate.py NAME` writes `NAME/floating_resistor.spice` from it with only W and L replaced, and `NAME/floating_resistor.toml`, which is `signoff/floating_resistor.toml` with `schematic` pointing at that netlist. `run.py NAME` does both and then runs
 
     signoff sim studies/closing/sizing/NAME/floating_resistor.toml tune hand lin op offset ports --schematic --samples 0 -j 5
 

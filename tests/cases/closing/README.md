@@ -1,15 +1,16 @@
 # Closing study cases
 
 These files feed `tests/test_closing_studies.py`, which checks the scripts of
-the sizing study in `studies/closing/sizing` and the rival's `run.sh`.
+the sizing study in `studies/closing/sizing` against the 16-device circuit in
+`studies/closing/base`, and the rival's `run.sh`.
 
 ## Candidate netlist
 
 `netlist.spice` is a small netlist in the format of
-`build/netlist/floating_resistor.spice`. Every device has a W and L of its
-own, so a size written into the wrong device shows. Two devices are not in the
-cell (XM17 and the poly resistor XR1), and `candidate.py` must leave them as
-they are even though their lines hold `L=... W=...` too.
+`studies/closing/base/build/floating_resistor.spice`. Every device has a W and
+L of its own, so a size written into the wrong device shows. Two devices are
+not in the cell (XM17 and the poly resistor XR1), and `candidate.py` must leave
+them as they are even though their lines hold `L=... W=...` too.
 
 | File | Contents |
 |---|---|
