@@ -1028,8 +1028,10 @@ so ``make netlists`` rebuilds every bench when you change it. Inside the same
 ngspice run, and so with the same mismatch sample, it sweeps VC as the tune
 bench does, counts the points by the tune bench's rule, and takes for each
 target the highest crossing between two counted points, interpolated in
-conductance. Where no counted crossing exists it takes the counted point whose
-R lies nearest the target (by the ratio) and prints that R. It then measures R
+conductance. Where no counted crossing exists it takes, of the counted points
+whose abs(ln(R / target)) lies within 1e-4 of the least, the one at the highest
+VC and prints its R, so that a flat R below the tuning range gives the deck and
+the post script the same point. It then measures R
 again at the chosen VC and stops the run when that R lies more than 1% from the
 one it chose. The deck prints ``setting_50k_vc``, ``setting_50k_r_kohm`` and
 ``setting_50k_reached`` (0 where the nearest R was used) beside the bench's own

@@ -92,6 +92,28 @@ def test_nearest_by_ratio_in_both_orders(r, vc):
     assert find(r, 50e3, counted=[True, False, True]) == (vc, 62e3, False)
 
 
+# R below a 50 kOhm target up to 1.5 V, rising above it through points that are not counted
+FLAT_VC = np.array([0.0, 0.5, 1.0, 1.5, 2.0, 2.5])
+FLAT_COUNTED = [True, True, True, True, False, False]
+
+
+@pytest.mark.parametrize("steps", [[3, 2, 1, 0], [0, 1, 2, 3]], ids=["nearest_first", "nearest_last"])
+def test_flat_run_takes_the_highest_vc(steps):
+    # R of 40 kOhm (1 + 1e-9 n), whose largest n lies nearest the target
+    flat = 40e3 * (1 + 1e-9 * np.array(steps, dtype=float))
+    r = np.concatenate([flat, [60e3, 90e3]])
+    assert find(r, 50e3, counted=FLAT_COUNTED, vc=FLAT_VC) == (1.5, flat[-1], False)
+
+
+@pytest.mark.parametrize("gap, vc", [(1.5, 1.0), (0.5, 1.5)], ids=["beyond_tolerance", "within_tolerance"])
+def test_tie_tolerance(gap, vc):
+    # R at 1 V lies nearer the target than R at 1.5 V by gap times the tolerance in ln(R)
+    nearer = 40e3 * math.exp(gap * setting.TIE_TOLERANCE)
+    r = [30e3, 35e3, nearer, 40e3, 60e3, 90e3]
+    found = find(r, 50e3, counted=FLAT_COUNTED, vc=FLAT_VC)
+    assert found == (vc, nearer if vc == 1.0 else 40e3, False)
+
+
 @pytest.mark.parametrize("target", TARGETS)
 def test_read_square_law_run(target):
     expected_vc, expected_r, expected_reached = cases.square_law_setting(target)
@@ -220,6 +242,38 @@ def test_deck_vee_stub(tmp_path):
     assert found["setting_25k_vc"] == 5
     assert found["setting_25k_r_kohm"] == pytest.approx(1e-3 / (g0 + g1 * (5 - corner)), rel=1e-5)
     assert found["setting_25k_reached"] == 0
+
+
+def test_deck_flat_clamp_stub(tmp_path):
+    completed, found = run_stub(tmp_path, "stub_clamp.spice")
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert found["setting_points_counted"] == 501
+    for target in TARGETS:
+        check_against_rule(tmp_path, found, target)
+
+    # show R in the written files flat over the clamp, far inside the tie tolerance
+    g0, g1, r_clamp = cases.CLAMP["g0"], cases.CLAMP["g1"], cases.CLAMP["r_clamp"]
+    knee = (g0 - 1 / r_clamp) / -g1
+    run = setting.tune.read_run(str(tmp_path))
+    vc = run["tune_balanced_0.1.txt"][:, 0]
+    r_x, r_y = setting.tune.slopes(run)
+    resistance = ((r_x + r_y) / 2)[vc < knee]
+    spread = resistance.max() / resistance.min() - 1
+    least = vc[np.argmin(resistance)]
+    print(f"clamp below {knee:.4f} V: {resistance.size} points, R spread {spread:.2e}, least R of the files at {least:.2f} V")
+    assert spread < 1e-3 * setting.TIE_TOLERANCE
+
+    # miss 25 kOhm, below the clamp, and take its highest point, far from where the least R lies
+    top = math.floor(knee * 100) / 100
+    assert least < top - setting.VC_TOLERANCE
+    assert found["setting_25k_vc"] == pytest.approx(top, abs=1e-9)
+    assert found["setting_25k_r_kohm"] == pytest.approx(r_clamp / 1e3, rel=1e-6)
+    assert found["setting_25k_reached"] == 0
+
+    # reach 50 and 100 kOhm on the linear G above the clamp
+    for target in (50, 100):
+        assert found[f"setting_{target}k_vc"] == pytest.approx((1 / (target * 1e3) - g0) / g1, abs=1e-5)
+        assert found[f"setting_{target}k_reached"] == 1
 
 
 def test_deck_without_counted_point_gives_no_setting(tmp_path):

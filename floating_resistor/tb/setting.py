@@ -13,6 +13,7 @@ import tune  # noqa: E402
 COLUMNS = ("vc", "r_kohm", "reached", "r_check_kohm")
 VC_TOLERANCE = 0.005
 CHECK_LIMIT = 0.01
+TIE_TOLERANCE = 1e-4
 
 
 class SettingError(RuntimeError):
@@ -23,7 +24,9 @@ def find(vc, resistance, counted, target):
     """VC, R and whether R is the target, by the rule of the specification
 
     The highest crossing of the target between two counted points, interpolated
-    in conductance; else the counted point nearest the target.
+    in conductance. Else, of the counted points whose abs(ln(R / target)) lies
+    within 1e-4 of the least, the one at the highest VC, so that a flat R that
+    ties to rounding gives the same point in the deck and here.
     """
     counted = np.asarray(counted, dtype=bool)
     if not counted.any():
@@ -35,8 +38,12 @@ def find(vc, resistance, counted, target):
         g0, g1 = 1 / resistance[k - 1], 1 / resistance[k]
         if (g0 - goal) * (g1 - goal) <= 0 and g0 != g1:
             return vc[k - 1] + (goal - g0) / (g1 - g0) * (vc[k] - vc[k - 1]), target, True
+
+    # take the highest VC among the points that tie for the nearest
     indices = np.flatnonzero(counted)
-    nearest = indices[np.argmin(np.abs(np.log(resistance[indices] / target)))]
+    distance = np.abs(np.log(resistance[indices] / target))
+    ties = indices[distance <= distance.min() + TIE_TOLERANCE]
+    nearest = ties[np.argmax(vc[ties])]
     return vc[nearest], resistance[nearest], False
 
 

@@ -93,7 +93,9 @@ foreach target $settings
     let k = k - 1
   end
 
-  * or else the counted point nearest the target
+  * or else the highest counted point within 1e-4 of the least abs(ln(R / T))
+  * A flat R below the tuning range ties to about 1e-9, and the post reads
+  * rounded files, so both take the highest VC of the tie, not its least distance.
   let reached = vc_found ge 0
   if vc_found lt 0
     let nearest = 1e30
@@ -103,11 +105,21 @@ foreach target $settings
         let distance = abs(ln(resistance[k] * goal))
         if distance lt nearest
           let nearest = distance
-          let vc_found = vc_grid[k]
-          let r_found = resistance[k]
         end
       end
       let k = k + 1
+    end
+    let k = points - 1
+    while k ge 0
+      if counted[k]
+        let distance = abs(ln(resistance[k] * goal))
+        if distance le nearest + 1e-4
+          let vc_found = vc_grid[k]
+          let r_found = resistance[k]
+          break
+        end
+      end
+      let k = k - 1
     end
   end
   let r_found_kohm = r_found / 1e3

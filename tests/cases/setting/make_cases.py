@@ -26,6 +26,9 @@ LINEAR = {"g0": 50e-6, "g1": -8.4e-6, "mismatch_above": 4.765, "mismatch": -0.05
 VEE = {"g0": 9e-6, "g1": 5.2e-6, "corner": 2.4}
 NO_POINT = {"g0": 50e-6, "g1": -8.4e-6, "mismatch": 0.05}
 
+# Clamp of the flat stub: R held at 30 kOhm below the linear G's knee, tilted by 1e-9 per volt
+CLAMP = {"g0": 50e-6, "g1": -8.4e-6, "r_clamp": 30e3, "tilt": 1e-9}
+
 # VC bands of the banded stub, each breaking one condition of the count: the
 # slopes only, the ports in the balanced drive only, in y_held only, in x_held only
 BANDS = {"slopes": (0.495, 0.995), "balanced": (1.995, 2.495), "y_held": (2.995, 3.495), "x_held": (4.465, 4.975)}
@@ -79,6 +82,8 @@ def stubs():
     linear = f"{conductance} * (v(x) - v(y))"
     vee = f"({VEE['g0']:g} + {VEE['g1']:g} * abs(v(vc) - {VEE['corner']:g})) * (v(x) - v(y))"
     no_point = f"({NO_POINT['g0']:g} - {-NO_POINT['g1']:g} * v(vc)) * (v(x) - v(y))"
+    clamp = (f"min({CLAMP['g0']:g} - {-CLAMP['g1']:g} * v(vc), (1 - {CLAMP['tilt']:g} * v(vc)) / {CLAMP['r_clamp']:g})"
+             " * (v(x) - v(y))")
 
     # u = VX - VY, and w and z how far X rises and Y falls from VDD/2: w = z in
     # the balanced drive, z = 0 with Y held and w = 0 with X held
@@ -91,6 +96,7 @@ def stubs():
                                   f"(1 + (v(vc) > {LINEAR['mismatch_above']:g} ? {LINEAR['mismatch']:g} : 0)) * {linear}"),
         "stub_vee.spice": stub("with G lowest at VC = 2.4 V", vee),
         "stub_no_point.spice": stub("with ports 5% apart everywhere", no_point, f"{1 + NO_POINT['mismatch']:g} * {no_point}"),
+        "stub_clamp.spice": stub("with R clamped flat at 30 kOhm below the linear G", clamp),
         "stub_bands.spice": stub("with G linear in VC and one condition of the count broken in each of four bands",
                                  linear, f"{conductance} * ({u} + {error})"),
     }

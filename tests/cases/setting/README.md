@@ -38,7 +38,12 @@ models.
 | `stub_linear.spice` | G = 50 uS - 8.4 uS/V VC, I_Y = I_X up to 4.765 V and 0.95 I_X above | 477 points counted, 25 and 50 kOhm reached at 1.1905 V and 3.5714 V, 100 kOhm at the last counted point, 4.76 V, because R from the slopes crosses it between 4.76 V and the uncounted 4.77 V |
 | `stub_vee.spice` | G = 9 uS + 5.2 uS/V abs(VC - 2.4 V), I_Y = I_X | every point counted, 50 and 100 kOhm at the upper of two crossings (4.5154 V and 2.5923 V), 25 kOhm at VC = 5 V, the nearer end |
 | `stub_no_point.spice` | the linear G, I_Y = 1.05 I_X | no point counted, so the deck stops and writes no setting |
+| `stub_clamp.spice` | the linear G, but never above (1 - 1e-9 VC/V) / 30 kOhm, I_Y = I_X | every point counted, R flat at 30 kOhm from 0 V up to the knee at 1.9841 V and rising by 1e-9 per volt, so 25 kOhm at 1.98 V, the top of the tie, though the least R alone lies at 0 V, and 50 and 100 kOhm reached at 3.5714 V and 4.7619 V |
 | `stub_bands.spice` | the linear G, with I_Y off in four bands of VC | see below |
+
+The clamp stub holds R flat to far less than the resolution of the written
+files, so the deck and the post script find the same setting for 25 kOhm only
+by taking the highest VC of the tie.
 
 The banded stub breaks one condition of the count in each band, and no other.
 
