@@ -23,25 +23,39 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
 PROJECT = ROOT / "signoff" / "floating_resistor.toml"
 CHOSEN = ROOT / "floating_resistor" / "sizing.toml"
-SIZE_KEYS = ("w1", "l1", "w3", "l3", "wp", "lp", "wn", "ln", "w15", "w16", "l16")
+SIZE_KEYS = ("w1", "l1", "wf", "lf", "wnd", "lnd", "wndc", "lndc", "wpc", "lpc", "wp", "lp", "wpk", "lpk",
+             "wn", "ln", "wnk", "lnk", "w15", "w16", "l16", "w33", "w34", "l34", "w35", "l35", "w25", "l25",
+             "w26", "l26")
 KIT_MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
               "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5"}
 GRID = 0.05
 
-# the design's own choices; every other size follows from these and the kit
+# the design's own choices; W1 and W15 follow from these and the kit
 DESIGN = {
     "r_mid": 50e3,       # the setting that linearity, offset and mismatch are judged at
     "a_mid": 0.5,        # overdrive at r_mid at the reference corner, so that M1 and M2 both conduct over +-0.5 V
     "reference": "tt",
-    "l1": 17.0,          # M1, M2 and M15
-    "w3": 2.0, "l3": 20.0,         # the equal bias pairs M3/M4 and M5/M6
-    "wp": 30.0, "lp": 18.0,        # the PMOS mirrors M7/M8 and M11/M12
-    "ln": 18.0,                    # the NMOS mirrors M9/M10 and M13/M14
-    "w16": 0.42, "l16": 20.0,      # M16, the bias of M15: gate at VSS, the longest channel the kit bins
+    "l1": 17.0,                        # M1, M2, M15 and the clamp follower M33
+    "wf": 4.0, "lf": 20.0,             # the followers M4 and M6 and their replica M5
+    "wnd": 1.0, "lnd": 4.0,            # the replica's NMOS diode M29 and copy M30
+    "wndc": 4.0, "lndc": 4.0,          # their stacked cascodes M31 and M32
+    "wpc": 20.0, "lpc": 20.0,          # the PMOS diode M28 and its copies M27 and M3
+    "wp": 240.0, "lp": 8.0,            # the PMOS mirrors M7/M8 and M11/M12
+    "wpk": 16.0, "lpk": 1.0,           # their wide-swing cascodes M17, M18, M21 and M22
+    "wn": 5.0, "ln": 20.0,             # the NMOS mirrors M9/M10 and M13/M14
+    "wnk": 10.0, "lnk": 4.0,           # their stacked cascodes M19, M20, M23 and M24
+    "w16": 0.42, "l16": 20.0,          # each of the three devices of M16, M15's bias: gates at VSS
+    "w25": 0.42, "l25": 6.0,           # M25, the diode that sets the cascode bias vbp
+    "w26": 0.42, "l26": 20.0,          # each of the three devices of M26, the diode under M25
+    "w33": 4.0,                        # M33, the clamp follower beside M15
+    "w34": 2.0, "l34": 4.0,            # M34, the clamp's NMOS diode from VDD
+    "w35": 0.42, "l35": 20.0,          # each of the three devices of M35, M34's sink, a copy of M26
     "r_top": 125e3,      # R that VC = VDD must reach at every corner, a quarter above the span's 100 kOhm
     "u_max": 0.5,        # largest VX - VY
     "routing": 1.3,      # area factor for wiring between the primitives
 }
+# devices in series in each of M16, M26 and M35, as the schematic draws them
+STACK = 3
 SETTINGS = (25e3, 50e3, 100e3)
 # the filter row's capacitors in MiM units of 10 x 10 um
 FILTER_UNITS = (68, 34)
@@ -154,30 +168,40 @@ def library():
     return path
 
 
-# Device sweeps, one probe each: the swept source, the current's source, and how the sweep becomes a bias
+# Device sweeps, one probe each. A probe is its device lines (model, size keys, pins), its fixed
+# sources, the swept source, the source whose current is read, and how the swept voltage becomes
+# a bias: 'up' from VSS, 'down' from VDD, or a number the bias is counted down from.
 PROBES = [
-    # name, model, size keys, d g s b, fixed sources, swept source, current source, bias
-    ("n1", "nfet_g5v0d10v5", ("w1", "l1"), "d1 g1 0 0", ["vd1 d1 0 2"], "vg1 g1 0", "vd1", "up"),
-    ("n15", "nfet_g5v0d10v5", ("w15", "l1"), "d15 g15 0 0", ["vd15 d15 0 2"], "vg15 g15 0", "vd15", "up"),
-    ("nm_15v", "nfet_g5v0d10v5", ("wn", "ln"), "dm1 gm1 0 0", ["vdm1 dm1 0 1.5"], "vgm1 gm1 0", "vdm1", "up"),
-    ("nm_35v", "nfet_g5v0d10v5", ("wn", "ln"), "dm3 gm3 0 0", ["vdm3 dm3 0 3.5"], "vgm3 gm3 0", "vdm3", "up"),
-    ("n_diode", "nfet_g5v0d10v5", ("wn", "ln"), "dn dn 0 0", [], "vdn dn 0", "vdn", "up"),
-    ("p3", "pfet_g5v0d10v5", ("w3", "l3"), "d3 g3 vdd vdd", ["vd3 d3 0 {drain2}"], "vg3 g3 0", "vd3", "down"),
-    ("pm_15v", "pfet_g5v0d10v5", ("wp", "lp"), "dp1 gp1 vdd vdd", ["vdp1 dp1 0 {drain15}"], "vgp1 gp1 0", "vdp1", "down"),
-    ("pm_35v", "pfet_g5v0d10v5", ("wp", "lp"), "dp3 gp3 vdd vdd", ["vdp3 dp3 0 {drain35}"], "vgp3 gp3 0", "vdp3", "down"),
-    ("p_diode", "pfet_g5v0d10v5", ("wp", "lp"), "dp dp vdd vdd", [], "vdp dp 0", "vdp", "down"),
-    ("p16", "pfet_g5v0d10v5", ("w16", "l16"), "0 0 s16 vdd", [], "vs16 s16 0", "vs16", "up"),
+    ("n1", [("nfet_g5v0d10v5", "w1", "l1", "d1 g1 0 0")], ["vd1 d1 0 2"], "vg1 g1 0", "vd1", "up"),
+    ("n15", [("nfet_g5v0d10v5", "w15", "l1", "d15 g15 0 0")], ["vd15 d15 0 2"], "vg15 g15 0", "vd15", "up"),
+    ("n33", [("nfet_g5v0d10v5", "w33", "l1", "d33 g33 0 0")], ["vd33 d33 0 2"], "vg33 g33 0", "vd33", "up"),
+    # M16's three devices in series, their common gate at VSS, swept at the top source
+    ("p16", [("pfet_g5v0d10v5", "w16", "l16", "m16a 0 s16 vdd"), ("pfet_g5v0d10v5", "w16", "l16", "m16b 0 m16a vdd"),
+             ("pfet_g5v0d10v5", "w16", "l16", "0 0 m16b vdd")], [], "vs16 s16 0", "vs16", "up"),
+    ("p5", [("pfet_g5v0d10v5", "wf", "lf", "d5 g5 vdd vdd")], ["vd5 d5 0 2"], "vg5 g5 0", "vd5", "down"),
+    ("p_copy", [("pfet_g5v0d10v5", "wpc", "lpc", "dc dc vdd vdd")], [], "vdc dc 0", "vdc", "down"),
+    # the PMOS mirror held at the small VSD that its wide-swing cascode leaves it
+    ("p_mirror", [("pfet_g5v0d10v5", "wp", "lp", "dm gm vdd vdd")], ["vdm dm 0 {drain05}"], "vgm gm 0", "vdm", "down"),
+    ("p_casc", [("pfet_g5v0d10v5", "wpk", "lpk", "dk gk sk vdd")], ["vsk sk 0 {drain04}", "vdk dk 0 2"], "vgk gk 0", "vsk",
+     "casc_p"),
+    ("n_diode", [("nfet_g5v0d10v5", "wn", "ln", "dn dn 0 0")], [], "vdn dn 0", "vdn", "up"),
+    ("n_casc", [("nfet_g5v0d10v5", "wnk", "lnk", "dq gq sq 0")], ["vsq sq 0 1.8", "vdq dq 0 3.5"], "vgq gq 0", "vsq", 1.8),
+    ("p25", [("pfet_g5v0d10v5", "w25", "l25", "d25 d25 vdd vdd")], [], "vd25 d25 0", "vd25", "down"),
+    # M26's three devices in series as one diode, their common gate at the top drain
+    ("n26", [("nfet_g5v0d10v5", "w26", "l26", "t26 t26 m26a 0"), ("nfet_g5v0d10v5", "w26", "l26", "m26a t26 m26b 0"),
+             ("nfet_g5v0d10v5", "w26", "l26", "m26b t26 0 0")], [], "vt26 t26 0", "vt26", "up"),
+    ("n34", [("nfet_g5v0d10v5", "w34", "l34", "d34 d34 0 0")], [], "vd34 d34 0", "vd34", "up"),
 ]
 
 
 # Gate capacitance probes, one op each in saturation: name, model, size keys, d g s b, sources
 CAPACITANCE_PROBES = [
     ("c1", "nfet_g5v0d10v5", ("w1", "l1"), "cd1 cg1 0 0", ["vcd1 cd1 0 2", "vcg1 cg1 0 1.3"]),
-    ("c3", "pfet_g5v0d10v5", ("w3", "l3"), "cd3 cg3 vdd vdd", ["vcd3 cd3 0 {drain2}", "vcg3 cg3 0 {gate13}"]),
+    ("cc", "pfet_g5v0d10v5", ("wpc", "lpc"), "cdc cgc vdd vdd", ["vcdc cdc 0 {drain05}", "vcgc cgc 0 {gate13}"]),
     ("cp", "pfet_g5v0d10v5", ("wp", "lp"), "cdp cdp vdd vdd", ["vcdp cdp 0 {gate13}"]),
     ("cn", "nfet_g5v0d10v5", ("wn", "ln"), "cdn cdn 0 0", ["vcdn cdn 0 1.3"]),
 ]
-CAPACITANCES = ("cgg_c1", "cgd_c3", "cgg_c3", "cgg_cp", "cgg_cn")
+CAPACITANCES = ("cgg_c1", "cgd_cc", "cgg_cp", "cgg_cn")
 
 
 @dataclass
@@ -215,34 +239,48 @@ class Curve:
 
 
 def read_curve(path, vdd, bias):
-    """One wrdata sweep as a Curve; a pfet's gate or diode sweep becomes its source-gate voltage"""
+    """One wrdata sweep as a Curve; the swept voltage becomes the probe's bias"""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise SizingError(f"{path}: {error}") from None
     if data.shape[0] < 10 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise SizingError(f"{path}: not a two-column sweep")
-    volts = vdd - data[:, 0] if bias == "down" else data[:, 0]
+    if bias == "up":
+        volts = data[:, 0]
+    elif bias == "down":
+        volts = vdd - data[:, 0]
+    elif bias == "casc_p":
+        volts = vdd - CASCODE_DROP - data[:, 0]
+    else:
+        volts = data[:, 0] - bias
     order = np.argsort(volts)
     return Curve(volts[order], np.abs(data[order, 1]))
+
+
+# the PMOS cascode's source sits this far below VDD in its probe, near where the mirror leaves it
+CASCODE_DROP = 0.4
 
 
 def characterise(corner, sizes, workdir=None):
     """Sweep one probe of each device kind at this corner on the kit's models"""
     vdd = corner.vdd
+    values = {"drain05": vdd - 0.5, "drain04": vdd - CASCODE_DROP, "gate13": vdd - 1.3}
     lines, control = [f"vdd vdd 0 {vdd:g}"], ["set num_threads=1", "set wr_singlescale"]
-    for name, model, (w, l), pins, fixed, swept, current, bias in PROBES:
-        if model not in KIT_MODELS:
-            raise SizingError(f"device {model!r} is unknown; the sizing knows {', '.join(KIT_MODELS)}")
-        lines.append(f"x{name} {pins} {KIT_MODELS[model]} w={sizes[w]:g} l={sizes[l]:g}")
-        lines += [source.format(drain2=vdd - 2.0, drain15=vdd - 1.5, drain35=vdd - 3.5) for source in fixed]
-        lines.append(f"{swept} {0 if bias == 'up' else vdd:g}")
-        control += [f"dc {swept.split()[0]} 0 {vdd:g} 0.005", f"wrdata {name}.txt i({current})"]
+    for name, devices, fixed, swept, current, bias in PROBES:
+        for index, (model, w, l, pins) in enumerate(devices):
+            if model not in KIT_MODELS:
+                raise SizingError(f"device {model!r} is unknown; the sizing knows {', '.join(KIT_MODELS)}")
+            lines.append(f"x{name}_{index} {pins} {KIT_MODELS[model]} w={sizes[w]:g} l={sizes[l]:g}")
+        lines += [source.format(**values) for source in fixed]
+        lines.append(f"{swept} 0")
+        high = vdd if bias != "casc_p" else vdd - CASCODE_DROP
+        control += [f"dc {swept.split()[0]} 0 {high:g} 0.005", f"wrdata {name}.txt i({current})"]
 
     # read the gate capacitances at one bias in saturation
     for name, model, (w, l), pins, sources in CAPACITANCE_PROBES:
         lines.append(f"x{name} {pins} {KIT_MODELS[model]} w={sizes[w]:g} l={sizes[l]:g}")
-        lines += [source.format(drain2=vdd - 2.0, gate13=vdd - 1.3) for source in sources]
+        lines += [source.format(**values) for source in sources]
     control.append("op")
     for vector in CAPACITANCES:
         quantity, name = vector.split("_")
@@ -295,9 +333,12 @@ class Kit:
     def __post_init__(self):
         self.vt1, self.k1 = self.curves["n1"].threshold()
         self.vt15, _ = self.curves["n15"].threshold()
-        self.vtp3, self.k3 = self.curves["p3"].threshold()
-        self.vtn_mirror, _ = self.curves["nm_35v"].threshold()
-        self.vtp16, _ = self.curves["p16"].threshold()
+        self.vtp5, self.k5 = self.curves["p5"].threshold()
+        self.vtp_mirror, _ = self.curves["p_mirror"].threshold()
+        self.vtp_casc, _ = self.curves["p_casc"].threshold()
+        self.vtp_copy, _ = self.curves["p_copy"].threshold()
+        self.vtn_mirror, _ = self.curves["n_diode"].threshold()
+        self.vtn_casc, _ = self.curves["n_casc"].threshold()
 
     def vgs15(self, amps, w15):
         """VGS of M15 at this current, from the probe's curve scaled to width w15"""
@@ -305,42 +346,51 @@ class Kit:
         scaled = amps * self.w15_probe / w15
         return float(curve.volts[0]) if scaled <= curve.amps[0] else curve.volts_at(scaled)
 
-    def shift(self, vc, w15):
-        """The shifted control vcs and M16's current, where M15 and M16 carry one current"""
-        low, high = 0.0, vc
+    def follower_source(self, gate, vgs):
+        """The source of a follower on the shifted control vcs, which M16 sinks, as the bisection finds it"""
+        low, high = 0.0, gate
         for _ in range(60):
             vcs = (low + high) / 2
-            if vcs + self.vgs15(self.curves["p16"].amps_at(vcs), w15) > vc:
+            if vcs + vgs(self.curves["p16"].amps_at(vcs)) > gate:
                 high = vcs
             else:
                 low = vcs
         return vcs, self.curves["p16"].amps_at(vcs)
+
+    def shift(self, vc, w15):
+        """The shifted control vcs and M16's current, where M15 and M16 carry one current"""
+        return self.follower_source(vc, lambda amps: self.vgs15(amps, w15))
 
     def vov15(self, vc, w15):
         """M15's overdrive against the threshold of M1 and M2, which it cancels"""
         vcs, _ = self.shift(vc, w15)
         return vc - vcs - self.vt1
 
-    def lam(self, kind, volts):
-        """Channel-length modulation per volt between VDS of 1.5 V and 3.5 V"""
-        low, high = self.curves[f"{kind}_15v"].amps_at(volts), self.curves[f"{kind}_35v"].amps_at(volts)
-        if not low > 0 or not math.isfinite(high):
-            raise SizingError(f"the {kind} mirror probe carries no current at {volts:.3g} V, so it gives no lambda")
-        return (high / low - 1) / 2.0
+    def reference(self):
+        """The cascode bias current, where M25 and M26 share VDD, and the bias vbp"""
+        vdd = self.corner.vdd
+        p25, n26 = self.curves["p25"], self.curves["n26"]
+        low = max(p25.amps[1], n26.amps[1], 1e-12)
+        high = min(p25.amps[-2], n26.amps[-2])
+        if not low < high:
+            raise SizingError("the probes of M25 and M26 share no current")
+        for _ in range(80):
+            amps = math.sqrt(low * high)
+            if p25.volts_at(amps) + n26.volts_at(amps) > vdd:
+                high = amps
+            else:
+                low = amps
+        amps = math.sqrt(low * high)
+        return amps, vdd - p25.volts_at(amps)
 
-    def lam_from_diode(self, kind, volts):
-        """Channel-length modulation per volt from the diode at VDS = VGS to the 3.5 V probe
-
-        At 10 uA the NMOS mirror diode sits near 3.1 V, where the 1.5 V probe is in triode and lam() reads
-        up to ten times too high, so the budgets take two points in saturation.
-        """
-        if not volts < 3.5 - 0.25:
-            raise SizingError(f"the {kind} mirror diode sits at {volts:.3g} V, too near the 3.5 V probe for a lambda")
-        diode = self.curves[f"{kind[0]}_diode"].amps_at(volts)
-        high = self.curves[f"{kind}_35v"].amps_at(volts)
-        if not diode > 0 or not high > 0 or not math.isfinite(high):
-            raise SizingError(f"the {kind} mirror probes carry no current at {volts:.3g} V, so they give no lambda")
-        return (high / diode - 1) / (3.5 - volts)
+    def clamp(self):
+        """The clamp: M34's node vcl, the shifted control that M33 holds, and the overdrive a there"""
+        amps, _ = self.reference()
+        vcl = self.corner.vdd - self.curves["n34"].volts_at(amps)
+        n33 = self.curves["n33"]
+        vcs, i16 = self.follower_source(vcl, lambda current: float(n33.volts[0]) if current <= n33.amps[0]
+                                         else n33.volts_at(current))
+        return {"vcl": vcl, "vcs": vcs, "a": self.corner.vdd - vcs - self.vt1, "i16": i16, "iref": amps}
 
 
 def control_for(kit, r, w15):
@@ -358,14 +408,6 @@ def r_hand(kit, vc, w15):
     return 1 / (2 * kit.k1 * a) if a > 0 else math.inf
 
 
-def square_law(k, vov, vds):
-    if vov <= 0:
-        return 0.0
-    if vds >= vov:
-        return k / 2 * vov ** 2
-    return k * (vov * vds - vds ** 2 / 2)
-
-
 def bisect(function, low, high, steps=80):
     """Root of a function that is positive at low and negative at high"""
     for _ in range(steps):
@@ -377,44 +419,38 @@ def bisect(function, low, high, steps=80):
     return (low + high) / 2
 
 
-def supply_at_zero(kit):
-    """Supply current at VC = 0, where M1 and M2 are driven hardest, in the worst of the port drives
+def drain_node(kit, amps):
+    """The input node of a PMOS mirror at this current: VDD less the diode's source-gate voltage"""
+    try:
+        return kit.corner.vdd - kit.curves["p_mirror"].volts_at(amps)
+    except SizingError:
+        return -math.inf
 
-    The drives are both ports at VDD/2, and one port held at VDD/2 with the other 0.5 V below it,
-    which lowers the sources of the port devices under gates that follow the other port.
+
+def flat_overdrive(kit):
+    """The overdrive where M1 and M2 leave saturation at mid common mode, from the square law
+
+    Beyond it R stops falling, so the clamp must hold a at or below it for R never to rise as VC falls.
     """
     vdd = kit.corner.vdd
-    k3 = kit.k3
-    # M15 is off, so M16 pulls the shifted control down to its own threshold
-    vcs = kit.vtp16
-    vsg3 = vdd - vcs
+    return bisect(lambda a: drain_node(kit, kit.k1 / 2 * a ** 2) - vdd / 2 - a, 0.05, vdd / 2)
 
-    def follower(port):
-        """Gate voltage that M3 and M4 set one source-gate voltage above a port, and their current"""
-        def bias(gate):
-            return square_law(k3, vsg3 - kit.vtp3, vdd - gate) - square_law(k3, gate - port - kit.vtp3, vdd)
-        gate = bisect(bias, port + kit.vtp3, vdd)
-        return gate, square_law(k3, gate - port - kit.vtp3, vdd)
 
-    def port_current(gate, source):
-        """Current of a port device whose drain sits one mirror diode below VDD"""
-        vov = gate - source - kit.vt1
-        if vov <= 0:
-            return 0.0
+def replica_current(kit, vcs):
+    """The replica M5's current, which the copies give each follower, at this shifted control"""
+    return kit.curves["p5"].amps_at(kit.corner.vdd - vcs)
 
-        def excess(amps):
-            return square_law(kit.k1, vov, vdd - kit.curves["p_diode"].volts_at(amps) - source) - amps
-        top = kit.k1 / 2 * vov ** 2
-        return bisect(excess, kit.curves["p_diode"].amps[1], min(top, kit.curves["p_diode"].amps[-2]))
 
-    worst = 0.0
-    for vx, vy in ((vdd / 2, vdd / 2), (vdd / 2, vdd / 2 - DESIGN["u_max"])):
-        # M1 sits at X under the gate that follows Y, and M2 the other way round
-        g1, i5 = follower(vy)
-        g2, i3 = follower(vx)
-        i1, i2 = port_current(g1, vx), port_current(g2, vy)
-        worst = max(worst, 2 * (i1 + i2) + i3 + i5 + kit.curves["p16"].amps_at(vcs))
-    return worst
+def supply_at_clamp(kit, clamp):
+    """Supply current at the clamp, where the port devices are driven hardest, at VX - VY = u_max
+
+    The port pair and the PMOS copies of its currents draw 2 K (a^2 + u^2) in every drive. The
+    replica, its NMOS copy and the two followers each carry the replica's current, and the cascode
+    bias, the clamp's diode and M16 add their own.
+    """
+    a, u = clamp["a"], DESIGN["u_max"]
+    ports = 2 * kit.k1 * (a ** 2 + u ** 2)
+    return ports + 4 * replica_current(kit, clamp["vcs"]) + 2 * clamp["iref"] + clamp["i16"]
 
 
 @functools.lru_cache(maxsize=None)
@@ -441,17 +477,17 @@ def first_drop(frequency, response):
 def speed(kit, vc, a, w15):
     """Hand estimate of where abs(Y) falls 3 dB with X driven and Y held, from three poles
 
-    The gate of M2 follows X through M4's gm into M2's gate capacitance. The copy of each port
-    device's current passes a PMOS and an NMOS mirror, each a diode's gm into the gates of its
-    pair. Of the low-frequency value, I_X is (1 + Pf Pp Pn) / 2 and I_Y is (Pf + Pp Pn) / 2.
+    The gate of M2 follows X through M4's gm into M2's gate capacitance and the copy M3's drain. The
+    copy of each port device's current passes a PMOS and an NMOS mirror, each a diode's gm into the
+    gates of its pair. Of the low-frequency value, I_X is (1 + Pf Pp Pn) / 2 and I_Y is (Pf + Pp Pn) / 2.
     """
-    vdd, caps = kit.corner.vdd, kit.capacitances
+    caps = kit.capacitances
     vcs, _ = kit.shift(vc, w15)
-    bias = kit.curves["p3"].amps_at(vdd - vcs)
+    bias = replica_current(kit, vcs)
     port = kit.k1 / 2 * a ** 2
     poles = {
-        "follower": bias * kit.curves["p3"].gm_over_id(bias) / (2 * math.pi * (caps["cgg_c1"] + caps["cgd_c3"])),
-        "pmos": port * kit.curves["p_diode"].gm_over_id(port) / (2 * math.pi * 2 * caps["cgg_cp"]),
+        "follower": bias * kit.curves["p5"].gm_over_id(bias) / (2 * math.pi * (caps["cgg_c1"] + caps["cgd_cc"])),
+        "pmos": port * kit.curves["p_mirror"].gm_over_id(port) / (2 * math.pi * 2 * caps["cgg_cp"]),
         "nmos": port * kit.curves["n_diode"].gm_over_id(port) / (2 * math.pi * 2 * caps["cgg_cn"]),
     }
     frequency = np.logspace(2, 9, 1401)
@@ -474,14 +510,11 @@ def port_voltages(vdd, u, drive):
 def drain_margins(kit, a, u):
     """Square-law drain margin VDS - (a + u) of the conducting port device in each drive, at the worse sign of u
 
-    M2 conducts at +u with its drain one diode M11 below VDD, and M1 at -u under M7. Each drive maps to
-    the device, the sign of u and the margin in V.
+    M2 conducts at +u with its drain at the input node of M11's mirror, and M1 at -u under M7's. Each
+    drive maps to the device, the sign of u and the margin in V.
     """
     vdd = kit.corner.vdd
-    try:
-        drain = vdd - kit.curves["p_diode"].volts_at(kit.k1 / 2 * (a + u) ** 2)
-    except SizingError:
-        drain = -math.inf
+    drain = drain_node(kit, kit.k1 / 2 * (a + u) ** 2)
     margins = {}
     for drive in DRIVES:
         _, vy = port_voltages(vdd, u, drive)
@@ -489,6 +522,36 @@ def drain_margins(kit, a, u):
         m2, m1 = drain - vy - (a + u), drain - vx - (a + u)
         margins[drive] = ("M2", 1, m2) if m2 <= m1 else ("M1", -1, m1)
     return margins
+
+
+def chain_margins(kit, a, u, vcs, vbp):
+    """Square-law margins VDS - VDSAT at VX - VY = +-u of the devices that carry the conducting current
+
+    The conducting port device's current passes its PMOS mirror diode and cascode, and the sink stack
+    at the other port. The copies M27 and M3 carry the follower bias, and the one at the higher port's
+    gate has the least room. Each entry is the least over the drives, with the drive it sits in.
+    """
+    vdd = kit.corner.vdd
+    amps = kit.k1 / 2 * (a + u) ** 2
+    mirror, cascode = kit.curves["p_mirror"], kit.curves["p_casc"]
+    vsg_mirror, vsg_cascode = mirror.volts_at(amps), cascode.volts_at(amps)
+    vsd_mirror = vdd - vbp - vsg_cascode
+    bias = replica_current(kit, vcs)
+    copy_vdsat = kit.curves["p_copy"].volts_at(bias) - kit.vtp_copy
+    sink_vgs = kit.curves["n_diode"].volts_at(amps)
+    sink_vdsat = kit.curves["n_casc"].volts_at(amps) - kit.vtn_casc
+    found = {"PMOS mirror": (vsd_mirror - (vsg_mirror - kit.vtp_mirror), "every drive"),
+             "PMOS cascode": (vsg_mirror - vsd_mirror - (vsg_cascode - kit.vtp_casc), "every drive")}
+    sinks, copies = {}, {}
+    for drive in DRIVES:
+        # the sink at the port the conducting current leaves by, and the gate that follows the higher port
+        vx, vy = port_voltages(vdd, u, drive)
+        sinks[drive] = vx - sink_vgs - sink_vdsat
+        copies[drive] = vcs - max(vx, vy) - copy_vdsat
+    for label, values in (("NMOS sink", sinks), ("copy", copies)):
+        drive = min(values, key=values.get)
+        found[label] = (values[drive], drive)
+    return found
 
 
 def least(margins):
@@ -506,8 +569,6 @@ def drain_fails(name, u, margins):
     """One failure for each drive that leaves the conducting device in triode"""
     return [f"drain headroom at {name}: {device} at {sign * u:+g} V {DRIVE_WORDS[drive]} leaves {margin:.3f} V"
             for drive, (device, sign, margin) in margins.items() if margin < 0]
-
-
 @functools.lru_cache(maxsize=None)
 def model_text(path):
     try:
@@ -561,50 +622,43 @@ def vt_sigma(mismatch, kind, w, l):
     return mismatch[kind] / math.sqrt(w * l)
 
 
-def chain_error(kit, amps, port):
-    """First-order gain error of one mirror chain from channel-length modulation
-
-    A chain is a PMOS diode and its copy, then an NMOS diode and the sink at a port: M11 to M14 into X,
-    and M7 to M10 into Y. The copy sits at VDD less the NMOS diode, and the sink at the port.
-    """
-    vdd = kit.corner.vdd
-    vsg = kit.curves["p_diode"].volts_at(amps)
-    vgs = kit.curves["n_diode"].volts_at(amps)
-    error = kit.lam_from_diode("pm", vsg) * (vdd - vgs - vsg) + kit.lam_from_diode("nm", vgs) * (port - vgs)
-    if not math.isfinite(error):
-        raise SizingError(f"the mirror probes give no gain error at {amps * 1e6:.3g} uA")
-    return error
-
-
 def chain_variance(kit, amps, sizes, mismatch):
-    """Variance of a chain's gain from its four devices' thresholds, each giving (gm/Id) dVT"""
+    """Variance of a chain's gain from its four mirror devices' thresholds, each giving (gm/Id) dVT
+
+    The cascodes carry the current without setting it, so their thresholds do not enter.
+    """
     sigma_p = vt_sigma(mismatch, "pfet_g5v0d10v5", sizes["wp"], sizes["lp"])
     sigma_n = vt_sigma(mismatch, "nfet_g5v0d10v5", sizes["wn"], sizes["ln"])
-    return (2 * (kit.curves["p_diode"].gm_over_id(amps) * sigma_p) ** 2
+    return (2 * (kit.curves["p_mirror"].gm_over_id(amps) * sigma_p) ** 2
             + 2 * (kit.curves["n_diode"].gm_over_id(amps) * sigma_n) ** 2)
 
 
 def offset_budget(kit, sizes, mismatch):
-    """Systematic offset at r_mid and its sigma, in V
+    """Offset at r_mid: the systematic part and its sigma, in V
 
-    At VX = VY, X sits at VDD/2 in every drive and the chain M11 to M14 passes e2 K a^2 / 2 into X, so
-    I_X = 2 K a u + e2 K a^2 / 2 is zero at u = -e2 a / 4. A threshold shift of M1, M2 or of a bias pair
-    device moves one gate alone while u moves both, so it shifts the zero by half of itself.
+    The cascodes hold each mirror's two drains at one voltage, so no current flows at VX = VY and the
+    systematic part is taken as zero. A threshold shift of M1, M2, M4 or M6 moves one gate alone while
+    u moves both, so it shifts the zero by half of itself. So does a current error of the copy M27 or
+    M3, once its follower turns it into a voltage: (gm/Id of the copy) dVT over gm/Id of the follower.
+    The replica M5 feeds both copies alike, so its own threshold moves no zero.
     """
-    _, a = control_for(kit, DESIGN["r_mid"], sizes["w15"])
-    amps = kit.k1 / 2 * a ** 2
-    systematic = -chain_error(kit, amps, kit.corner.vdd / 2) * a / 4
+    vc, _ = control_for(kit, DESIGN["r_mid"], sizes["w15"])
+    vcs, _ = kit.shift(vc, sizes["w15"])
+    bias = replica_current(kit, vcs)
     sigma_port = vt_sigma(mismatch, "nfet_g5v0d10v5", sizes["w1"], sizes["l1"])
-    sigma_bias = vt_sigma(mismatch, "pfet_g5v0d10v5", sizes["w3"], sizes["l3"])
-    variance = (2 * sigma_port ** 2 + 4 * sigma_bias ** 2) / 4 + (a / 4) ** 2 * chain_variance(kit, amps, sizes, mismatch)
-    return systematic, math.sqrt(variance)
+    sigma_follower = vt_sigma(mismatch, "pfet_g5v0d10v5", sizes["wf"], sizes["lf"])
+    ratio = kit.curves["p_copy"].gm_over_id(bias) / kit.curves["p5"].gm_over_id(bias)
+    sigma_copy = vt_sigma(mismatch, "pfet_g5v0d10v5", sizes["wpc"], sizes["lpc"]) * ratio
+    variance = (2 * sigma_port ** 2 + 2 * sigma_follower ** 2 + 2 * sigma_copy ** 2) / 4
+    return 0.0, math.sqrt(variance)
 
 
 def port_budget(kit, sizes, mismatch, u):
     """(I_X - I_Y) / I_X at VX - VY = u and r_mid: the systematic part in each drive, and its sigma
 
-    With I_X = I2 (1 + e2) - I1 and I_Y = I2 - I1 (1 + e1) the mismatch is (e2 I2 + e1 I1) / I_X, which is
-    about e2 at +0.5 V, where M1 is nearly off, and -e1 at -0.5 V. Mismatch of M1 to M6 moves both ports alike.
+    With I_X = I2 (1 + e2) - I1 and I_Y = I2 - I1 (1 + e1) the mismatch is (e2 I2 + e1 I1) / I_X. The
+    cascodes leave no systematic e, so only the thresholds of the mirror devices give one. Mismatch of
+    M1 to M6 moves both ports alike.
     """
     _, a = control_for(kit, DESIGN["r_mid"], sizes["w15"])
     i1, i2 = kit.k1 / 2 * max(a - u, 0) ** 2, kit.k1 / 2 * max(a + u, 0) ** 2
@@ -613,15 +667,9 @@ def port_budget(kit, sizes, mismatch, u):
         raise SizingError("the port currents are equal, so the port mismatch has no reference")
 
     # leave out a chain that carries under 0.01% of I_X
-    chains = [(amps, side) for amps, side in ((i2, 0), (i1, 1)) if amps > 1e-4 * abs(i_x)]
-    systematic = {}
-    for drive in DRIVES:
-        ports = port_voltages(kit.corner.vdd, u, drive)
-        errors = {side: chain_error(kit, amps, ports[side]) for amps, side in chains}
-        e2, e1 = errors.get(0, 0.0), errors.get(1, 0.0)
-        systematic[drive] = (e2 * i2 + e1 * i1) / (i2 * (1 + e2) - i1)
-    variance = sum((amps / i_x) ** 2 * chain_variance(kit, amps, sizes, mismatch) for amps, _ in chains)
-    return systematic, math.sqrt(variance)
+    chains = [amps for amps in (i2, i1) if amps > 1e-4 * abs(i_x)]
+    variance = sum((amps / i_x) ** 2 * chain_variance(kit, amps, sizes, mismatch) for amps in chains)
+    return {drive: 0.0 for drive in DRIVES}, math.sqrt(variance)
 
 
 def spread_fails(row, systematic, sigma, bounds, unit, scale):
@@ -637,17 +685,31 @@ def spread_fails(row, systematic, sigma, bounds, unit, scale):
 
 
 def area_estimate(sizes):
-    """Layout area from the library's own primitives at these sizes, times a wiring factor"""
+    """Layout area from the library's own primitives at these sizes, times a wiring factor
+
+    Each matched group is one primitive in its ring. M15 and M33 share a source, and M34 has its own
+    well, so each is drawn as an isolated pair of quarters. The followers M4 and M6 each need a well
+    of their own, which a shared-well pair underestimates.
+    """
     half = lambda w: max(round(w / 2 / 0.005) * 0.005, 0.42)
+    nfet, pfet = KIT_MODELS["nfet_g5v0d10v5"], KIT_MODELS["pfet_g5v0d10v5"]
     blocks = [
-        CommonCentroidPair("m1_m2", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["w1"]), sizes["l1"], "A|BB|A"),
-        CommonCentroidPair("m3_m5", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["w3"]), sizes["l3"], "ABBA"),
-        CommonCentroidPair("m4_m6", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["w3"]), sizes["l3"], "ABBA"),
-        InterdigitatedMirror("m7_m8", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["wp"]), sizes["lp"], "1:1", fingers=2),
-        InterdigitatedMirror("m11_m12", KIT_MODELS["pfet_g5v0d10v5"], half(sizes["wp"]), sizes["lp"], "1:1", fingers=2),
-        InterdigitatedMirror("m9_m10", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["wn"]), sizes["ln"], "1:1", fingers=2),
-        InterdigitatedMirror("m13_m14", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["wn"]), sizes["ln"], "1:1", fingers=2),
-        CommonCentroidPair("m15", KIT_MODELS["nfet_g5v0d10v5"], half(sizes["w15"] / 2), sizes["l1"], "A|BB|A"),
+        CommonCentroidPair("m1_m2", nfet, half(sizes["w1"]), sizes["l1"], "A|BB|A"),
+        CommonCentroidPair("m4_m6", pfet, half(sizes["wf"]), sizes["lf"], "ABBA"),
+        InterdigitatedMirror("m28_m27_m3", pfet, half(sizes["wpc"]), sizes["lpc"], "1:1:1", fingers=2),
+        InterdigitatedMirror("m29_m30", nfet, sizes["wnd"], sizes["lnd"], "1:1"),
+        CommonCentroidPair("m31_m32", nfet, half(sizes["wndc"]), sizes["lndc"], "ABBA"),
+        InterdigitatedMirror("m7_m8", pfet, half(sizes["wp"]), sizes["lp"], "1:1", fingers=2),
+        InterdigitatedMirror("m11_m12", pfet, half(sizes["wp"]), sizes["lp"], "1:1", fingers=2),
+        CommonCentroidPair("m17_m18", pfet, half(sizes["wpk"]), sizes["lpk"], "ABBA"),
+        CommonCentroidPair("m21_m22", pfet, half(sizes["wpk"]), sizes["lpk"], "ABBA"),
+        InterdigitatedMirror("m9_m10", nfet, half(sizes["wn"]), sizes["ln"], "1:1", fingers=2),
+        InterdigitatedMirror("m13_m14", nfet, half(sizes["wn"]), sizes["ln"], "1:1", fingers=2),
+        CommonCentroidPair("m19_m20", nfet, half(sizes["wnk"]), sizes["lnk"], "ABBA"),
+        CommonCentroidPair("m23_m24", nfet, half(sizes["wnk"]), sizes["lnk"], "ABBA"),
+        CommonCentroidPair("m15", nfet, half(sizes["w15"] / 2), sizes["l1"], "A|BB|A"),
+        CommonCentroidPair("m33", nfet, half(sizes["w33"] / 2), sizes["l1"], "A|BB|A"),
+        CommonCentroidPair("m34", nfet, half(sizes["w34"] / 2), sizes["l34"], "A|BB|A"),
     ]
     total = 0.0
     for block in blocks:
@@ -656,8 +718,10 @@ def area_estimate(sizes):
         except LayoutError as error:
             raise SizingError(f"area estimate of {block.name}: {error}") from None
         total += (x1 - x0) * (y1 - y0) * 1e-6
-    # M16 is one narrow finger: its gate with a well margin of 2 um each side
-    total += (sizes["w16"] + 4) * (sizes["l16"] + 4)
+    # single fingers: the replica M5 and the series devices of M16, M25, M26 and M35, each with a
+    # well margin of 2 um each side
+    singles = [("wf", "lf")] + [("w16", "l16"), ("w26", "l26"), ("w35", "l35")] * STACK + [("w25", "l25")]
+    total += sum((sizes[w] + 4) * (sizes[l] + 4) for w, l in singles)
     return total * DESIGN["routing"]
 
 
@@ -674,8 +738,8 @@ def design(limits_path=LIMITS, log=print):
     chosen = list(known.values())
     if DESIGN["reference"] not in known:
         raise SizingError(f"the reference corner {DESIGN['reference']} is not in the specification")
-    sizes = {key: DESIGN[key] for key in ("l1", "w3", "l3", "wp", "lp", "ln", "w16", "l16")}
-    sizes.update(w1=4.0, wn=1.0, w15=20.0)
+    sizes = {key: DESIGN[key] for key in SIZE_KEYS if key in DESIGN}
+    sizes.update(w1=4.0, w15=20.0)
 
     # size M1 and M2 for K = 1/(2 R a) at the reference corner
     log(f"sizing: characterising {DESIGN['reference']} for K")
@@ -693,18 +757,6 @@ def design(limits_path=LIMITS, log=print):
             break
     sizes["w15"] = w15
 
-    # balance the mirrors' drain voltages at R_mid and +u_max at the reference corner
-    kit = kits[DESIGN["reference"]]
-    vdd, vx = kit.corner.vdd, kit.corner.vdd / 2
-    amps = kit.k1 / 2 * (DESIGN["a_mid"] + DESIGN["u_max"]) ** 2
-    vsg = kit.curves["p_diode"].volts_at(amps)
-    lam_p = kit.lam("pm", vsg)
-    vgs = vx
-    for _ in range(20):
-        lam_n = kit.lam("nm", vgs)
-        vgs = (lam_p * (vdd - vsg) + lam_n * vx) / (lam_p + lam_n)
-    sizes["wn"] = max(snap(sizes["wn"] * amps / kit.curves["n_diode"].amps_at(vgs)), 0.42)
-
     log(f"sizing: characterising again at the chosen sizes")
     kits = characterise_all(chosen, sizes)
     return sizes, kits
@@ -715,48 +767,50 @@ def study(kit, sizes, bounds, mismatch=None):
     vdd, u = kit.corner.vdd, DESIGN["u_max"]
     if mismatch is None:
         mismatch = threshold_mismatch(kit.corner.process)
+    iref, vbp = kit.reference()
+    clamp = kit.clamp()
+    a_flat = flat_overdrive(kit)
     figures = {"k_ua": kit.k1 * 1e6, "vt1": kit.vt1, "vt15_gap_mv": (kit.vt15 - kit.vt1) * 1e3,
-               "vtp": kit.vtp3, "mismatch": mismatch, "settings": {}}
+               "vtp": kit.vtp5, "mismatch": mismatch, "settings": {}, "iref_ua": iref * 1e6, "vbp_drop": vdd - vbp,
+               "clamp": clamp, "a_flat": a_flat, "r_clamp_kohm": 1 / (2 * kit.k1 * clamp["a"]) / 1e3}
     fails = []
     for r in SETTINGS:
         vc, a = control_for(kit, r, sizes["w15"])
         vov15 = kit.vov15(vc, sizes["w15"])
-        # M3 saturates while VDD - v2 exceeds its overdrive; X highest with Y held
-        vx_high = vdd / 2 + u
-        m3 = (vdd - (vx_high + a + kit.vt1)) - (a + kit.vt1 - kit.vtp3)
+        vcs, i16 = kit.shift(vc, sizes["w15"])
         drains = drain_margins(kit, a, u)
-        amps = kit.k1 / 2 * (a + u) ** 2
-        sink = vdd / 2 - (kit.curves["n_diode"].volts_at(amps) - kit.vtn_mirror) if amps < kit.curves["n_diode"].amps[-1] else -math.inf
-        _, i16 = kit.shift(vc, sizes["w15"])
         fast = speed(kit, vc, a, sizes["w15"])
         figures["settings"][r] = {"vc": vc, "a": a, "vov15": vov15, "r_hand": r_hand(kit, vc, sizes["w15"]),
-                                  "m3_margin": m3, "drains": drains, "drain_margin": least(drains)[1][-1],
-                                  "sink_margin": sink, "bias_ua": fast["bias"] * 1e6,
-                                  "i16_ua": i16 * 1e6, "poles": fast["poles"], "f3db": fast["f3db"],
-                                  "speed_ratio": fast["f3db"] / filter_cutoff(r)}
+                                  "drains": drains, "drain_margin": least(drains)[1][-1],
+                                  "bias_ua": fast["bias"] * 1e6, "i16_ua": i16 * 1e6, "poles": fast["poles"],
+                                  "f3db": fast["f3db"], "speed_ratio": fast["f3db"] / filter_cutoff(r)}
         name = f"{r / 1e3:g} kOhm"
         if figures["settings"][r]["speed_ratio"] < bounds["speed"]:
             fails.append(f"bias_speed at {name}: f3dB estimate {fast['f3db'] / 1e3:.0f} kHz is"
                          f" {figures['settings'][r]['speed_ratio']:.2f} times the filter's cutoff, below {bounds['speed']:g}")
         if vc > vdd:
             fails.append(f"span_high: {name} needs VC = {vc:.2f} V, above VDD")
-        if vc < 0:
-            fails.append(f"span_low: {name} needs VC = {vc:.2f} V, below VSS")
-        if m3 < 0:
-            fails.append(f"M3 headroom at {name}: a = {a:.2f} V puts M3 {-m3:.2f} V into triode with X at VDD/2 + {u:g} V")
-        fails += drain_fails(name, u, drains)
-        if sink < 0:
-            fails.append(f"sink headroom of M14 at {name}: {sink:.2f} V")
+        if a > clamp["a"]:
+            fails.append(f"span_low: {name} needs a = {a:.2f} V, above the clamp's {clamp['a']:.2f} V")
+        if r == DESIGN["r_mid"]:
+            fails += drain_fails(name, u, drains)
+            chains = chain_margins(kit, a, u, vcs, vbp)
+            figures["chains"] = chains
+            fails += [f"drain headroom at {name}: {label} at +-{u:g} V ({drive}) leaves {margin:.3f} V"
+                      for label, (margin, drive) in chains.items() if margin < 0]
     a_mid = figures["settings"][DESIGN["r_mid"]]["a"]
     if a_mid < u:
         fails.append(f"linearity: a = {a_mid:.2f} V at {DESIGN['r_mid'] / 1e3:g} kOhm, below {u:g} V, so M1 or M2 cuts off inside +-{u:g} V")
+    if clamp["a"] > a_flat:
+        fails.append(f"monotonic: the clamp lets a reach {clamp['a']:.2f} V, beyond the {a_flat:.2f} V where M1 and M2"
+                     f" leave saturation, so R rises again below the tuning range")
     r_top = r_hand(kit, vdd, sizes["w15"])
     figures["r_top_kohm"] = r_top / 1e3
     if r_top < bounds["r_high"]:
         fails.append(f"span_high: R at VC = VDD is {r_top / 1e3:.0f} kOhm")
-    figures["idd_ua"] = supply_at_zero(kit) * 1e6
+    figures["idd_ua"] = supply_at_clamp(kit, clamp) * 1e6
     if figures["idd_ua"] > bounds["idd"] * 1e6:
-        fails.append(f"supply_current: {figures['idd_ua']:.0f} uA at VC = 0")
+        fails.append(f"supply_current: {figures['idd_ua']:.0f} uA at the clamp")
 
     # budget offset and port mismatch at r_mid against mean +- 3 sigma
     figures["offset"] = offset_budget(kit, sizes, mismatch)
@@ -780,8 +834,11 @@ def report(sizes, kits, chosen, bounds, out=print):
     """Print the sizes, each corner's figures and every broken inequality"""
     out("sizes (W/L in um): " + ", ".join(
         f"{label} {sizes[w]:g}/{sizes[l]:g}" for label, w, l in
-        [("M1 M2", "w1", "l1"), ("M3-M6", "w3", "l3"), ("M7 M8 M11 M12", "wp", "lp"),
-         ("M9 M10 M13 M14", "wn", "ln"), ("M15", "w15", "l1"), ("M16", "w16", "l16")]))
+        [("M1 M2", "w1", "l1"), ("M4 M5 M6", "wf", "lf"), ("M29 M30", "wnd", "lnd"), ("M31 M32", "wndc", "lndc"),
+         ("M3 M27 M28", "wpc", "lpc"), ("M7 M8 M11 M12", "wp", "lp"), ("M17 M18 M21 M22", "wpk", "lpk"),
+         ("M9 M10 M13 M14", "wn", "ln"), ("M19 M20 M23 M24", "wnk", "lnk"), ("M15 M33", "w15", "l1"),
+         ("M16 (each)", "w16", "l16"), ("M25", "w25", "l25"), ("M26 (each)", "w26", "l26"), ("M34", "w34", "l34"),
+         ("M35 (each)", "w35", "l35")]) + f"; M33 is {sizes['w33']:g} um wide")
     area = area_estimate(sizes)
     out(f"area estimate: {area:.0f} um2 (limit {bounds['area']:g})")
     broken = [] if area <= bounds["area"] else [f"area: estimate {area:.0f} um2"]
@@ -790,15 +847,17 @@ def report(sizes, kits, chosen, bounds, out=print):
         kit = kits[name]
         figures, fails = study(kit, sizes, bounds)
         c = kit.corner
+        clamp = figures["clamp"]
         out(f"corner {name} ({c.process}, {c.vdd:g} V, {c.temp:g} C): K {figures['k_ua']:.2f} uA/V2, VTn {figures['vt1']:.3f} V, "
-            f"VT15 - VTn {figures['vt15_gap_mv']:+.0f} mV, VTp {figures['vtp']:.3f} V, R at VC = VDD {figures['r_top_kohm']:.0f} kOhm, "
-            f"supply at VC = 0 {figures['idd_ua']:.0f} uA")
-        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  M3 margin (V)  drain margin balanced, Y held, X held (V)  "
-            "sink margin (V)  bias pair (uA)  M15 (uA)")
+            f"VT15 - VTn {figures['vt15_gap_mv']:+.0f} mV, VTp {figures['vtp']:.3f} V, R at VC = VDD {figures['r_top_kohm']:.0f} kOhm")
+        out(f"  cascode bias {figures['iref_ua']:.2f} uA, vbp {figures['vbp_drop']:.2f} V below VDD; clamp a {clamp['a']:.3f} V "
+            f"(R {figures['r_clamp_kohm']:.1f} kOhm), M1 and M2 leave saturation at a = {figures['a_flat']:.3f} V; "
+            f"supply at the clamp {figures['idd_ua']:.0f} uA")
+        out("  R (kOhm)   a (V)  VC (V)  Vov15 (V)  R_hand (kOhm)  drain margin balanced, Y held, X held (V)  follower bias (uA)  M15 (uA)")
         for r, s in figures["settings"].items():
             drains = "".join(f"{s['drains'][drive][-1]:14.2f}" for drive in DRIVES)
             out(f"  {r / 1e3:8.0f} {s['a']:7.3f} {s['vc']:7.3f} {s['vov15']:10.3f} {s['r_hand'] / 1e3:14.1f} "
-                f"{s['m3_margin']:14.2f} {drains} {s['sink_margin']:16.2f} {s['bias_ua']:15.4f} {s['i16_ua']:9.3f}")
+                f"{drains} {s['bias_ua']:19.4f} {s['i16_ua']:9.3f}")
 
         # print the speed estimate beside the filter's cutoff at each setting
         out("  R (kOhm)  follower pole (kHz)  PMOS mirror (kHz)  NMOS mirror (kHz)  f3dB estimate (kHz)  cutoff (kHz)  f3dB / cutoff")
@@ -807,9 +866,10 @@ def report(sizes, kits, chosen, bounds, out=print):
             out(f"  {r / 1e3:8.0f} {poles['follower'] / 1e3:20.1f} {poles['pmos'] / 1e3:18.1f} {poles['nmos'] / 1e3:18.1f} "
                 f"{s['f3db'] / 1e3:20.1f} {filter_cutoff(r) / 1e3:13.1f} {s['speed_ratio']:14.2f}")
 
-        # print the least drain margin and the budgets at r_mid
+        # print the least drain margins and the budgets at r_mid
         drive, (device, sign, margin) = least(figures["settings"][r_mid]["drains"])
-        out(f"  least drain margin at {r_mid / 1e3:g} kOhm (square law): {device} at {sign * u:+g} V {DRIVE_WORDS[drive]}, {margin:+.3f} V")
+        out(f"  least drain margin at {r_mid / 1e3:g} kOhm (square law): {device} at {sign * u:+g} V {DRIVE_WORDS[drive]}, {margin:+.3f} V; "
+            + ", ".join(f"{label} {value:+.3f} V ({where})" for label, (value, where) in figures["chains"].items()))
         mismatch = figures["mismatch"]
         out(f"  threshold mismatch from {c.process}_mm: nfet {mismatch['nfet_g5v0d10v5'] * 1e3:g} mV um, "
             f"pfet {mismatch['pfet_g5v0d10v5'] * 1e3:g} mV um")

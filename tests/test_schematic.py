@@ -16,24 +16,55 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # drain, gate, source, body and model of every device
 DEVICES = {
+    # port pair and followers
     "xm1": ("d1", "g1", "x", "x", NFET),
     "xm2": ("d2", "g2", "y", "y", NFET),
-    "xm3": ("g2", "vcs", "vdd", "vdd", PFET),
-    "xm4": ("vss", "x", "g2", "g2", PFET),
-    "xm5": ("g1", "vcs", "vdd", "vdd", PFET),
     "xm6": ("vss", "y", "g1", "g1", PFET),
-    "xm7": ("d1", "d1", "vdd", "vdd", PFET),
-    "xm8": ("n1", "d1", "vdd", "vdd", PFET),
-    "xm9": ("n1", "n1", "vss", "vss", NFET),
-    "xm10": ("y", "n1", "vss", "vss", NFET),
-    "xm11": ("d2", "d2", "vdd", "vdd", PFET),
-    "xm12": ("n2", "d2", "vdd", "vdd", PFET),
-    "xm13": ("n2", "n2", "vss", "vss", NFET),
-    "xm14": ("x", "n2", "vss", "vss", NFET),
+    "xm4": ("vss", "x", "g2", "g2", PFET),
+    # level shift, its bias and the clamp
     "xm15": ("vdd", "vc", "vcs", "vcs", NFET),
-    "xm16": ("vss", "vss", "vcs", "vdd", PFET),
+    "xm16a": ("s16_1", "vss", "vcs", "vdd", PFET),
+    "xm16b": ("s16_2", "vss", "s16_1", "vdd", PFET),
+    "xm16c": ("vss", "vss", "s16_2", "vdd", PFET),
+    "xm33": ("vdd", "vcl", "vcs", "vcs", NFET),
+    "xm34": ("vdd", "vdd", "vcl", "vcl", NFET),
+    "xm35a": ("vcl", "vbp", "r35_1", "vss", NFET),
+    "xm35b": ("r35_1", "vbp", "r35_2", "vss", NFET),
+    "xm35c": ("r35_2", "vbp", "vss", "vss", NFET),
+    # replica of the follower bias and its PMOS copies
+    "xm5": ("nr", "vcs", "vdd", "vdd", PFET),
+    "xm31": ("nr", "nr", "nb", "vss", NFET),
+    "xm29": ("nb", "nb", "vss", "vss", NFET),
+    "xm32": ("pb", "nr", "nc", "vss", NFET),
+    "xm30": ("nc", "nb", "vss", "vss", NFET),
+    "xm28": ("pb", "pb", "vdd", "vdd", PFET),
+    "xm27": ("g1", "pb", "vdd", "vdd", PFET),
+    "xm3": ("g2", "pb", "vdd", "vdd", PFET),
+    # cascode bias, apart from VC
+    "xm25": ("vbp", "vbp", "vdd", "vdd", PFET),
+    "xm26a": ("vbp", "vbp", "r26_1", "vss", NFET),
+    "xm26b": ("r26_1", "vbp", "r26_2", "vss", NFET),
+    "xm26c": ("r26_2", "vbp", "vss", "vss", NFET),
+    # mirrors of M1's current into Y
+    "xm7": ("p7", "d1", "vdd", "vdd", PFET),
+    "xm17": ("d1", "vbp", "p7", "vdd", PFET),
+    "xm8": ("p8", "d1", "vdd", "vdd", PFET),
+    "xm18": ("n1", "vbp", "p8", "vdd", PFET),
+    "xm19": ("n1", "n1", "q9", "vss", NFET),
+    "xm9": ("q9", "q9", "vss", "vss", NFET),
+    "xm20": ("y", "n1", "q10", "vss", NFET),
+    "xm10": ("q10", "q9", "vss", "vss", NFET),
+    # mirrors of M2's current into X
+    "xm11": ("p11", "d2", "vdd", "vdd", PFET),
+    "xm21": ("d2", "vbp", "p11", "vdd", PFET),
+    "xm12": ("p12", "d2", "vdd", "vdd", PFET),
+    "xm22": ("n2", "vbp", "p12", "vdd", PFET),
+    "xm23": ("n2", "n2", "q13", "vss", NFET),
+    "xm13": ("q13", "q13", "vss", "vss", NFET),
+    "xm24": ("x", "n2", "q14", "vss", NFET),
+    "xm14": ("q14", "q13", "vss", "vss", NFET),
 }
-ISOLATED = ["xm1", "xm2", "xm15"]
+ISOLATED = ["xm1", "xm2", "xm15", "xm33", "xm34"]
 IDEAL = "vircelfghb"
 
 SOURCES = {
@@ -192,7 +223,7 @@ def test_cell_has_no_models_or_top_level():
 
 
 @pytest.mark.parametrize("case, expected", [
-    ("missing_m9", ["count: 15 devices, want 16", "xm9: missing"]),
+    ("missing_m9", ["count: 40 devices, want 41", "xm9: missing"]),
     ("m1_body_at_vss", ["xm1: pins ['d1', 'g1', 'x', 'vss'], want ['d1', 'g1', 'x', 'x']",
                         "xm1: body at vss, not at its source x"]),
 ])
@@ -268,10 +299,18 @@ def test_sizes_are_the_sizings():
     sizes = sizing.load_sizes()
     expected = {
         "xm1": ("w1", "l1"), "xm2": ("w1", "l1"),
-        **{name: ("w3", "l3") for name in ("xm3", "xm4", "xm5", "xm6")},
+        **{name: ("wf", "lf") for name in ("xm4", "xm5", "xm6")},
+        **{name: ("wnd", "lnd") for name in ("xm29", "xm30")},
+        **{name: ("wndc", "lndc") for name in ("xm31", "xm32")},
+        **{name: ("wpc", "lpc") for name in ("xm3", "xm27", "xm28")},
         **{name: ("wp", "lp") for name in ("xm7", "xm8", "xm11", "xm12")},
+        **{name: ("wpk", "lpk") for name in ("xm17", "xm18", "xm21", "xm22")},
         **{name: ("wn", "ln") for name in ("xm9", "xm10", "xm13", "xm14")},
-        "xm15": ("w15", "l1"), "xm16": ("w16", "l16"),
+        **{name: ("wnk", "lnk") for name in ("xm19", "xm20", "xm23", "xm24")},
+        "xm15": ("w15", "l1"), "xm33": ("w33", "l1"), "xm34": ("w34", "l34"), "xm25": ("w25", "l25"),
+        **{f"xm16{part}": ("w16", "l16") for part in "abc"},
+        **{f"xm26{part}": ("w26", "l26") for part in "abc"},
+        **{f"xm35{part}": ("w35", "l35") for part in "abc"},
     }
     devices = read_cell(built(CELL))["devices"]
     for name, (width, length) in expected.items():

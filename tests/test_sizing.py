@@ -19,16 +19,15 @@ SIGNOFF = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "5", 
 KP_N = 86e-6
 VT_N = 0.77
 
-# Schematic benches at 559473b. Nominal: signoff sim signoff/floating_resistor.toml offset (and ports)
-# --schematic --samples 0, runs of 2026-12-25. Sampled: the 30-sample runs of the same day.
-NOMINAL_OFFSET_MV = {"tt": -4.409, "ss": -2.561, "ff": -5.832, "sf": -3.304, "fs": -2.918}
-NOMINAL_PORT_PCT = {"tt": (0.675, -0.680), "ss": (-0.537, 0.534), "ff": (1.423, -1.443),
-                    "sf": (0.329, -0.330), "fs": (-0.362, 0.360)}
-SAMPLED_OFFSET_SIGMA_MV = {"tt": 2.03, "ss": 2.07, "ff": 2.01, "sf": 1.99, "fs": 2.10}
-SAMPLED_OFFSET_MEAN_MV = {"tt": -4.0, "ff": -5.3}
-SAMPLED_PORT_SIGMA_PCT = (0.26, 0.5)
-SAMPLED_PORT_FF_PCT = (2.32, -2.29)
-DRAIN_MARGIN_MV = {"tt": 127, "ss": -224, "ff": 465, "sf": -147, "fs": -82}
+# Schematic benches of the circuit that goes to layout, one sign-off run of its configuration on
+# 2026-12-25 (signoff run with --only spec): nominal figures at each corner, and the mean and sigma of the
+# 30 samples of the offset and ports benches.
+BENCH_R_MIN_KOHM = {"tt": 22.54, "ss": 32.01, "ff": 17.44, "sf": 21.38, "fs": 31.82}
+BENCH_SUPPLY_UA = {"tt": 75.15, "ss": 49.41, "ff": 103.64, "sf": 70.17, "fs": 56.80}
+BENCH_OFFSET_SIGMA_MV = {"tt": 1.818, "ss": 1.959, "ff": 1.736, "sf": 1.597, "fs": 2.046}
+BENCH_PORT_SIGMA_PCT = {"tt": (0.552, 0.529), "ss": (0.509, 0.491), "ff": (0.584, 0.559), "sf": (0.579, 0.555),
+                        "fs": (0.515, 0.495)}
+BENCH_DRAIN_MARGIN_MV = {"tt": 596, "ss": 255, "ff": 909, "sf": 281, "fs": 385}
 
 
 @pytest.fixture(scope="module")
@@ -87,7 +86,8 @@ def test_bad_limits_file_exits_2(case, capsys):
 
 def test_unknown_device_stops(monkeypatch):
     probes = list(sizing.PROBES)
-    probes[0] = (probes[0][0], "nokit_fet", *probes[0][2:])
+    name, devices, *rest = probes[0]
+    probes[0] = (name, [("nokit_fet", *devices[0][1:])], *rest)
     monkeypatch.setattr(sizing, "PROBES", probes)
     with pytest.raises(sizing.SizingError, match=r"device 'nokit_fet' is unknown; the sizing knows nfet_g5v0d10v5") as raised:
         sizing.characterise(TT, sizing.load_sizes(ROOT / sizing.CHOSEN))
@@ -201,21 +201,23 @@ def test_design_gives_committed_sizes(designed):
 def test_report_names_failures(designed):
     sizes, kits = designed
     lines = []
-    broken = sizing.report(sizes, kits, ["tt"], sizing.limits(ROOT / sizing.LIMITS), out=lines.append)
+    broken = sizing.report(sizes, kits, ["tt", "fs"], sizing.limits(ROOT / sizing.LIMITS), out=lines.append)
     text = "\n".join(lines)
     print(text)
-    assert "  fails M3 headroom at 25 kOhm" in text
-    assert any(fail.startswith("tt: M3 headroom at 25 kOhm") for fail in broken)
-    assert "  fails drain headroom at 50 kOhm: M2 at +0.5 V with Y held leaves -0.1" in text
-    assert "  fails drain headroom at 50 kOhm: M1 at -0.5 V with X held leaves -0.1" in text
-    assert re.search(r"  offset at 50 kOhm: systematic -4\.\d\d mV, sigma 2\.\d\d mV", text)
-    assert "  port mismatch at +0.5 V with Y held: systematic +0." in text
+    assert lines[1].startswith("area estimate: ") and "(limit 20000)" in lines[1]
+    assert broken[0].startswith("area: estimate ")
+    assert "  fails bias_speed at 100 kOhm" in text
+    assert "  fails span_low: 25 kOhm needs a = 1.27 V, above the clamp's 1.1" in text
+    assert any(fail.startswith("fs: span_low: 25 kOhm needs a") for fail in broken)
+    assert not any(fail.startswith("tt: span_low") or "monotonic" in fail for fail in broken)
+    assert re.search(r"  offset at 50 kOhm: systematic \+0\.00 mV, sigma 1\.\d\d mV", text)
+    assert re.search(r"  cascode bias \d\.\d\d uA, vbp \d\.\d\d V below VDD; clamp a 1\.\d{3} V", text)
     assert lines[-1] == f"sizing: {len(broken)} inequalities fail"
 
     # find one row of the table for each setting
     for setting in sizing.SETTINGS:
         rows = [line for line in lines if re.match(rf"\s+{setting / 1e3:g}\s+-?\d+\.\d{{3}}\s", line)]
-        assert len(rows) == 1, setting
+        assert len(rows) == 2, setting
 
 
 def test_run_post_without_folder_gives_usage(monkeypatch, capsys):
@@ -291,22 +293,6 @@ def test_gm_over_id_of_an_exponential():
     assert curve.gm_over_id(1e-9) == pytest.approx(20.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("curve, kind", [("p_diode", "flat"), ("n_diode", "flat"), ("pm_35v", "zero"), ("nm_35v", "zero")])
-def test_chain_error_refuses_dead_curve(tt_kit, curve, kind):
-    old = tt_kit.curves[curve]
-    amps = np.full_like(old.amps, 2e-6) if kind == "flat" else np.zeros_like(old.amps)
-    with pytest.raises(sizing.SizingError) as raised:
-        kit = dataclasses.replace(tt_kit, curves={**tt_kit.curves, curve: sizing.Curve(old.volts, amps)})
-        sizing.chain_error(kit, 2.5e-6, 2.5)
-    print(raised.value)
-
-
-def test_lambda_refuses_diode_near_the_probe(tt_kit):
-    with pytest.raises(sizing.SizingError, match=r"too near the 3.5 V probe") as raised:
-        tt_kit.lam_from_diode("nm", 3.3)
-    print(raised.value)
-
-
 def test_gm_over_id_refuses_curve_at_zero():
     volts = np.linspace(0.0, 1.0, 101)
     curve = sizing.Curve(volts, np.clip(volts - 0.5, 0, None) * 1e-5)
@@ -366,81 +352,110 @@ def test_threshold_mismatch_refuses(tmp_path, change, message):
     print(raised.value)
 
 
-def test_offset_at_tt_against_bench(tt_kit):
-    """The budget's systematic offset at tt against the nominal schematic
+def test_reference_shares_vdd(tt_kit):
+    # M25 and M26 split VDD at the reference current
+    amps, vbp = tt_kit.reference()
+    vsg25, vgs26 = tt_kit.curves["p25"].volts_at(amps), tt_kit.curves["n26"].volts_at(amps)
+    print(f"reference {amps * 1e6:.3f} uA, VSG25 {vsg25:.3f} V, VGS26 {vgs26:.3f} V, vbp {vbp:.3f} V")
+    assert vsg25 + vgs26 == pytest.approx(TT.vdd, abs=1e-3)
+    assert vbp == pytest.approx(TT.vdd - vsg25, abs=1e-9)
 
-    Bench: signoff sim signoff/floating_resistor.toml offset --schematic --corner tt --samples 0, at 559473b,
-    run of 2026-12-25, gave -4.409 mV in the worst drive (the three drives agree within 2 uV).
-    """
-    sizes = sizing.load_sizes(ROOT / sizing.CHOSEN)
-    systematic, sigma = sizing.offset_budget(tt_kit, sizes, sizing.threshold_mismatch("tt"))
-    print(f"systematic {systematic * 1e3:+.3f} mV against {NOMINAL_OFFSET_MV['tt']:+.3f} mV, sigma {sigma * 1e3:.2f} mV")
-    assert systematic * 1e3 == pytest.approx(NOMINAL_OFFSET_MV["tt"], rel=0.2)
+
+def test_clamp_by_hand(tt_kit):
+    # M34 drops vcl one VGS below VDD at the reference current, and M33 holds vcs one VGS below that
+    clamp = tt_kit.clamp()
+    amps, _ = tt_kit.reference()
+    vcl = TT.vdd - tt_kit.curves["n34"].volts_at(amps)
+    i16 = tt_kit.curves["p16"].amps_at(clamp["vcs"])
+    vgs33 = tt_kit.curves["n33"].volts_at(i16)
+    print(f"vcl {clamp['vcl']:.4f} V ({vcl:.4f}), vcs {clamp['vcs']:.4f} V, M16 {i16 * 1e6:.3f} uA, VGS33 {vgs33:.3f} V, "
+          f"a {clamp['a']:.4f} V")
+    assert clamp["vcl"] == pytest.approx(vcl, abs=1e-9)
+    assert clamp["vcs"] + vgs33 == pytest.approx(vcl, abs=2e-3)
+    assert clamp["a"] == pytest.approx(TT.vdd - clamp["vcs"] - tt_kit.vt1, abs=1e-9)
+
+
+def test_flat_overdrive_by_hand(tt_kit):
+    # at the flat overdrive the drain of M2 sits a above VDD/2, with the mirror diode at K a^2 / 2
+    a = sizing.flat_overdrive(tt_kit)
+    drain = TT.vdd - tt_kit.curves["p_mirror"].volts_at(tt_kit.k1 / 2 * a ** 2)
+    print(f"flat overdrive {a:.4f} V, drain {drain:.4f} V")
+    assert drain - TT.vdd / 2 == pytest.approx(a, abs=1e-6)
+
+
+def test_supply_at_clamp_by_hand(tt_kit):
+    clamp = tt_kit.clamp()
+    a, u = clamp["a"], sizing.DESIGN["u_max"]
+    bias = tt_kit.curves["p5"].amps_at(TT.vdd - clamp["vcs"])
+    # two port currents and their copies, four replica currents, the reference and its copy, and M16
+    hand = tt_kit.k1 * ((a + u) ** 2 + (a - u) ** 2) + 4 * bias + 2 * clamp["iref"] + clamp["i16"]
+    print(f"supply {sizing.supply_at_clamp(tt_kit, clamp) * 1e6:.2f} uA, by hand {hand * 1e6:.2f} uA")
+    assert sizing.supply_at_clamp(tt_kit, clamp) == pytest.approx(hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [sizing.DRIVES, tuple(reversed(sizing.DRIVES))], ids=["forward", "reversed"])
+def test_chain_margins_pick_the_least_drive_in_both_orders(tt_kit, monkeypatch, order):
+    monkeypatch.setattr(sizing, "DRIVES", order)
+    vc, a = sizing.control_for(tt_kit, 50e3, sizing.load_sizes()["w15"])
+    vcs, _ = tt_kit.shift(vc, sizing.load_sizes()["w15"])
+    found = sizing.chain_margins(tt_kit, a, 0.5, vcs, tt_kit.reference()[1])
+    print(order, found)
+    # the sink has least room where the port it sinks from is lowest, the copy where a port is highest
+    assert found["NMOS sink"][1] == "x_held"
+    assert found["copy"][1] == "y_held"
+
+
+def test_monotonic_check_just_past_the_flat_overdrive(designed, monkeypatch):
+    sizes, kits = designed
+    bounds = sizing.limits(ROOT / sizing.LIMITS)
+    a = kits["tt"].clamp()["a"]
+    for flat, fails in ((a * 0.999, True), (a * 1.001, False)):
+        monkeypatch.setattr(sizing, "flat_overdrive", lambda kit, flat=flat: flat)
+        _, found = sizing.study(kits["tt"], sizes, bounds)
+        print(f"flat overdrive {flat:.4f} V against the clamp's {a:.4f} V: {[f for f in found if 'monotonic' in f]}")
+        assert any(fail.startswith("monotonic: ") for fail in found) == fails
 
 
 def test_budgets_against_bench(designed):
     """Which hand figures land within a factor of 1.5 of the schematic benches, and which do not
 
-    The offset, its sigma and the 3 sigma bounds of the port mismatch land at every corner. The
-    systematic port mismatch lands at tt and ff only. At ss, sf and fs the hand figure is 0.14% to
-    0.28% and the bench's 0.33% to 0.54%, with the same sign and worst drive. The bench moves more
-    between the held drives, from the output conductance of the sinks M10 and M14 just above their
-    saturation edge (VGS of 2.7 V to 3.1 V at 10 uA), which the probes at VDS = VGS and 3.5 V miss. The square-law drain margin lands nowhere: it takes saturation at
-    VDS = a + u, while BSIM's VDSAT is lower (0.76 V at 1.0 V of overdrive in an operating point of
-    M2's size at tt), so the hand margin sits 0.2 V to 0.35 V below the bench at every corner.
+    The clamp's R, the supply at the clamp, the sigma of the offset and of the port mismatch land at
+    every corner. The clamp's R is 5% to 11% below the tune bench's least counted R, which the clamp
+    sets at every corner, and the supply 3% to 6% above the bench's. The offset's sigma is 0.7 to 0.9 of
+    the bench's. The square-law drain margin of M1 and M2 lands at none: it takes saturation at
+    VDS = a + u, while BSIM's VDSAT is lower, so it sits 0.15 V to 0.3 V below the op bench.
     """
     sizes, kits = designed
     bounds = sizing.limits(ROOT / sizing.LIMITS)
-    lands = {}
     for name, kit in kits.items():
         figures, _ = sizing.study(kit, sizes, bounds)
-        offset, offset_sigma = figures["offset"]
-        pos, pos_sigma, pos_drive, _ = figures["port_pos"]
-        neg, neg_sigma, neg_drive, _ = figures["port_neg"]
+        _, offset_sigma = figures["offset"]
+        _, pos_sigma, _, _ = figures["port_pos"]
+        _, neg_sigma, _, _ = figures["port_neg"]
         margin = figures["settings"][sizing.DESIGN["r_mid"]]["drain_margin"]
-        bench_pos, bench_neg = NOMINAL_PORT_PCT[name]
-        print(f"{name}: offset {offset * 1e3:+.2f} ({NOMINAL_OFFSET_MV[name]:+.2f}) mV, sigma {offset_sigma * 1e3:.2f} "
-              f"({SAMPLED_OFFSET_SIGMA_MV[name]:.2f}) mV, ports {pos * 100:+.2f} ({bench_pos:+.2f}) and {neg * 100:+.2f} "
-              f"({bench_neg:+.2f}) %, sigma {pos_sigma * 100:.2f} and {neg_sigma * 100:.2f} %, "
-              f"drain margin {margin * 1e3:+.0f} ({DRAIN_MARGIN_MV[name]:+d}) mV")
-        lands[name] = {"offset": within(offset * 1e3, NOMINAL_OFFSET_MV[name]),
-                       "offset_sigma": within(offset_sigma * 1e3, SAMPLED_OFFSET_SIGMA_MV[name]),
-                       "port": within(pos * 100, bench_pos) and within(neg * 100, bench_neg),
-                       "drain": within(margin * 1e3, DRAIN_MARGIN_MV[name])}
-        if name in SAMPLED_OFFSET_MEAN_MV:
-            lands[name]["offset"] &= within(offset * 1e3, SAMPLED_OFFSET_MEAN_MV[name])
-
-        # check the port mismatch's sign and sigma, and the drain margin's distance from the bench
-        assert pos * bench_pos > 0 and neg * bench_neg > 0, name
-        low, high = SAMPLED_PORT_SIGMA_PCT
-        assert low / 1.5 <= pos_sigma * 100 <= high * 1.5 and low / 1.5 <= neg_sigma * 100 <= high * 1.5, name
-        assert -0.35 <= margin - DRAIN_MARGIN_MV[name] * 1e-3 <= -0.2, name
-    print(lands)
-    assert all(lands[name]["offset"] and lands[name]["offset_sigma"] for name in lands)
-    assert [name for name in lands if lands[name]["port"]] == ["tt", "ff"]
-    assert not any(lands[name]["drain"] for name in lands)
-
-    # compare the bounds at ff, the one corner where the bench passes 2%
-    ff = sizing.study(kits["ff"], sizes, bounds)[0]
-    top, bottom = ff["port_pos"][0] + 3 * ff["port_pos"][1], ff["port_neg"][0] - 3 * ff["port_neg"][1]
-    print(f"ff port mismatch bounds {top * 100:+.2f} and {bottom * 100:+.2f} %")
-    assert within(top * 100, SAMPLED_PORT_FF_PCT[0]) and within(bottom * 100, SAMPLED_PORT_FF_PCT[1])
-    ff_offset = ff["offset"][0] - 3 * ff["offset"][1]
-    print(f"ff offset mean - 3 sigma {ff_offset * 1e3:+.2f} mV against -11.3 mV")
-    assert within(ff_offset * 1e3, -11.3)
+        bench_pos, bench_neg = BENCH_PORT_SIGMA_PCT[name]
+        print(f"{name}: clamp R {figures['r_clamp_kohm']:.2f} ({BENCH_R_MIN_KOHM[name]:.2f}) kOhm, supply "
+              f"{figures['idd_ua']:.1f} ({BENCH_SUPPLY_UA[name]:.1f}) uA, offset sigma {offset_sigma * 1e3:.2f} "
+              f"({BENCH_OFFSET_SIGMA_MV[name]:.2f}) mV, port sigma {pos_sigma * 100:.3f} ({bench_pos:.3f}) and "
+              f"{neg_sigma * 100:.3f} ({bench_neg:.3f}) %, drain margin {margin * 1e3:+.0f} ({BENCH_DRAIN_MARGIN_MV[name]:+d}) mV")
+        assert 0.85 < figures["r_clamp_kohm"] / BENCH_R_MIN_KOHM[name] < 1.0, name
+        assert 1.0 < figures["idd_ua"] / BENCH_SUPPLY_UA[name] < 1.1, name
+        assert 0.65 < offset_sigma * 1e3 / BENCH_OFFSET_SIGMA_MV[name] < 0.95, name
+        assert within(pos_sigma * 100, bench_pos) and within(neg_sigma * 100, bench_neg), name
+        assert -0.3 <= margin - BENCH_DRAIN_MARGIN_MV[name] * 1e-3 <= -0.15, name
 
 
-# f3dB in kHz of the schematic's ac bench at 50 and 100 kOhm, where both settings are reached
-# (signoff sim signoff/floating_resistor.toml ac --schematic at each corner, runs of 2026-12-25 on the
-# schematic of commit fb8dd8a)
-BENCH_F3DB_KHZ = {"tt": (647.2, 145.2), "ss": (718.4, 224.5), "sf": (274.1, 8.99), "fs": (849.3, 434.4)}
+# f3dB in kHz of the schematic's ac bench at 50 and 100 kOhm, from the same sign-off run as the figures above
+BENCH_F3DB_KHZ = {"tt": (771.8, 169.0), "ss": (860.8, 245.5), "ff": (705.6, 131.6), "sf": (346.6, 9.84),
+                  "fs": (939.2, 364.1)}
 
 
 def test_speed_against_bench(designed):
-    """The hand speed estimate lands within a factor of 1.5 of the ac bench, 2% to 43% above it
+    """The hand speed estimate lands within a factor of 1.6 of the ac bench
 
-    The estimate leaves out the junctions and M4's own capacitance on the gates of M1 and M2,
-    so it is high at every corner, most at sf, where the follower pole alone sets f3dB.
+    It lands within 10% wherever the follower carries its bias in strong inversion, and sits 1.5
+    times above the bench at 100 kOhm at sf, where the follower pole alone sets f3dB and the estimate
+    leaves out the junctions and M4's own capacitance on the gate of M2.
     """
     sizes, kits = designed
     bounds = sizing.limits(ROOT / sizing.LIMITS)
@@ -449,7 +464,7 @@ def test_speed_against_bench(designed):
         for r, measured in zip((50e3, 100e3), bench):
             estimate = figures["settings"][r]["f3db"] / 1e3
             print(f"{name} at {r / 1e3:g} kOhm: estimate {estimate:.1f} kHz, bench {measured:.1f} kHz")
-            assert 1.0 < estimate / measured < 1.5, (name, r)
+            assert 1 / 1.6 < estimate / measured < 1.6, (name, r)
         assert any(fail.startswith("bias_speed at 100 kOhm:") for fail in fails)
 
 
@@ -472,11 +487,11 @@ def test_first_drop_of_one_pole():
 
 
 @pytest.mark.parametrize("change, message", [
-    ("", "not one row of 5 capacitances"),
-    (" 5.0 1e-13 2e-14 8e-14 3e-12\n", "not one row of 5 capacitances"),
-    (" 5.0 1e-13 2e-14 8e-14 3e-12 nan\n", "not one row of 5 capacitances"),
-    (" 5.0 1e-13 0 8e-14 3e-12 1e-13\n", "a gate capacitance reads zero"),
-    (" 5.0 1e-13 2e-14 8e-14 3e-12 1e-1S\n", "capacitances.txt"),
+    ("", "not one row of 4 capacitances"),
+    (" 5.0 1e-13 2e-14 8e-14\n", "not one row of 4 capacitances"),
+    (" 5.0 1e-13 2e-14 8e-14 nan\n", "not one row of 4 capacitances"),
+    (" 5.0 1e-13 0 8e-14 3e-12\n", "a gate capacitance reads zero"),
+    (" 5.0 1e-13 2e-14 8e-14 1e-1S\n", "capacitances.txt"),
 ])
 def test_read_capacitances_refuses(tmp_path, change, message):
     path = tmp_path / "capacitances.txt"

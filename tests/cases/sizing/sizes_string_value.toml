@@ -1,12 +1,31 @@
 # Floating resistor sizes with w1 given as text
 w1 = "3.95"
 l1 = 17
-w3 = 2
-l3 = 20
-wp = 30
-lp = 18
-wn = 1.15
-ln = 18
-w15 = 39
+wf = 4
+lf = 20
+wnd = 1
+lnd = 4
+wndc = 4
+lndc = 4
+wpc = 20
+lpc = 20
+wp = 240
+lp = 8
+wpk = 16
+lpk = 1
+wn = 5
+ln = 20
+wnk = 10
+lnk = 4
+w15 = 13
 w16 = 0.42
 l16 = 20
+w33 = 4
+w34 = 2
+l34 = 4
+w35 = 0.42
+l35 = 20
+w25 = 0.42
+l25 = 6
+w26 = 0.42
+l26 = 20
