@@ -971,8 +971,19 @@ post script reads the files the deck wrote and prints the figures.
        ``op.py`` prints M15's body-source voltage and its current against the
        current that the sizing designs at that VC. Then the setting search for
        50 kOhm and an operating point at VX - VY = ±0.5 V in each drive, where
-       it prints VDS - VDSAT of M1 and M2 from the kit's model and the least of
-       them, ``drain_margin_mv``.
+       it takes abs(VDS) - abs(VDSAT) from the kit's model of every device that
+       carries current. At both signs these are M1, M2 and the copies M27 and
+       M3 that bias the followers, and beside them M2's mirror chain (M11, M21,
+       M12, M22 and M23, M13, M24, M14) at +0.5 V and M1's (M7, M17, M8, M18
+       and M19, M9, M20, M10) at -0.5 V. The other chain carries at most
+       (a - 0.5)^2 / (a + 0.5)^2 of the current, with a = 1/(2KR) the
+       overdrive of the sizing, which is under 2% at 50 kOhm and nothing at ff,
+       so its margin is not judged. ``op.py`` prints the margins of M1
+       and M2, the least of the port pair, the PMOS mirrors, the NMOS sinks
+       and the copies (``drain_margin_ports_mv``, ``drain_margin_pmos_mv``,
+       ``drain_margin_nmos_mv``, ``drain_margin_copies_mv``) and the least of
+       all, ``drain_margin_mv``. You find the device, drive and sign of each
+       least in the run's ``post.log``.
    * - ``ac``
      - The setting search for 25, 50 and 100 kOhm, then with Y held at VDD/2
        and 1 V of ac on X an ac sweep from 10 Hz to 100 MHz at each setting.

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -31,6 +32,7 @@ BAD_CASES = {
     "bad_missing_file": r"op_m15\.txt is missing",
     "bad_margin_missing_file": r"op_x_held_0\.5\.txt is missing",
     "bad_margin_missing_column": r"op_y_held_-0\.5\.txt has no column m2_vdsat",
+    "bad_device_missing_column": r"op_balanced_0\.5\.txt has no column m22_vdsat",
     "bad_length_mismatch": r"op_m15\.txt: 4 names against 3 values",
     "bad_not_numeric": r"op_m15\.txt: a value is not numeric: '5\.00000000e\+00  4\.50000000e\+00  1\.4981100O\+00 -2\.40000000e-03'",
     "bad_nan": r"op_m15\.txt: a value is not finite",
@@ -48,6 +50,11 @@ def tt_kit():
 
 def printed(stdout):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+
+
+def headroom_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "floating_resistor.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == "drain_headroom")["min"]
 
 
 def test_current_above_design(tt_kit):
@@ -72,7 +79,46 @@ def test_least_drain_margin_in_either_order(case, least):
         sense = "pos" if step == "0.5" else "neg"
         assert result[f"m1_margin_{drive}_{sense}_mv"] == pytest.approx(m1, abs=1e-6)
         assert result[f"m2_margin_{drive}_{sense}_mv"] == pytest.approx(m2, abs=1e-6)
-    assert len(result) == 13
+    assert len(result) == 17
+
+
+@pytest.mark.parametrize("case, least, group, second", [
+    ("margins_least_pmos", "m22_margin_balanced_pos_mv", "pmos", "nmos"),
+    ("margins_least_nmos", "m19_margin_x_held_neg_mv", "nmos", "pmos")])
+def test_least_drain_margin_in_mirror_chains(case, least, group, second):
+    # find the least in a PMOS mirror and in an NMOS sink, half a mV below the other
+    result, name = op.drain_margins(OP_CASES / case)
+    print(f"{case}: least {name} = {result['drain_margin_mv']:.4f} mV")
+    assert name == least
+    assert result["drain_margin_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert result[f"drain_margin_{group}_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert result[f"drain_margin_{second}_mv"] == pytest.approx(50.5, abs=1e-6)
+    assert result["drain_margin_ports_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert result["drain_margin_copies_mv"] == pytest.approx(900.0, abs=1e-6)
+
+
+def test_idle_chain_not_judged():
+    # leave out M8 at +0.5 V and M23 at -0.5 V, each 900 mV below its VDSAT
+    result, name = op.drain_margins(OP_CASES / "margins_idle_chain")
+    print(f"margins_idle_chain: least {name} = {result['drain_margin_mv']:.4f} mV")
+    assert name == "m1_margin_balanced_pos_mv"
+    assert result["drain_margin_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert result["drain_margin_pmos_mv"] == pytest.approx(600.0, abs=1e-6)
+    assert result["drain_margin_nmos_mv"] == pytest.approx(640.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, least, margin, passes", [
+    ("copy_past_limit", "m27_margin_x_held_neg_mv", -1.0, False),
+    ("copy_inside_limit", "m3_margin_y_held_pos_mv", 1.0, True)])
+def test_copy_sets_drain_margin(case, least, margin, passes):
+    # let a copy 1 mV either side of the row's limit set the figure
+    result, name = op.drain_margins(OP_CASES / case)
+    limit = headroom_limit()
+    print(f"{case}: least {name} = {result['drain_margin_mv']:.4f} mV against at least {limit} mV")
+    assert name == least
+    assert result["drain_margin_mv"] == pytest.approx(margin, abs=1e-6)
+    assert result["drain_margin_copies_mv"] == pytest.approx(margin, abs=1e-6)
+    assert (result["drain_margin_mv"] >= limit) == passes
 
 
 @pytest.mark.parametrize("case", sorted(BAD_CASES))
@@ -104,11 +150,15 @@ def test_typical_run():
     assert result["m15_id_design_ua"] > 0
     assert abs(result["m15_vbs_mv"]) < 0.01
 
-    # take the drain margin as the least of M1 and M2 over the six files
+    # take the drain margin as the least of the four groups, M1 and M2 among them
     margins = {name: value for name, value in result.items() if re.fullmatch(r"m[12]_margin_\w+_mv", name)}
     assert len(margins) == 12
-    assert result["drain_margin_mv"] == min(margins.values())
+    assert result["drain_margin_ports_mv"] == min(margins.values())
+    groups = [result[f"drain_margin_{group}_mv"] for group in ("ports", "pmos", "nmos", "copies")]
+    assert result["drain_margin_mv"] == min(groups)
     assert "op: the least drain margin is" in completed.stdout
+    for title in ("port pair", "PMOS mirrors", "NMOS sinks", "bias copies"):
+        assert f"op: the least drain margin of the {title} is" in completed.stdout
 
 
 def test_cases_match_generator(tmp_path):

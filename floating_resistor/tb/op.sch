@@ -71,7 +71,7 @@ let m15_id_ua = 1e6 * @m.xdut.xm15.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vc_v = v(vc)
 wrdata op_m15.txt vc_v m15_id_ua m15_vbs_mv
 
-* M1 and M2 at the setting with VX - VY at +-0.5 V, in each drive
+* M1, M2, their mirror chains and the bias copies at the setting with VX - VY at +-0.5 V, in each drive
 foreach hold 0 1 -1
   set drive = balanced
   if $hold eq 1
@@ -93,7 +93,46 @@ foreach hold 0 1 -1
     let m2_vds = @m.xdut.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]
     let m2_vdsat = @m.xdut.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     let m2_id_ua = 1e6 * @m.xdut.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
-    wrdata op_\{$drive\}_\{$u\}.txt m1_vds m1_vdsat m1_id_ua m2_vds m2_vdsat m2_id_ua
+    * read M2's mirror chain
+    let m11_vds = @m.xdut.xm11.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m11_vdsat = @m.xdut.xm11.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m21_vds = @m.xdut.xm21.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m21_vdsat = @m.xdut.xm21.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m12_vds = @m.xdut.xm12.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m12_vdsat = @m.xdut.xm12.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m22_vds = @m.xdut.xm22.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m22_vdsat = @m.xdut.xm22.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m23_vds = @m.xdut.xm23.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m23_vdsat = @m.xdut.xm23.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m13_vds = @m.xdut.xm13.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m13_vdsat = @m.xdut.xm13.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m24_vds = @m.xdut.xm24.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m24_vdsat = @m.xdut.xm24.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m14_vds = @m.xdut.xm14.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m14_vdsat = @m.xdut.xm14.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    * read M1's mirror chain
+    let m7_vds = @m.xdut.xm7.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m7_vdsat = @m.xdut.xm7.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m17_vds = @m.xdut.xm17.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m17_vdsat = @m.xdut.xm17.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m8_vds = @m.xdut.xm8.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m8_vdsat = @m.xdut.xm8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m18_vds = @m.xdut.xm18.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m18_vdsat = @m.xdut.xm18.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m19_vds = @m.xdut.xm19.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m19_vdsat = @m.xdut.xm19.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m9_vds = @m.xdut.xm9.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m9_vdsat = @m.xdut.xm9.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m20_vds = @m.xdut.xm20.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m20_vdsat = @m.xdut.xm20.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m10_vds = @m.xdut.xm10.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let m10_vdsat = @m.xdut.xm10.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    * read the follower bias copies
+    let m27_vds = @m.xdut.xm27.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m27_vdsat = @m.xdut.xm27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let m3_vds = @m.xdut.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let m3_vdsat = @m.xdut.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    wrdata op_\{$drive\}_\{$u\}.txt m1_vds m1_vdsat m1_id_ua m2_vds m2_vdsat m2_id_ua m11_vds m11_vdsat m21_vds m21_vdsat m12_vds m12_vdsat m22_vds m22_vdsat m23_vds m23_vdsat m13_vds m13_vdsat m24_vds m24_vdsat m14_vds m14_vdsat m7_vds m7_vdsat m17_vds m17_vdsat m8_vds m8_vdsat m18_vds m18_vdsat m19_vds m19_vdsat m9_vds m9_vdsat m20_vds m20_vdsat m10_vds m10_vdsat m27_vds m27_vdsat m3_vds m3_vdsat
   end
 end
 .endc"}
