@@ -29,7 +29,7 @@ BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildc
 # port for waveform viewers in batch
 XSCHEM_TCL := set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/floating_resistor
 
-.PHONY: all venv layouts netlists pictures sizing test unit check signoff bench clean distclean
+.PHONY: all venv layouts netlists nodeset pictures sizing test unit check signoff bench clean distclean
 
 all: venv layouts netlists
 
@@ -80,9 +80,16 @@ endef
 build/netlist/floating_resistor.spice: $(CELL_SCHEMATIC)
 	$(call xschem_netlist,$(XSCHEM_TCL); set lvs_netlist 1)
 
-# Every bench copies the setting search in, so it rebuilds with it
-build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC) floating_resistor/tb/setting.spice
+# Every bench copies the setting search and the nodeset in, so it rebuilds with them
+build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC) floating_resistor/tb/setting.spice floating_resistor/tb/nodeset.spice
 	$(call xschem_netlist,$(XSCHEM_TCL))
+
+# Fit the benches' nodeset to the cell's operating point at every corner. It
+# reads the cell's netlist, so you run it after a change of the circuit's nets
+# or sizes, and make netlists after it. nodeset.spice is committed, so it is
+# made on request and not by all.
+nodeset: build/netlist/floating_resistor.spice | $(VENV_STAMP)
+	$(PYTHON) floating_resistor/tb/nodeset.py
 
 # Draw the schematic on a white sheet for the user guide. The picture is
 # committed, so it is made on request and not by all.

@@ -1052,6 +1052,24 @@ deck wrote and stops when the two disagree by more than 5 mV of VC or on whether
 the target was reached. A run with no counted point has no setting, so its bench
 prints no figure and its rows fail as unmeasured.
 
+Every bench also carries ``floating_resistor/tb/nodeset.spice``, which xschem
+copies into the netlist outside the control block. Its ``.nodeset`` line gives
+ngspice a first guess of every inner net of the cell for each DC solution. The
+guess is fitted over the five corners as a plane in VDD and the kit's threshold
+shifts of the 5 V nfet and pfet, from an operating point at VC = 0 with X and Y
+0.05 V either side of VDD/2, where every sweep starts. Without it, the first
+point of a sweep does not converge from ngspice's own guess. ngspice then falls
+back to gmin stepping at most later points of that sweep, and a Monte Carlo
+sample of the ports bench at sf takes about eight times as long. The guess
+changes no result, because ngspice still iterates to the same solution
+within its tolerance. After you change the circuit's nets or sizes, you rerun
+``.venv/bin/python floating_resistor/tb/nodeset.py`` (or ``make nodeset``) and
+then ``make netlists``. A stale guess can slow the sweeps again, and a net that
+the cell no longer has stops every bench with the ngspice message
+``.nodeset syntax error``. The script refuses a net whose fit misses a corner by
+more than 50 mV, and ``tests/test_nodeset.py`` fails while the nets of
+``nodeset.spice`` differ from those of the cell's netlist.
+
 The offset and ports benches run 30 Monte Carlo samples at each corner for the
 offset and port-mismatch rows, and once without mismatch for the stretch rows
 ``offset_nominal``, ``port_mismatch_pos_nominal`` and ``port_mismatch_neg_nominal``,

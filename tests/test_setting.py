@@ -136,6 +136,8 @@ def run_stub(folder, stub):
         pytest.fail(f"{LIN_DECK.relative_to(ROOT)} is missing: run make netlists before the tests")
     deck = re.sub(r"^\.subckt floating_resistor .*?^\.ends\n", "", LIN_DECK.read_text(), flags=re.M | re.S | re.I)
     assert not re.search(r"^\.subckt", deck, re.M | re.I), "the deck holds a second cell"
+    # drop the cell's nodeset, whose nets and kit parameters the stub lacks
+    deck = re.sub(r"^\.nodeset .*\n", "", deck, flags=re.M | re.I)
     title, body = deck.split("\n", 1)
     (folder / "deck.sp").write_text(f"{title}\n.param vdd=5.0\n{(SETTING_CASES / stub).read_text()}{body}")
 

@@ -102,3 +102,5 @@ wrdata ac_step_50k.txt v_x i_x i_y
 alterparam hold = 0
 reset
 .endc"}
+C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}

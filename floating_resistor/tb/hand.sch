@@ -61,3 +61,5 @@ foreach drop 1 0.5 0.25
   wrdata hand_ac_\{$drop\}.txt r_ac
 end
 .endc"}
+C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}

@@ -79,3 +79,5 @@ foreach hold 0 1 -1
   wrdata ports_\{$drive\}.txt i_x i_y
 end
 .endc"}
+C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}

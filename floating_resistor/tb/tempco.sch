@@ -99,3 +99,5 @@ setplot $table
 setscale temp
 wrdata tempco_r.txt vc r_kohm
 .endc"}
+C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}

@@ -100,3 +100,5 @@ let amplitude_v = \{$sine_plot\}.sine[1]
 let periods = 4
 wrdata thd_record.txt frequency_hz amplitude_v periods
 .endc"}
+C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}

@@ -74,3 +74,5 @@ foreach u 0.5 -0.5
   wrdata tune_x_held_\{$u\}.txt i_x i_y i_dd
 end
 .endc"}
+C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}
