@@ -481,8 +481,8 @@ C {lab_pin.sym} -1260 590 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1320 540 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1240 540 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -980 340 0 0 {name=M7
-W=240
-L=8
+W=360
+L=12
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -505,8 +505,8 @@ C {lab_pin.sym} -700 390 0 1 {name=l105 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -760 340 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -680 340 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -980 540 0 0 {name=M8
-W=240
-L=8
+W=360
+L=12
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -577,8 +577,8 @@ C {lab_pin.sym} -140 590 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -200 540 0 0 {name=l130 sig_type=std_logic lab=q9}
 C {lab_pin.sym} -120 540 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 340 0 0 {name=M11
-W=240
-L=8
+W=360
+L=12
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -601,8 +601,8 @@ C {lab_pin.sym} 420 390 0 1 {name=l137 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 360 340 0 0 {name=l138 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 340 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 540 0 0 {name=M12
-W=240
-L=8
+W=360
+L=12
 nf=1
 mult=1
 model=pfet_g5v0d10v5

@@ -40,7 +40,7 @@ DESIGN = {
     "wnd": 1.0, "lnd": 4.0,            # the replica's NMOS diode M29 and copy M30
     "wndc": 4.0, "lndc": 4.0,          # their stacked cascodes M31 and M32
     "wpc": 20.0, "lpc": 20.0,          # the PMOS diode M28 and its copies M27 and M3
-    "wp": 240.0, "lp": 8.0,            # the PMOS mirrors M7/M8 and M11/M12
+    "wp": 360.0, "lp": 12.0,           # the PMOS mirrors M7/M8 and M11/M12
     "wpk": 16.0, "lpk": 1.0,           # their wide-swing cascodes M17, M18, M21 and M22
     "wn": 5.0, "ln": 20.0,             # the NMOS mirrors M9/M10 and M13/M14
     "wnk": 10.0, "lnk": 4.0,           # their stacked cascodes M19, M20, M23 and M24
