@@ -760,15 +760,35 @@ The floating resistor is drawn in xschem as
 
 .. image:: floating_resistor_schematic.svg
 
-The port pair M1 and M2 is placed in the middle, each device in its own p-well
-with the body at its source (X for M1, Y for M2). Beside each port device, a
-pfet follower drives its gate one source-gate voltage above the opposite port:
-M6 drives ``g1`` from Y and M4 drives ``g2`` from X, fed from VDD by M5 and M3.
-The mirror chains at the sides return each port device's current through the
-other port, M7 to M10 sinking M1's current from Y and M11 to M14 sinking M2's
-current from X. At the control input, M15 shifts VC down by one gate-source
-voltage onto ``vcs``, with the long pfet M16 as its bias, and ``vcs`` sets the
-follower currents through M3 and M5.
+The circuit is the one of "Floating resistor tile: architecture, The circuit
+that goes to layout". Each group of devices is drawn in its own column and
+titled. The port pair M1 and M2 carries the port currents, each device in its
+own p-well with the body at its source (X for M1, Y for M2). The pfet follower
+M6 holds ``g1`` one source-gate voltage above Y, and M4 holds ``g2`` one above
+X. Their bias comes from a replica: M5 has the followers' size and its gate on
+``vcs``, its current passes the stacked NMOS diodes M31 over M29, the copy M30
+under its cascode M32 returns it into the PMOS diode M28, and the copies M27 and
+M3 deliver it to ``g1`` and ``g2``. Each follower therefore carries the current
+of a device matched to it at the same gate drive, and its source-gate voltage
+is VDD - ``vcs`` whatever the port voltages. The copies need only their own
+saturation voltage below VDD.
+
+M1's current returns through Y and M2's through X by two cascoded mirrors
+each. The PMOS mirrors (M7 and M8 for M1, M11 and M12 for M2) are wide-swing
+cascodes under M17, M18, M21 and M22, whose gates sit at ``vbp``, so each copy
+sees the drain voltage of its diode. The NMOS mirrors (M9 and M10, M13 and M14)
+are stacked cascodes under M19, M20, M23 and M24, where the diode M19 (M23)
+sets the gate of the output cascode. ``vbp`` comes from the diode M25 over the
+NMOS diode M26 (three devices in series), a current set by VDD alone, so the
+mirrors keep their bias wherever VC is.
+
+At the control input, M15 shifts VC down by one gate-source voltage onto
+``vcs``, with the pfet M16 (three devices in series, gates at VSS) as its bias.
+M33 sits beside M15 on ``vcs`` with its gate on ``vcl``, one NMOS gate-source
+voltage (M34, in its own p-well) below VDD, and M35 (three devices in series,
+a copy of M26) sinks M34's current. As VC falls, M33 takes over from M15 and
+holds ``vcs``, so the overdrive a stops growing. Below the tuning range R stays
+flat and the supply stays bounded.
 
 .. list-table::
    :header-rows: 1
@@ -840,7 +860,8 @@ the supply, the temperature and the cell.
 
 The post script ``tune.py`` reads these files (see Floating resistor benches).
 ``tests/test_schematic.py`` reads both netlists. It checks the port order, the
-16 devices with their pins and models, the isolated bodies of M1, M2 and M15,
+41 devices with their pins and models, the isolated bodies of M1, M2, M15, M33
+and M34,
 a length of 0.5 um or more on every device and the absence of any ideal
 element, and it runs the tune deck at tt with the cell netlist included, where
 each of the eight files must hold 501 rows.
@@ -850,16 +871,18 @@ Sizing the floating resistor
 
 ``python3 -m floating_resistor.sizing`` (or ``make sizing``) sizes the floating
 resistor from the kit's operating point. For each corner of the specification it
-runs one ngspice deck of device sweeps on the kit's models: M1 and M15 with the
-body at the source, a bias-pair pfet with its body at its source, the PMOS and
-NMOS mirror devices diode-connected and at 1.5 V and 3.5 V of drain, and M16.
-The threshold and K of a device come from the tangent of the square root of its
-drain current at its steepest point. The design's own choices are kept in
-``DESIGN`` in ``floating_resistor/sizing.py``, and the sizes follow from them:
+runs one ngspice deck of device sweeps on the kit's models: M1, M15 and M33 with
+the body at the source, the replica M5, the copy M28 and the PMOS mirror diode
+at the small drain voltage its cascode leaves it, the PMOS cascode with its
+source 0.4 V below VDD, the NMOS mirror diode and cascode, the three devices of
+M16 and of M26 in series, M25 and M34. The threshold and K of a device come from
+the tangent of the square root of its drain current at its steepest point. The
+design's own choices are kept in ``DESIGN`` in ``floating_resistor/sizing.py``,
+and W1 and W15 follow from them:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 24 14 62
 
    * - Devices
      - W/L (um)
@@ -868,52 +891,82 @@ drain current at its steepest point. The design's own choices are kept in
      - 3.95/17
      - K = 1/(2 R a) gives a = 0.5 V at 50 kOhm at tt, W rounded down so that a
        stays at or above 0.5 V
-   * - M3 to M6
-     - 2/20
-     - the bias pairs are equal (N = 1), so no threshold returns into R
+   * - M4, M5, M6
+     - 4/20
+     - the replica equals the followers, so their source-gate voltages are equal
+   * - M3, M27, M28
+     - 20/20
+     - long copies, whose current error reaches the offset as (gm/Id of the copy)
+       dVT over gm/Id of the follower
+   * - M29, M30 under M31, M32
+     - 1/4 under 4/4
+     - the stacked cascode holds the copy's drain at the diode's, and the
+       replica's own error moves both gates alike
    * - M7, M8, M11, M12
-     - 30/18
-     - a design choice, with the drain margin of M1 and M2 reported
-   * - M9, M10, M13, M14
-     - 1.15/18
-     - the channel-length errors of the PMOS and NMOS mirror in each chain
-       cancel at 50 kOhm and +0.5 V at tt
+     - 240/8
+     - the low source-gate voltage that leaves M1 and M2 drain headroom in a
+       held drive, with the gate area that keeps the port mismatch inside 2%
+   * - M17, M18, M21, M22
+     - 16/1
+     - wide-swing cascodes with little source-gate voltage
+   * - M9, M10, M13, M14 under M19, M20, M23, M24
+     - 5/20 under 10/4
+     - strong inversion, which keeps the sinks' current mismatch small
    * - M15
-     - 39/17
+     - 13/17
      - R reaches 125 kOhm at VC = VDD at every corner, with M15 at the length of
        M1 and M2 so that its threshold cancels theirs
-   * - M16
-     - 0.42/20
-     - the gate at VSS and the longest channel the kit's models bin, which
-       biases M15 with 0.3 uA to 3.4 uA
+   * - M16, M26, M35
+     - 3 x 0.42/20 each
+     - small bias currents from the longest channel the kit's models bin
+   * - M25
+     - 0.42/6
+     - ``vbp`` about 1.7 V to 2.2 V below VDD, room for a mirror device and its
+       cascode at the clamp's current
+   * - M33, M34
+     - 4/17, 2/4
+     - the clamp holds a near 1.1 V to 1.3 V, below the overdrive where M1 and
+       M2 leave saturation at mid common mode
 
-For every corner the sizing prints K, the thresholds, R at VC = VDD and the
-supply current at VC = 0, and for 25, 50 and 100 kOhm the overdrive a, the VC
-that gives it from a = VDD - VC + Vov15, R_hand, the saturation margin of M3
-with X at VDD/2 + 0.5 V, the square-law drain margin VDS - (a + u) of the port
-device that conducts at ±0.5 V in each of the three drives, the margin of the
-output sink M14, the bias-pair current and M15's current. At 50 kOhm it adds
-two budgets. The offset budget takes its systematic part from the channel-length
-errors of the mirror chains at VX = VY (their output devices see other drain
-voltages than their diodes) and its random part from the threshold mismatch of
-the kit's models, 8.2 mV um for the nfet and 12 mV um for the pfet, for M1 and
-M2, the bias pairs and the mirrors, and prints mean ± 3 sigma against the
-offset row. The port-mismatch budget does the same for (I_X - I_Y) / I_X at
-+0.5 V and -0.5 V in each drive. The sizing then names every inequality that
-fails, and ends with their number. Its square-law drain margin lies 0.24 V to
-0.32 V below the kit's VDS - VDSAT, because the kit's VDSAT at 1 V of overdrive
-is about 0.76 V. A failed
-inequality is reported, not a reason to stop, because the specification's rows
-judge the design. A corner the specification lacks, a device the sizing does
-not know and a failed ngspice run stop it with a message and exit code 2.
+For every corner the sizing prints K, the thresholds and R at VC = VDD, the
+cascode bias current and ``vbp``, the clamp's overdrive and the R it gives, the
+overdrive where M1 and M2 leave saturation at mid common mode by the square law,
+and the supply current at the clamp, where the sweep draws its most. For 25, 50
+and 100 kOhm it prints the overdrive a, the VC that gives it from
+a = VDD - VC + Vov15, R_hand, the square-law drain margin VDS - (a + u) of the
+port device that conducts at ±0.5 V in each of the three drives, the follower
+bias and M15's current, and the speed estimate beside the filter's cutoff. At
+50 kOhm it adds the square-law margins of the PMOS mirror device and its
+cascode, the NMOS sink and the copies, and two budgets. The cascodes hold the
+drain voltages of each mirror equal, so the systematic offset and port mismatch
+are taken as zero. The random parts come from the threshold mismatch of the
+kit's models, 8.2 mV um for the nfet and 12 mV um for the pfet: M1, M2, the
+followers and the copies for the offset, and the four mirror devices of each
+chain for the port mismatch. Mean ± 3 sigma is printed against each row. The
+sizing then names every inequality that fails and ends with their number. A
+failed inequality is reported, not a reason to stop, because the
+specification's rows judge the design. A corner the specification lacks, a
+device the sizing does not know and a failed ngspice run stop it with a message
+and exit code 2.
+
+``tests/test_sizing.py`` compares the hand figures with the schematic's benches.
+The clamp's R lies 5% to 11% below the tune bench's least counted R, the supply
+at the clamp 3% to 6% above the bench's largest, the offset's sigma at 0.7 to
+0.9 of the 30 samples' and the port mismatch's sigma within a factor of 1.5.
+The square-law drain margin of M1 and M2 lies 0.15 V to 0.3 V below the op
+bench's VDS - VDSAT, because the kit's VDSAT is lower than the overdrive. The
+square-law test of the clamp against the flat overdrive is pessimistic at sf
+for the same reason: it fails there, while the tune bench finds R never rising
+(Floating resistor results, The circuit that goes to layout).
 
 ``--write floating_resistor/sizing.toml`` writes the chosen sizes, which are
 committed. The schematic must carry exactly these sizes
 (``tests/test_schematic.py``), and the committed file must equal what the
 sizing chooses now (``tests/test_sizing.py``). After you change ``DESIGN``, you
-rewrite the file and edit the schematic's ``W`` and ``L`` to match. The sizing
-also estimates the layout's area by drawing each matched group with the
-library's own pair and mirror at these sizes and adding 30% for wiring.
+rewrite the file, edit the schematic's ``W`` and ``L`` to match and rerun
+``make nodeset``. The sizing also estimates the layout's area by drawing each
+matched group with the library's own pair and mirror at these sizes and adding
+30% for wiring.
 
 Floating resistor benches
 -------------------------
@@ -1089,7 +1142,9 @@ project's rows: ``bias_speed`` (``ac.f3db_ratio_min`` at least 30 at every
 corner, third review R3-6) and ``threshold_independence`` from the second
 review, ``ac_step_agreement`` (the step's f3dB within ±10% of the ac sweep's), ``top_reach`` (R at VC = VDD at least 100 kOhm), ``m15_body`` (within
 ±1 mV), ``m15_bias`` (within ±10%), ``drain_headroom`` (``op.drain_margin_mv``
-at least 0 at every corner, design review row O3), and stretch rows that print
+at least 0 at every corner, design review rows O3 and R4-7), ``monotonic``
+(``tune.r_rise_pct`` at most 1% at every corner, design review row R4-1), and
+stretch rows that print
 the hand error, the nominal offset and port mismatch, the f3dB of each setting,
 the port asymmetry, the quasi-static THD and the hand temperature coefficient. The
 cell has no layout yet, so every row is judged on the schematic and also stands
@@ -1097,13 +1152,15 @@ open for the layout. ``make signoff`` runs both configurations and then prints
 every figure of every bench at each corner. The measured figures and their
 comparison with the sizing are on the page "Floating resistor results".
 
-Two circuit faults wait in ``tests/faults`` for the rows they guard to be met.
-``m1_widened.patch`` draws M1 20% wider than M2 and must fail the offset row.
-``mirror_missized.patch`` draws M8, the output of the PMOS mirror that copies
-the current of M1, 1% wider than its diode M7 and must fail the port-mismatch
-row at -0.5 V. ``studies/fault_effects/run.sh`` plants each in a copy of the
-project and runs the offset and ports benches on the nominal schematic at every
-corner beside the clean design.
+The configuration plants two circuit faults from ``tests/faults``, each
+rebuilt with ``make netlists`` in a copy of the project. ``m1_widened.patch``
+draws M1 20% wider than M2 and must fail the offset row.
+``mirror_missized.patch`` draws M8, the copy of the PMOS mirror that copies
+the current of M1, 0.9% narrower than its diode M7 and must fail the
+port-mismatch row at -0.5 V. Each entry simulates only the row it must break,
+over its 30 samples at every corner. ``studies/fault_effects/run.sh`` plants each
+in a copy of the project and runs the offset and ports benches on the nominal
+schematic at every corner beside the clean design.
 
 Open items
 ----------
@@ -1127,20 +1184,23 @@ capacitances read about 6% above those of the schematic (874.65 fF against
 824.18 fF for A at tt).
 
 The floating resistor misses these rows on the schematic, and each stands in
-``signoff/pending`` with its figure: span_low (27.5 kOhm to 40.5 kOhm at every
-corner but ff), span_high (68.8 kOhm at ff), linearity (14.4% at ss, met at ff
-only), drain_headroom (-224 mV at ss, also failing at sf and fs), offset
-(-11.3 mV at ff), both port-mismatch rows (+2.32% and -2.29% at ff) and
-bias_speed (0.056 at sf, where f3dB at 100 kOhm is 9.0 kHz). The page
-"Floating resistor results" gives the attempts to close them. Of the stretch
-rows, thd (0.51% to 3.84%) and admittance (3.9 dB to 11.3 dB) are missed at
-every corner, and tempco prints +5,249 ppm/K at tt. Until the
-offset and port-mismatch rows are met, the faults ``m1_widened`` and
-``mirror_missized`` cannot turn a pass into a fail, so they are not entries of
-the configuration. The sizing models the supply current at VC = 0 only, where
-the benches find its peak. The cell netlist that sign-off simulates is in the
-kit's LVS format without junction areas, so ac and transient benches on the
-schematic see no junction capacitance. The operating-point bench reads M1, M2
-and M15 by their device names, which the extracted netlist will not keep. The ac bench measures its MiM unit
-on a kit capacitor of its own, which signoff notes as a kit device that is in no
-layout.
+``signoff/pending`` with its figure: span_low at ss and fs (32.0 kOhm and
+31.8 kOhm, where the clamp stops the overdrive before M1 and M2 leave
+saturation), bias_speed (0.061 at sf, where f3dB at 100 kOhm is 9.8 kHz) and
+area (60,900 um2 by the sizing's estimate). The page "Floating resistor
+results" gives the attempts to close them. Of the stretch rows, thd (0.64% to
+0.90%), admittance (6.2 dB to 12.8 dB) and the linearity at 25 and 100 kOhm are
+missed at every corner, and tempco prints +5,270 ppm/K at tt. The port
+mismatch at +0.5 V meets its row with 0.16% to spare at sf, inside what a new
+draw of 30 samples can move. The faults ``m1_widened`` and ``mirror_missized``
+are entries of the configuration. The mirror fault's 0.9% lies between the
+error that breaks the row and the one at which a sample loses every counted
+point, and so loses its setting, a window of 0.5% to 1.2% at sf on the present
+samples. The cell netlist that sign-off simulates is in the kit's LVS format
+without junction areas, so ac and transient benches on the schematic see no
+junction capacitance. The operating-point bench reads its devices by name and
+the nodeset names the cell's inner nets, which the extracted netlist will not
+keep unless the layout labels them. The ac bench measures its MiM unit on a
+kit capacitor of its own, which signoff notes as a kit device that is in no
+layout. The studies of the 16-device circuit and its rival run only on the
+benches of commit 7189e89 or older, because the nodeset names nets they lack.

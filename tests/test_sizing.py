@@ -22,12 +22,12 @@ VT_N = 0.77
 # Schematic benches of the circuit that goes to layout, one sign-off run of its configuration on
 # 2026-12-25 (signoff run with --only spec): nominal figures at each corner, and the mean and sigma of the
 # 30 samples of the offset and ports benches.
-BENCH_R_MIN_KOHM = {"tt": 22.54, "ss": 32.01, "ff": 17.44, "sf": 21.38, "fs": 31.82}
+BENCH_R_MIN_KOHM = {"tt": 22.54, "ss": 32.01, "ff": 17.44, "sf": 21.38, "fs": 31.81}
 BENCH_SUPPLY_UA = {"tt": 75.15, "ss": 49.41, "ff": 103.64, "sf": 70.17, "fs": 56.80}
-BENCH_OFFSET_SIGMA_MV = {"tt": 1.818, "ss": 1.959, "ff": 1.736, "sf": 1.597, "fs": 2.046}
-BENCH_PORT_SIGMA_PCT = {"tt": (0.552, 0.529), "ss": (0.509, 0.491), "ff": (0.584, 0.559), "sf": (0.579, 0.555),
-                        "fs": (0.515, 0.495)}
-BENCH_DRAIN_MARGIN_MV = {"tt": 596, "ss": 255, "ff": 909, "sf": 281, "fs": 385}
+BENCH_OFFSET_SIGMA_MV = {"tt": 1.699, "ss": 1.802, "ff": 1.640, "sf": 1.602, "fs": 1.840}
+BENCH_PORT_SIGMA_PCT = {"tt": (0.564, 0.437), "ss": (0.522, 0.402), "ff": (0.598, 0.465), "sf": (0.594, 0.462),
+                        "fs": (0.526, 0.405)}
+BENCH_DRAIN_MARGIN_MV = {"tt": 595, "ss": 255, "ff": 909, "sf": 281, "fs": 384}
 
 
 @pytest.fixture(scope="module")
@@ -446,16 +446,17 @@ def test_budgets_against_bench(designed):
 
 
 # f3dB in kHz of the schematic's ac bench at 50 and 100 kOhm, from the same sign-off run as the figures above
-BENCH_F3DB_KHZ = {"tt": (771.8, 169.0), "ss": (860.8, 245.5), "ff": (705.6, 131.6), "sf": (346.6, 9.84),
-                  "fs": (939.2, 364.1)}
+BENCH_F3DB_KHZ = {"tt": (523.2, 130.0), "ss": (579.1, 172.1), "ff": (482.7, 106.8), "sf": (292.1, 9.81),
+                  "fs": (607.9, 214.3)}
 
 
 def test_speed_against_bench(designed):
     """The hand speed estimate lands within a factor of 1.6 of the ac bench
 
-    It lands within 10% wherever the follower carries its bias in strong inversion, and sits 1.5
-    times above the bench at 100 kOhm at sf, where the follower pole alone sets f3dB and the estimate
-    leaves out the junctions and M4's own capacitance on the gate of M2.
+    Wherever the follower carries its bias in strong inversion the estimate lies 4% to 27% below
+    the bench, where the PMOS mirror's pole, a diode's gm into the gates of both mirror devices,
+    sets it. At 100 kOhm at sf, where the follower pole alone sets f3dB, it sits 1.44 times
+    above the bench, because it leaves out the junctions and M4's own capacitance on the gate of M2.
     """
     sizes, kits = designed
     bounds = sizing.limits(ROOT / sizing.LIMITS)

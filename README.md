@@ -1,12 +1,15 @@
 # outline-cells
 
 outline-cells gives sensor front ends on SKY130 a voltage-controlled floating
-resistor. The resistor is the threshold-independent circuit of 15 devices of
-"CMOS voltage controlled floating resistor" (Elwan, Mahmoud and Soliman), with
-one more device, M16, that biases the level shift M15. Its value is
-R = 1/(2K(VDD - VC + Vov15)), where Vov15 is the overdrive of M15. It runs from
-5 V on `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, with
-channels of 0.5 um or longer.
+resistor. The resistor is the threshold-independent circuit of "CMOS voltage
+controlled floating resistor" (Elwan, Mahmoud and Soliman) in the form that goes
+to layout: the port pair M1 and M2 with their followers, the followers biased
+through PMOS copies of a replica of themselves, wide-swing and stacked cascoded
+mirrors biased from a reference that does not follow VC, and a clamp that stops
+the overdrive below the tuning range, 41 devices in all. Its value is
+R = 1/(2K(VDD - VC + Vov15)), where Vov15 is the overdrive of the level shift
+M15. It runs from 5 V on `sky130_fd_pr__nfet_g5v0d10v5` and
+`sky130_fd_pr__pfet_g5v0d10v5`, with channels of 0.5 um or longer.
 
 The tile is drawn with `outline_cells`, a Python library that writes Magic Tcl
 for matched layout primitives and builds them with Magic in batch. Today the
@@ -75,7 +78,7 @@ commands above and prints the open items and the time of each stage. `make clean
 | `floating_resistor/` | the floating resistor's xschem schematic and symbol, its sizing, and its testbenches with their post scripts in `tb/` |
 | `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `studies/` | short simulation studies of the plan, the attempts to close the sizing and the effects of the circuit faults |
+| `studies/` | short simulation studies of the plan, the 16-device circuit and its rival, and the attempts to close their sizing |
 | `tests/` | unit tests, with inputs written here in `cases/` and planted faults in `faults/` |
 | `tools/` | bench timings, the figure table printed after sign-off, and the tuning and admittance plots |
 | `doc/` | the user guide, the floating resistor's results and the design review table |

@@ -25,7 +25,7 @@ You netlist the schematic and run the benches with
     studies/closing/rival/run.sh                      # tune, hand, lin, op, offset, ports, ac, thd, tempco
     studies/closing/rival/run.sh lin op -- -j 8       # some benches, with options for signoff sim
 
-The script netlists `floating_resistor.sch` as the Makefile netlists the cell (xschem with `set lvs_netlist 1`) into `build/floating_resistor.spice` beside it. It then runs `signoff sim floating_resistor.toml BENCH --schematic` for each bench, one at a time, into `build/signoff/BENCH`. The configuration is the project's own with the schematic path changed. The hand and op posts size the kit from the committed `floating_resistor/sizing.toml`. They use only M1, M2, M15 and M16 from it, which the rival keeps, so the hand row, M15's rows and the drain margins hold for the rival. The mirror sizes in that file describe the base and are not used.
+The project's benches now carry the nodeset of the circuit that goes to layout, whose nets the rival lacks, so you run the script on the benches of commit 7189e89 or older, as the README of the base circuit explains. The script netlists `floating_resistor.sch` as the Makefile netlists the cell (xschem with `set lvs_netlist 1`) into `build/floating_resistor.spice` beside it. It then runs `signoff sim floating_resistor.toml BENCH --schematic` for each bench, one at a time, into `build/signoff/BENCH`. The configuration is the project's own with the schematic path changed. The hand and op posts size the kit from the committed `floating_resistor/sizing.toml`. They use only M1, M2, M15 and M16 from it, which the rival keeps, so the hand row, M15's rows and the drain margins hold for the rival. The mirror sizes in that file describe the base and are not used.
 
 ## Hand calculation of the headroom
 
