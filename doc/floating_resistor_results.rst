@@ -3,7 +3,8 @@ Floating resistor results
 
 This page compares what the sizing predicts for the floating resistor with what
 its benches measure on the schematic, at the five corners of the
-specification. The figures of the sections Tuning and Checks on the
+specification. Its first section is the circuit that goes to layout, and the
+sections after it are the 16-device circuit's. The figures of the sections Tuning and Checks on the
 measurements come from one ``make check sizing signoff`` run on 2026-12-25 at
 commit ba335c5: the sizing's report (``python3 -m floating_resistor.sizing``, then named ``outline_cells.sizing``) and
 ``signoff run signoff/floating_resistor.toml``, which ended in SIGNOFF OPEN.
@@ -14,6 +15,218 @@ every bench figure quoted here, with the Monte Carlo statistics.
 
 The sizes are M1 and M2 3.95/17, M3 to M6 2/20, the PMOS mirrors 30/18, the NMOS
 mirrors 1.15/18, M15 39/17 and M16 0.42/20 (W/L in um).
+
+The circuit that goes to layout
+------------------------------
+
+The project's cell is now the circuit of "Floating resistor tile: architecture,
+The circuit that goes to layout": the followers biased through PMOS copies of a
+replica, wide-swing and stacked cascoded mirrors biased from a reference that
+VC does not move, and a clamp of the overdrive (User guide, Floating resistor
+schematic). The sections after this one describe the 16-device circuit and its
+attempts, which are kept in ``studies/closing``. The figures of this section
+come from one ``signoff run signoff/floating_resistor.toml`` on 2026-12-25 at
+commit 2d653b8, which ended in SIGNOFF OPEN with both circuit faults caught, and
+from ``make sizing`` at the same commit. The sizes are in the user guide,
+Sizing the floating resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 12 12
+
+   * - Row (limit)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - status
+   * - span_low, kOhm (at most 25)
+     - 22.54
+     - 32.01
+     - 17.44
+     - 21.38
+     - 31.81
+     - missed at ss, fs
+   * - span_high, kOhm (at least 100)
+     - 185.2
+     - 294.4
+     - 127.8
+     - 194.5
+     - 272.5
+     - met
+   * - linearity, % (at most 2)
+     - 1.48
+     - 1.91
+     - 1.15
+     - 1.37
+     - 1.84
+     - met
+   * - offset, mV, mean ± 3 sigma (within 10)
+     - -5.30, +4.90
+     - -5.63, +5.18
+     - -5.11, +4.72
+     - -4.85, +4.76
+     - -5.81, +5.23
+     - met
+   * - port_mismatch_pos, %, mean ± 3 sigma (within 2)
+     - -1.73, +1.66
+     - -1.62, +1.51
+     - -1.81, +1.77
+     - -1.84, +1.73
+     - -1.62, +1.53
+     - met
+   * - port_mismatch_neg, %, mean ± 3 sigma (within 2)
+     - -1.25, +1.37
+     - -1.13, +1.28
+     - -1.35, +1.44
+     - -1.30, +1.47
+     - -1.14, +1.28
+     - met
+   * - supply_current, uA (at most 150)
+     - 75.2
+     - 49.4
+     - 103.6
+     - 70.2
+     - 56.8
+     - met
+   * - drain_headroom, mV (at least 0)
+     - 320
+     - 132
+     - 165
+     - 281
+     - 112
+     - met
+   * - monotonic, % (at most 1)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.274
+     - met
+   * - hand, % (within 15 at tt)
+     - -0.93
+     - -2.11
+     - -0.02
+     - -1.21
+     - -2.16
+     - met
+   * - threshold_independence, % (within 2)
+     - -0.60
+     -
+     -
+     -
+     -
+     - met
+   * - bias_speed (at least 30)
+     - 0.81
+     - 1.22
+     - 0.58
+     - 0.061
+     - 1.33
+     - missed
+   * - thd, % (stretch, at most 0.3)
+     - 0.76
+     - 0.65
+     - 0.83
+     - 0.90
+     - 0.64
+     - missed
+   * - admittance, dB (stretch, at most 1)
+     - 7.6
+     - 6.7
+     - 8.4
+     - 12.8
+     - 6.2
+     - missed
+
+Every point of every tune sweep is counted at every corner. The clamp holds a
+at 1.06 V to 1.27 V (``make sizing``), so R stops falling at 17.4 kOhm to
+32.0 kOhm and stays flat down to VC = 0. The least counted R is the clamp's at
+every corner. At ss and fs the clamp must sit below the overdrive at which M1
+and M2 leave saturation at mid common mode (1.13 V and 1.23 V by the sizing's
+square law, a little higher on the bench), because beyond it R rises again as
+VC falls. The 25 kOhm end at 70 C needs a near 1.3 V, so span_low stays out of
+reach there by the drain-side inequality of "Floating resistor tile:
+architecture, Headroom". A trial whose clamp sat above that overdrive reached
+30.5 kOhm at ss and 32.0 kOhm at fs at its lowest and then rose by 25% to 34%
+as VC fell further (trial v2 of the sizing runs below).
+
+Linearity is met with 0.09% to spare at ss. The cascoded mirrors leave the
+systematic offset and port mismatch under 0.08 mV and 0.04%. The supply peaks
+in the clamp region at ff, well under the row. The least drain margin is the X
+sink's cascode M24 at fs with X held, 112 mV. Speed is the 16-device
+circuit's: the replica carries the current that M5 did, so at 100 kOhm with a
+slow PMOS the followers still starve (9.8 kHz at sf), and the larger PMOS
+mirrors lower f3dB at 50 kOhm by a fifth to a quarter against the 16-device
+circuit (523 kHz against 647 kHz at tt).
+
+Sizing runs
+^^^^^^^^^^^
+
+The sizes were chosen by trial runs of the benches on netlists of the same
+circuit with ``signoff sim --schematic``, on 2026-12-25 before commit 7189e89,
+and the figures below are those runs' worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Trial
+     - Result
+   * - v1, cascode bias diode M25 1.8/4
+     - ``vbp`` 1.34 V below VDD at ss leaves the PMOS mirror diodes in triode
+       (VSD 0.08 V), the ports disagree and the least counted R is 45.5 kOhm
+       at ss
+   * - v2, M25 0.5/4 and a clamp at 1.4 V
+     - R rises by 25% to 34% below the tuning range at every corner, because
+       the clamp sits beyond the overdrive where M1 and M2 leave saturation,
+       and the supply reaches 162 uA at ff
+   * - v4, M25 0.42/6, cascodes 16/1, clamp diode M34 2/4
+     - every point counted, R never rising, supply 87 uA at ff, linearity
+       2.49% at ss and 2.09% at fs with PMOS mirrors of 120/12
+   * - PMOS mirrors 60/6 to 240/12
+     - linearity falls with the mirror diodes' W/L (2.47% at 10, 1.99% at 30,
+       1.93% at 40 at ss) and not with their area
+   * - c1, PMOS mirrors 120/4
+     - linearity 1.96% at ss, area estimate 28,300 um2, but one sigma of the
+       port mismatch is about 1%, and 4 of 150 samples have no counted point
+       and so no setting
+   * - D4, PMOS mirrors 240/8, followers 4/20
+     - linearity 1.91% at ss, area estimate 40,900 um2; the port mismatch at
+       +0.5 V meets its row on the samples of one netlist order (-1.78% at sf)
+       and misses it on the schematic's (-2.42% at sf), where the same seeds
+       give the devices other values
+   * - final, PMOS mirrors 360/12
+     - the same W/L and linearity, and a quarter less port mismatch, area
+       estimate 60,900 um2
+
+A trial with the mirror gates driven through an NMOS follower of the input
+node, which would lift the drains of M1 and M2 by a gate-source voltage, was
+dropped: at small currents the follower's drop leaves the cascode no room, so
+the ports disagree above 71 kOhm at tt and at fs no point is counted.
+
+The area row therefore stays open. The port-mismatch rows need the mirror
+devices' gate area, and linearity needs their W/L, and the three sizings
+above run from 28,300 um2, which misses the port-mismatch rows, to 60,900 um2,
+against 20,000 um2. The estimate adds the bounding boxes of separate
+primitives, each in its own ring, so the layout, which shares wells and rings
+between groups of one body net, decides the row.
+
+Convergence and run time
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+ngspice runs in HSPICE compatibility mode under sign-off. With this circuit the
+first point of a DC sweep does not converge by Newton iteration from the
+junction guess, ngspice falls back to gmin stepping, and once a point has needed
+it most later points of the same sweep need it too. A Monte Carlo sample then
+took about 70 s at sf instead of 8.5 s. The benches therefore carry a nodeset
+of the cell's inner nets fitted over the five corners (User guide, Floating
+resistor benches). The figures do not change: the sampled port mismatch agrees
+to six digits with and without it. The whole sign-off run above took 78.6
+minutes of processor time, 2,640 s of simulation in the spec check, 78% of it
+in the 300 Monte Carlo samples, and the two fault entries simulate their rows
+again.
 
 Tuning
 ------
