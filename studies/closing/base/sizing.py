@@ -1,10 +1,8 @@
 """Sizing of the 16-device floating resistor"""
 
 import argparse
-import functools
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -17,9 +15,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from outline_cells.layout import LayoutError  # noqa: E402
-from outline_cells.mim import MimArray  # noqa: E402
 from outline_cells.mirror import InterdigitatedMirror  # noqa: E402
 from outline_cells.pair import CommonCentroidPair  # noqa: E402
+# the kit's probes, bounds and report helpers are the project's sizing module's own
+from floating_resistor.sizing import (  # noqa: E402
+    Corner, Curve, SizingError, bisect, control_for, corner_from_env, corners, drain_fails, filter_cutoff, first_drop,
+    largest, least, library, limits, pick, port_voltages, r_hand, snap, spread_fails, spread_line, threshold_mismatch,
+    vt_sigma)
 
 LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
 PROJECT = ROOT / "signoff" / "floating_resistor.toml"
@@ -50,111 +52,6 @@ DRIVES = ("balanced", "y_held", "x_held")
 DRIVE_WORDS = {"balanced": "balanced", "y_held": "with Y held", "x_held": "with X held"}
 
 
-class SizingError(RuntimeError):
-    """The sizing cannot run: a corner, a device or a simulation is missing"""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    w: float
-    l: float
-    d: str
-    g: str
-    s: str
-    b: str
-
-    def spice(self):
-        return f"x{self.name.lower()} {self.d} {self.g} {self.s} {self.b} {KIT_MODELS[self.model]} w={self.w:g} l={self.l:g}"
-
-
-def corners(limits=LIMITS):
-    """The specification's corners, by name"""
-    path = Path(limits)
-    if not path.is_file():
-        raise SizingError(f"{path}: the limits file is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{path}: corner {entry!r} lacks a name, process, vdd or temp") from None
-    if not found:
-        raise SizingError(f"{path}: no [[corner]] entries")
-    return found
-
-
-def limits(path=LIMITS, project=PROJECT):
-    """The limits the sizing judges: span, supply current, area, offset, port mismatch and bias speed"""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from None
-    if any("name" not in row for row in data.get("spec", [])):
-        raise SizingError(f"{path}: a [[spec]] row has no name")
-    rows = {row["name"]: row for row in data.get("spec", [])}
-    try:
-        return {"r_low": rows["span_low"]["max"] * 1e3, "r_high": rows["span_high"]["min"] * 1e3,
-                "idd": rows["supply_current"]["max"] * 1e-6, "area": rows["area"]["max"],
-                "offset": (rows["offset"]["min"] * 1e-3, rows["offset"]["max"] * 1e-3),
-                "port_pos": (rows["port_mismatch_pos"]["min"] * 1e-2, rows["port_mismatch_pos"]["max"] * 1e-2),
-                "port_neg": (rows["port_mismatch_neg"]["min"] * 1e-2, rows["port_mismatch_neg"]["max"] * 1e-2),
-                "speed": project_row(project, "bias_speed")["min"]}
-    except KeyError as error:
-        raise SizingError(f"{path}: row or bound {error} is missing") from None
-
-
-def project_row(path, name):
-    """One of the project's own rows, from its signoff configuration"""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from None
-    for row in data.get("spec", []):
-        if row.get("name") == name:
-            return row
-    raise SizingError(f"{path}: the project's row {name} is missing")
-
-
-def pick(names, known):
-    """The named corners, or all of them"""
-    if not names:
-        return list(known.values())
-    missing = [name for name in names if name not in known]
-    if missing:
-        raise SizingError(f"corner {', '.join(missing)} is not in the specification (it has {', '.join(known)})")
-    return [known[name] for name in names]
-
-
-def snap(value, up=True):
-    """A size on the 0.05 um grid, rounded up or down"""
-    steps = math.ceil(value / GRID - 1e-9) if up else math.floor(value / GRID + 1e-9)
-    return round(steps * GRID, 2)
-
-
-def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise SizingError(f"{path}: the kit's model library is missing")
-    return path
-
-
 # Device sweeps, one probe each: the swept source, the current's source, and how the sweep becomes a bias
 PROBES = [
     # name, model, size keys, d g s b, fixed sources, swept source, current source, bias
@@ -179,40 +76,6 @@ CAPACITANCE_PROBES = [
     ("cn", "nfet_g5v0d10v5", ("wn", "ln"), "cdn cdn 0 0", ["vcdn cdn 0 1.3"]),
 ]
 CAPACITANCES = ("cgg_c1", "cgd_c3", "cgg_c3", "cgg_cp", "cgg_cn")
-
-
-@dataclass
-class Curve:
-    """Drain current against a bias voltage, both as magnitudes"""
-    volts: np.ndarray
-    amps: np.ndarray
-
-    def threshold(self):
-        """Threshold and K of the square law, from the tangent of sqrt(Id) at its steepest point"""
-        root = np.sqrt(np.clip(self.amps, 0, None))
-        slope = np.gradient(root, self.volts)
-        k = int(np.argmax(slope))
-        if slope[k] <= 0:
-            raise SizingError("a device curve never rises; its sweep did not turn the device on")
-        return float(self.volts[k] - root[k] / slope[k]), float(2 * slope[k] ** 2)
-
-    def volts_at(self, amps):
-        """The bias that gives this current"""
-        if not self.amps[0] < amps < self.amps[-1]:
-            raise SizingError(f"{amps * 1e6:.3g} uA lies outside the swept {self.amps[0] * 1e6:.3g} to {self.amps[-1] * 1e6:.3g} uA")
-        rising = np.maximum.accumulate(self.amps)
-        return float(np.interp(amps, rising, self.volts))
-
-    def amps_at(self, volts):
-        return float(np.interp(volts, self.volts, self.amps))
-
-    def gm_over_id(self, amps):
-        """gm / Id at this current, from the slope of ln Id over 10 mV either side"""
-        volts, step = self.volts_at(amps), 0.01
-        low, high = self.amps_at(volts - step), self.amps_at(volts + step)
-        if not 0 < low < high:
-            raise SizingError(f"the curve does not rise around {amps * 1e6:.3g} uA, so it gives no gm/Id there")
-        return math.log(high / low) / (2 * step)
 
 
 def read_curve(path, vdd, bias):
@@ -344,38 +207,12 @@ class Kit:
         return (high / diode - 1) / (3.5 - volts)
 
 
-def control_for(kit, r, w15):
-    """VC that sets R by the hand equation a = VDD - VC + Vov15, R = 1/(2 K a)"""
-    a = 1 / (2 * kit.k1 * r)
-    vc = kit.corner.vdd - a
-    for _ in range(30):
-        vc = kit.corner.vdd - a + kit.vov15(vc, w15)
-    return vc, a
-
-
-def r_hand(kit, vc, w15):
-    """R of the hand equation at this VC"""
-    a = kit.corner.vdd - vc + kit.vov15(vc, w15)
-    return 1 / (2 * kit.k1 * a) if a > 0 else math.inf
-
-
 def square_law(k, vov, vds):
     if vov <= 0:
         return 0.0
     if vds >= vov:
         return k / 2 * vov ** 2
     return k * (vov * vds - vds ** 2 / 2)
-
-
-def bisect(function, low, high, steps=80):
-    """Root of a function that is positive at low and negative at high"""
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if function(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
 
 
 def supply_at_zero(kit):
@@ -418,27 +255,6 @@ def supply_at_zero(kit):
     return worst
 
 
-@functools.lru_cache(maxsize=None)
-def mim_unit():
-    """One 10 x 10 um MiM unit at the typical corner in F, as the library computes it"""
-    try:
-        return MimArray("unit", "2:2", 10, 10).capacitance()["A"] / 2 * 1e-15
-    except LayoutError as error:
-        raise SizingError(f"MiM unit: {error}") from None
-
-
-def filter_cutoff(r):
-    """Cutoff of the filter row's Sallen-Key on its MiM units at resistance r, typical capacitors"""
-    c1, c2 = (units * mim_unit() for units in FILTER_UNITS)
-    return 1 / (2 * math.pi * r * math.sqrt(c1 * c2))
-
-
-def first_drop(frequency, response):
-    """Where a response normalised to 1 at low frequency first falls below 1/sqrt(2), or inf"""
-    below = np.flatnonzero(np.abs(response) < 1 / math.sqrt(2))
-    return float(frequency[below[0]]) if below.size else math.inf
-
-
 def speed(kit, vc, a, w15):
     """Hand estimate of where abs(Y) falls 3 dB with X driven and Y held, from three poles
 
@@ -461,17 +277,6 @@ def speed(kit, vc, a, w15):
     return {"bias": bias, "poles": poles, "f3db": f3db}
 
 
-def port_voltages(vdd, u, drive):
-    """VX and VY at VX - VY = u in one of the three port drives"""
-    if drive == "balanced":
-        return vdd / 2 + u / 2, vdd / 2 - u / 2
-    if drive == "y_held":
-        return vdd / 2 + u, vdd / 2
-    if drive == "x_held":
-        return vdd / 2, vdd / 2 - u
-    raise SizingError(f"drive {drive!r} is unknown; the drives are {', '.join(DRIVES)}")
-
-
 def drain_margins(kit, a, u):
     """Square-law drain margin VDS - (a + u) of the conducting port device in each drive, at the worse sign of u
 
@@ -490,76 +295,6 @@ def drain_margins(kit, a, u):
         m2, m1 = drain - vy - (a + u), drain - vx - (a + u)
         margins[drive] = ("M2", 1, m2) if m2 <= m1 else ("M1", -1, m1)
     return margins
-
-
-def least(margins):
-    """The drive with the least margin, and its entry; the first drive wins a tie"""
-    drive = min(margins, key=lambda name: margins[name][-1])
-    return drive, margins[drive]
-
-
-def largest(values):
-    """The drive whose value is largest in magnitude; the first drive wins a tie"""
-    return max(values, key=lambda name: abs(values[name]))
-
-
-def drain_fails(name, u, margins):
-    """One failure for each drive that leaves the conducting device in triode"""
-    return [f"drain headroom at {name}: {device} at {sign * u:+g} V {DRIVE_WORDS[drive]} leaves {margin:.3f} V"
-            for drive, (device, sign, margin) in margins.items() if margin < 0]
-
-
-@functools.lru_cache(maxsize=None)
-def model_text(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise SizingError(f"{path}: {error}") from None
-
-
-def threshold_mismatch(process, folder=None):
-    """sigma(VT) sqrt(W L) in V um of each device kind, from the kit's mismatch section of this process
-
-    The section sets MC_MM_SWITCH and mismatch_factor, and each device's model adds
-    sw_mm_vth0 mismatch_factor MC_MM_SWITCH AGAUSS(0, 1, 1) / sqrt(l w mult) to its threshold.
-    """
-    path = library() if folder is None else Path(folder) / "sky130.lib.spice"
-    name = f"{process}_mm"
-    section = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", model_text(path), re.S | re.M)
-    if not section:
-        raise SizingError(f"{path}: no section {name}, so the kit gives no mismatch at {process}")
-    body = section[1]
-    switch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", body, re.M | re.I)
-    factor = re.search(r"^\.param\s+mismatch_factor\s*=\s*(\S+)", body, re.M | re.I)
-    if not switch or switch[1] != "1" or not factor:
-        raise SizingError(f"{path}: section {name} does not set MC_MM_SWITCH=1 and a mismatch_factor")
-    try:
-        factor = float(factor[1])
-    except ValueError:
-        raise SizingError(f"{path}: mismatch_factor {factor[1]!r} in section {name} is not a number") from None
-    models = "\n".join(model_text(path.parent / include) for include in re.findall(r"^\.include\s+(\S+)", body, re.M | re.I))
-
-    found = {}
-    for kind, model in KIT_MODELS.items():
-        value = re.search(rf"^\+?\s*sw_mm_vth0_{model}\s*=\s*(\S+)", models, re.M)
-        if not value:
-            raise SizingError(f"{path}: the models of section {name} give no sw_mm_vth0_{model}")
-        try:
-            found[kind] = float(value[1]) * factor
-        except ValueError:
-            raise SizingError(f"{path}: sw_mm_vth0_{model} = {value[1]!r} is not a number") from None
-
-        # refuse a model whose threshold term no longer scales as 1/sqrt(W L)
-        subckt = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends", models, re.S | re.M)
-        term = f"sw_mm_vth0_{model}*mismatch_factor*mc_mm_switch*agauss(0,1.0,1)/sqrt(l*w*mult)"
-        if not subckt or term not in re.sub(r"\s", "", subckt[0]).lower():
-            raise SizingError(f"{path}: the model {model} does not add {term} to its threshold")
-    return found
-
-
-def vt_sigma(mismatch, kind, w, l):
-    """sigma(VT) of one device in V"""
-    return mismatch[kind] / math.sqrt(w * l)
 
 
 def chain_error(kit, amps, port):
@@ -623,18 +358,6 @@ def port_budget(kit, sizes, mismatch, u):
         systematic[drive] = (e2 * i2 + e1 * i1) / (i2 * (1 + e2) - i1)
     variance = sum((amps / i_x) ** 2 * chain_variance(kit, amps, sizes, mismatch) for amps, _ in chains)
     return systematic, math.sqrt(variance)
-
-
-def spread_fails(row, systematic, sigma, bounds, unit, scale):
-    """A failure for each bound that the systematic part plus or minus 3 sigma passes"""
-    low, high = systematic - 3 * sigma, systematic + 3 * sigma
-    text = f"systematic {systematic * scale:+.2f} {unit} with sigma {sigma * scale:.2f} {unit}"
-    fails = []
-    if low < bounds[0]:
-        fails.append(f"{row}: {text} reaches {low * scale:+.2f} {unit}, below {bounds[0] * scale:g} {unit}")
-    if high > bounds[1]:
-        fails.append(f"{row}: {text} reaches {high * scale:+.2f} {unit}, above {bounds[1] * scale:g} {unit}")
-    return fails
 
 
 def area_estimate(sizes):
@@ -771,12 +494,6 @@ def study(kit, sizes, bounds, mismatch=None):
     return figures, fails
 
 
-def spread_line(label, systematic, sigma, bounds, unit, scale):
-    return (f"  {label}: systematic {systematic * scale:+.2f} {unit}, sigma {sigma * scale:.2f} {unit}, "
-            f"mean +- 3 sigma {(systematic - 3 * sigma) * scale:+.2f} to {(systematic + 3 * sigma) * scale:+.2f} {unit} "
-            f"(limit {bounds[0] * scale:g} to {bounds[1] * scale:g})")
-
-
 def report(sizes, kits, chosen, bounds, out=print):
     """Print the sizes, each corner's figures and every broken inequality"""
     out("sizes (W/L in um): " + ", ".join(
@@ -842,17 +559,6 @@ def load_sizes(path=CHOSEN):
     if missing:
         raise SizingError(f"{path}: {', '.join(missing)} missing or not a number")
     return {key: float(data[key]) for key in SIZE_KEYS}
-
-
-def corner_from_env(environ=os.environ):
-    """The corner that signoff runs a bench at, from its SIGNOFF_ variables"""
-    try:
-        return Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
-                      float(environ["SIGNOFF_TEMP"]))
-    except KeyError as error:
-        raise SizingError(f"{error.args[0]} is not set; run under signoff or give the corner") from None
-    except ValueError as error:
-        raise SizingError(f"a SIGNOFF_ variable is not a number: {error}") from None
 
 
 def run_post(name, figures, errors, argv=sys.argv):
