@@ -3,8 +3,9 @@ Design review findings
 
 The table below lists every finding of "Design review of the floating resistor
 tile plan": its first round, the cases of the second review (rows R2-1 to
-R2-4, "second review, case N") and the findings of the third review (rows R3-1
-to R3-11). For each one it gives the failing case, the
+R2-4, "second review, case N"), the findings of the third review (rows R3-1
+to R3-11) and those of the fourth review, which changed the circuit that goes
+to layout (rows R4-1 to R4-7). For each one it gives the failing case, the
 severity, the fix or the reason there is none, and the test or run that must
 catch the case if it comes back. When you change the sizing, a bench or a layout
 recipe, find the rows your change touches and make sure their tests still run.
@@ -23,13 +24,22 @@ those sections come from one run of that study on 2026-12-24.
 A test that belongs to a part not built yet is named in its row with that part.
 The layout primitives (pair, mirror, MiM array and guard ring) are signed off,
 and the library's GDS check judges their centroids, rings and dummies. The
-floating resistor has its sizing code, its xschem schematic and the tune, hand,
-operating-point, linearity, offset, port-mismatch, admittance, distortion and
-temperature benches, run by
+floating resistor has the circuit that goes to layout (41 devices), its sizing
+code, its xschem schematic and the tune, hand, operating-point, linearity,
+offset, port-mismatch, admittance, distortion and temperature benches, run by
 ``signoff run signoff/floating_resistor.toml`` on the schematic at the five
-corners. Its layout and its model are not built yet. A case of the second review
+corners with the faults ``m1_widened`` and ``mirror_missized`` planted against
+it. Its layout and its model are not built yet. A case of the second review
 whose rule is not yet followed by a built part stays on the pending list as the
 specification row it concerns.
+
+Unless a row names another run, a figure of the floating resistor in the table
+comes from one ``signoff run signoff/floating_resistor.toml`` on 2026-12-25 at
+commit 2d653b8, which ended in SIGNOFF OPEN and caught both faults, or from the
+sizing report (``make sizing``) of the same sizes. The 16-device circuit, which
+the circuit that goes to layout replaced, is kept as a study in
+``studies/closing/base``. A row that quotes one of its figures says so and names
+the run that made it.
 
 Findings
 --------
@@ -47,16 +57,18 @@ Findings
      - With M3:M4 = 4:1 the overdrive picks up VTn - abs(VTp), and the hand
        equation misses the simulated R by 30% at the 50 kOhm setting at tt.
      - blocking
-     - The bias pairs M3/M4 and M5/M6 are equal in size, and the headroom
-       equation is written for 1:1.
+     - The replica M5 has the size of the followers M4 and M6 (4/20) and the
+       same gate drive, with its gate at ``vcs``, and the PMOS copies M27 and
+       M3 equal their diode M28, so each follower carries the current of a
+       device matched to it. The headroom equation is written for 1:1.
      - The hand row (``hand.r_error_pct``, ±15% at tt) of
        ``signoff/floating_resistor.toml``, which compares R_hand of the sizing
-       code with the schematic at the 50 kOhm setting: -1.71% at tt, and -0.99%
-       to -3.44% at the other corners (stretch row ``hand_every_corner``), in
-       the run of 2026-12-25. ``tests/test_sizing.py`` checks the sizing's K and
-       threshold at tt against a hand figure and ``tests/test_schematic.py``
-       checks that the schematic carries the sizing's sizes, with M3 to M6
-       equal. R2-4 adds the check across corners.
+       code with the schematic at the 50 kOhm setting: -0.93% at tt, and -0.02%
+       to -2.16% at the other corners (stretch row ``hand_every_corner``).
+       ``tests/test_sizing.py`` checks the sizing's K and threshold at tt
+       against a hand figure and ``tests/test_schematic.py`` checks that the
+       schematic carries the sizing's sizes, with M4, M5 and M6 equal and M3,
+       M27 and M28 equal. R2-4 adds the check across corners.
    * - O2
      - M15 in the substrate has a threshold near 1.7 V at its source voltage,
        so R stops near 26 kOhm and span_high fails at every corner. Its bias
@@ -66,52 +78,71 @@ Findings
        channel length of M1 and M2. It carries a small defined sink current,
        and Vov15 is part of the hand equation.
      - The project rows ``top_reach`` (``tune.r_vdd_kohm`` at least 100 at every
-       corner, 131.6 kOhm at ff), ``m15_body`` (``op.m15_vbs_mv`` within ±1 mV)
-       and ``m15_bias`` (``op.m15_id_error_pct``, the simulated current of M15
-       against the sizing's design, within ±10%: -0.03% at worst) of
-       ``signoff/floating_resistor.toml``, run on the schematic on 2026-12-25.
-       ``tests/test_schematic.py`` asserts that the bodies of M1, M2 and M15 sit
-       at their sources, and ``tests/test_op_post.py`` that a current 20%
-       above the design reads +20%.
+       corner, 127.8 kOhm at ff), ``m15_body`` (``op.m15_vbs_mv`` within ±1 mV,
+       within 0.004 mV on the schematic) and ``m15_bias``
+       (``op.m15_id_error_pct``, the simulated current of M15 against the
+       sizing's design, within ±10%: -0.03% at worst) of
+       ``signoff/floating_resistor.toml``. ``tests/test_schematic.py`` asserts
+       that the bodies of M1, M2 and M15 sit at their sources, as do those of
+       the clamp devices M33 and M34, and ``tests/test_op_post.py`` that a
+       current 20% above the design reads +20%.
    * - O3
      - At ss, 4.5 V, 70 C, the 50 kOhm setting and +0.5 V, M2 has less drain
        voltage than overdrive, and the linearity deviation is 3.4% (2.2% at
        fs).
      - serious
-     - The sizing code checks the drain headroom of M1 and M2 at every corner
-       and sizes the mirror diodes M7 and M11 for a low source-gate voltage.
+     - The sizing code checks the drain headroom of M1, M2, the conducting
+       mirror chain and the copies at every corner. The drains of M1 and M2
+       sit one source-gate voltage of the wide PMOS mirror diodes M7 and M11
+       (360/12) below VDD, under the wide-swing cascodes M17 and M21 (16/1)
+       at ``vbp``.
      - The linearity row and the project row ``drain_headroom``
-       (``op.drain_margin_mv``, the least VDS - VDSAT of M1 and M2 from the
-       kit's model at ±0.5 V in all three drives, at least 0) of
-       ``signoff/floating_resistor.toml`` at every corner. In the run of
-       2026-12-25 at ac0716f the linearity is 14.4% at ss and 11.0% at fs and
-       the drain margin -224 mV at ss and -82 mV at fs, both in a held drive,
-       and both rows stand in ``signoff/pending``. ``make sizing`` prints the
-       square-law drain margin of every drive at every corner and names each
-       negative one. ``tests/test_lin_post.py`` checks the chord deviation
-       against a square-law hand case with M2 in triode at one sign of VX - VY
-       only, and ``tests/test_op_post.py`` the pick of the least margin. The
-       attempts to close the row are in "Floating resistor results, Closing
-       the sizing".
+       (``op.drain_margin_mv``, the least VDS - VDSAT from the kit's model at
+       ±0.5 V in all three drives of M1, M2, the PMOS mirror devices, cascodes
+       and NMOS sink stack of the conducting chain and the copies M27 and M3,
+       at least 0, as in R4-7) of ``signoff/floating_resistor.toml`` at every
+       corner. Both rows are met on the schematic. The linearity is 1.91% at
+       ss and 1.84% at fs, its worst corners, and the least drain margin
+       +112 mV at fs (on M24 with X held) and +132 mV at ss. ``make sizing``
+       prints the square-law drain margin of every drive and of each group of
+       the chain at every corner and names each negative one.
+       ``tests/test_lin_post.py`` checks the chord deviation against a
+       square-law hand case with M2 in triode at one sign of VX - VY only, and
+       ``tests/test_op_post.py`` the pick of the least margin in both orders,
+       in the mirror chains and in the copies. On the 16-device circuit the
+       linearity was 14.4% at ss and 11.0% at fs and the drain margin -224 mV
+       at ss and -82 mV at fs, both in a held drive (``.ci/run`` of a clean
+       clone at commit ac0716f on 2026-12-25), and its attempts to close both
+       rows are in "Floating resistor results, Closing the sizing".
    * - O4
      - About 0.1 uA flows at VX = VY because the mirror drain voltages differ.
        This gives -4.7 mV to -6.1 mV of offset before mismatch and a nominal
        port mismatch of 2.1% to 2.2% at tt, which hides the mirror fault.
      - serious
-     - The sizing code budgets systematic and random offset together, and the
-       mirrors are sized (or cascoded in a rival variant) to balance their
-       drain voltages.
+     - The PMOS mirrors sit under wide-swing cascodes and the NMOS mirrors
+       under stacked cascodes, so each diode and its copy see one drain
+       voltage. The sizing code budgets systematic and random offset together
+       and takes the systematic part as zero, because the cascodes hold the
+       drains equal.
      - The offset bench prints the nominal offset at every corner (stretch row
-       ``offset_nominal``, -2.6 mV to -5.8 mV) beside the 30-sample offset row,
-       and the ports bench the nominal port mismatch (1.42% and -1.44% at ff).
-       ``make sizing`` budgets the systematic offset from the mirrors'
-       channel-length errors and the random part from the kit's threshold
-       mismatch, within 0.1 mV and 0.2 mV of the bench (``tests/test_sizing.py``).
-       The offset row fails at ff (-11.3 mV), so the faults ``m1_widened`` and
-       ``mirror_missized`` (``tests/faults``) are not yet entries of the
-       configuration. ``studies/fault_effects/run.sh`` shows on the nominal
-       schematic that the first moves the offset to +12.9 mV to +27.3 mV and the
-       second moves the port mismatch at -0.5 V by -1.0% at every corner.
+       ``offset_nominal``, -0.03 mV to -0.08 mV) beside the 30-sample offset
+       row (mean ± 3 sigma from -5.81 mV to +5.23 mV, both at fs), and the
+       ports bench the nominal port mismatch (within 0.04%, stretch rows
+       ``port_mismatch_pos_nominal`` and ``port_mismatch_neg_nominal``).
+       ``make sizing`` budgets the random part from the kit's threshold
+       mismatch of M1, M2, the followers and the copies, a sigma of 1.44 mV
+       at tt against 1.70 mV over the samples, and ``tests/test_sizing.py``
+       holds that sigma to 0.65 to 0.95 of the samples' at every corner. The
+       offset row is met at every corner, so the faults ``m1_widened`` and
+       ``mirror_missized`` (``tests/faults``) are entries of
+       ``signoff/floating_resistor.toml`` that must fail
+       ``spec:offset/schematic`` and ``spec:port_mismatch_neg/schematic``,
+       and the run caught both. ``studies/fault_effects/run.sh`` plants each
+       fault on the nominal schematic and prints the offset and port mismatch
+       beside those of the clean design. The 16-device circuit had a nominal
+       offset of -2.6 mV to -5.8 mV and a nominal port mismatch of 1.42% and
+       -1.44% at ff, and missed the offset row at ff (-11.3 mV), in the
+       ``.ci/run`` of a clean clone at commit ac0716f on 2026-12-25.
    * - O5
      - A dummy at VSS inside the isolated p-well of M1 forward-biases the well
        junction and shunts the resistor. LVS still passes because netgen drops
@@ -170,10 +201,11 @@ Findings
        breaks (a device in the chain that copies the current of M1 shows at
        -0.5 V). The supply current is taken from the VC sweep, as in B2.
      - The tune bench takes the supply current over the whole VC sweep in all
-       three drives (B2). ``studies/fault_effects/run.sh`` plants the mirror
-       fault (M8 1% wider than M7) and shows that it moves the port mismatch at
-       -0.5 V from -0.68% to -1.68% at tt and leaves +0.5 V within 0.01%, so
-       its entry will name ``spec:port_mismatch_neg``.
+       three drives (B2). The fault entry ``mirror_missized`` of
+       ``signoff/floating_resistor.toml`` makes M8, the copy of the PMOS mirror
+       in M1's chain, 0.9% narrower than its diode M7 and names
+       ``spec:port_mismatch_neg/schematic``, the row at -0.5 V, where M1
+       carries the current. The run caught it.
    * - B1
      - Linearity needs a of about 0.45 V or more at 50 kOhm when cold, and K
        falls by a factor of 1.5 from 0 C to 70 C. The 25 kOhm end then needs
@@ -189,46 +221,57 @@ Findings
      - The width sweep in "Floating resistor tile: architecture, The
        contradiction to design against" shows no width of M1 and M2 closing
        both rows. ``make sizing`` prints the span and linearity inequalities of
-       every corner together, and the tune bench measures span_low on the
-       schematic (20.3 kOhm at ff, 27.5 kOhm to 40.5 kOhm at the others, in the
-       run of 2026-12-25) and the lin bench the linearity at 50 kOhm. The three
-       recorded attempts (sizing, the low end with M3 in triode, and a rival
-       with cascoded mirrors) are in "Floating resistor results, Closing the
-       sizing", and span_low stands in ``signoff/pending`` with its best
-       figure.
+       every corner together, and at ss and fs it names a 25 kOhm setting that
+       needs more overdrive than the clamp allows (clamp R 30.2 kOhm and
+       28.4 kOhm). The tune bench measures span_low on the schematic, met at
+       tt (22.5 kOhm), ff (17.4 kOhm) and sf (21.4 kOhm) and missed at ss
+       (32.0 kOhm) and fs (31.8 kOhm), and the lin bench the linearity at
+       50 kOhm, met at every corner (1.91% at worst). The three recorded
+       attempts on the 16-device circuit (sizing, the low end with M3 in
+       triode, and a rival with cascoded mirrors) are in "Floating resistor
+       results, Closing the sizing", and span_low stands in
+       ``signoff/pending`` with its best figure.
    * - B2
      - Near VC = 0 the gates of M1 and M2 are pulled towards VDD. At ff, with
        the K that the span needs, the estimate is 178 uA against 150 uA.
      - serious
-     - Supply current is a constraint of the sizing code, modelled at VC = 0,
-       and the control range or the bias devices limit the gate drive there
-       if needed.
+     - Supply current is a constraint of the sizing code, modelled at the
+       clamp, where the whole sweep draws its most. The clamp M33 limits the
+       overdrive, and with it the gate drive, below the tuning range (R4-2).
      - The supply_current row of ``signoff/floating_resistor.toml``, with
-       ``tune.idd_max_ua`` over the whole VC sweep and every drive: 132.7 uA at
-       ff in the run of 2026-12-25, met on the schematic. The sizing code models
-       the supply at VC = 0 in the balanced drive and with one port held, and
-       gives 125 uA at ff.
+       ``tune.idd_max_ua`` over the whole VC sweep and every drive: 103.6 uA at
+       ff and 49.4 uA to 75.2 uA at the other corners, met on the schematic.
+       The sizing code models the supply at the clamp at ±0.5 V and gives
+       107 uA at ff (51 uA to 78 uA at the others), and
+       ``tests/test_sizing.py`` holds it between the bench and 10% above it at
+       every corner.
    * - B3
      - Both mirror chains carry the same gain error, so the port mismatch
        never falls below it. At ff the output devices see 4.3 V against 1.2 V
        at their diodes (e near 2.6%), and mirrors lengthened to 28 um reach
        1.7% but take the area to about 24,000 um2.
      - serious
-     - The drain voltages of each mirror are balanced (or cascodes are used
-       in a rival variant) instead of lengthening it, and area is a
-       constraint of the sizing code.
-     - The sizing code widens the NMOS mirror diodes M9 and M13 (1.15/18) so
-       that the channel-length errors of the two mirrors in each chain cancel
-       at 50 kOhm and +0.5 V at tt, and prints an area estimate (18,200 um2)
-       from the library's own primitives. The tune bench's port condition
-       shows the result at every corner: span_high reaches 121 kOhm at tt but
-       only 68.8 kOhm at ff (run of 2026-12-25). The ports bench runs 30
-       samples at every corner in all three drives: +2.32% and -2.29% at ff,
-       inside 2% elsewhere (run of 2026-12-25 at ac0716f). The rival with
-       cascoded mirrors of "Floating resistor results, Closing the sizing"
-       takes the nominal port mismatch under 0.04% and meets both rows, at an
-       estimated 27,300 um2. Not built yet: the area row from LVS of the
-       floating resistor layout.
+     - Each mirror is cascoded instead of lengthened, so each diode and its
+       copy see one drain voltage. The PMOS mirrors M7/M8 and M11/M12
+       (360/12) sit under the wide-swing cascodes M17, M18, M21 and M22 (16/1)
+       at ``vbp``, and the NMOS mirrors M9/M10 and M13/M14 (5/20) under the
+       stacked cascodes M19, M20, M23 and M24 (10/4). Area is a constraint of
+       the sizing code.
+     - The tune bench's port condition shows the result at every corner:
+       span_high reaches 127.8 kOhm at ff and 185.2 kOhm to 294.4 kOhm at the
+       others. The ports bench runs 30 samples at every corner in all three
+       drives: mean ± 3 sigma from -1.84% to +1.77% at +0.5 V and from -1.35%
+       to +1.47% at -0.5 V, with the nominal port mismatch within 0.04%.
+       ``make sizing`` takes the systematic part as zero, budgets the random
+       part from the thresholds of the mirror devices (a sigma of 0.40% at tt
+       against 0.56% over the samples, within a factor of 1.5 at every corner
+       in ``tests/test_sizing.py``) and prints an area estimate of
+       60,920 um2 from the library's own primitives (R4-3). On the 16-device
+       circuit, whose NMOS mirror diodes were widened so that the
+       channel-length errors cancel at tt, span_high reached only 68.8 kOhm at
+       ff (run of 2026-12-25 at ba335c5) and the samples gave +2.32% and
+       -2.29% at ff (``.ci/run`` at ac0716f on the same day). Not built yet:
+       the area row from LVS of the floating resistor layout.
    * - B4
      - 150 Monte Carlo runs, the fault repeats and about 40 nominal runs do
        not fit in 7,200 core-seconds when every operating point is its own
@@ -240,13 +283,15 @@ Findings
      - ``.ci/run`` prints the time of each stage and ``make signoff`` the time
        of each configuration. Every bench is one deck that sweeps inside
        ngspice, one process for each corner or sample, and each sample finds its
-       own setting in the same process. After each configuration
-       ``make signoff`` prints the seconds of every bench with the Monte Carlo
-       samples apart (``tools/bench_times.py``). In the ``.ci/run`` of a clean
-       clone at commit a7ff2dc on 2026-12-25, the runs of the floating
-       resistor took 803 s of simulation, of which the 300 samples of the
-       offset and ports benches took 668 s (83%), about 2.2 s a sample, and
-       its whole ``signoff run`` took 105 s on 8 cores.
+       own setting in the same process. The fault entries ``m1_widened`` and
+       ``mirror_missized`` each simulate only the row they must break. After
+       each configuration ``make signoff`` prints the seconds of every bench
+       with the Monte Carlo samples apart (``tools/bench_times.py``). In the
+       ``.ci/run`` of a clean clone at commit a7ff2dc on 2026-12-25, on the
+       16-device circuit, the runs of the floating resistor took 803 s of
+       simulation, of which the 300 samples of the offset and ports benches
+       took 668 s (83%), about 2.2 s a sample, and its whole ``signoff run``
+       took 105 s on 8 cores.
    * - R2-1
      - The circuit is symmetric under swapping X and Y, so the resistances
        seen at X and at Y are equal and the 2% condition can never reject a
@@ -281,23 +326,26 @@ Findings
        and a stated highest cutoff, on the schematic before sizing closes.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 3
        (sf, 4.5 V, 0 C), and the ac bench of ``signoff/floating_resistor.toml``
-       at 25, 50 and 100 kOhm at every corner, which reads 9.0 kHz at 100 kOhm
-       at sf on the schematic. The project row ``bias_speed`` now asks for 30
-       times the cutoff of the on-chip filter (rows R3-3 and R3-6). Not built
-       yet: the Sallen-Key system bench.
+       at 25, 50 and 100 kOhm at every corner, which reads 9.81 kHz at
+       100 kOhm at sf on the schematic. The project row ``bias_speed`` now
+       asks for 30 times the cutoff of the on-chip filter (rows R3-3 and
+       R3-6). Not built yet: the Sallen-Key system bench.
    * - R2-4
      - A bias pair ratio N above 1 brings the thresholds back into R. Every
        corner row searches for its own setting and the hand and model rows
        run only at tt, so no row would show it.
      - serious
-     - N stays 1 and is not a sizing lever. A check at sf and fs at one fixed
-       VDD - VC requires R to follow 1/K.
+     - N stays 1, with the replica M5 equal to the followers M4 and M6, and
+       is not a sizing lever. A check at sf and fs at one fixed VDD - VC
+       requires R to follow 1/K.
      - Run ``python3 studies/review_cases/review_cases.py RUNDIR``, case 4
        (sf and fs, 4.5 V, 27 C), and the project row
        ``threshold_independence`` of ``signoff/floating_resistor.toml``
-       (``tune.r_ratio_error_pct`` within ±2%, -0.37% on the schematic on
-       2026-12-25). ``tests/test_ratio_post.py`` widens M3 and M5 four times and
-       reads +47%.
+       (``tune.r_ratio_error_pct`` within ±2%, -0.60% on the schematic).
+       ``tests/test_ratio_post.py`` widens M3 and M5 four times and requires
+       the error to exceed 10%. On the 16-device circuit, where M3 and M5
+       belonged to the bias pairs, the row read -0.37% and the same widening
+       +47% (run of 2026-12-25 at ba335c5).
    * - R3-1
      - A clean clone and ``make`` stop at a missing Python package, because
        only ``.ci/run`` installs the pinned packages.
@@ -321,10 +369,14 @@ Findings
      - serious
      - The locked pending list holds an ``unbuilt:stretch`` row for each, copied
        until its bench exists.
-     - ``signoff lock`` and ``signoff/pending``, which holds the rows of the THD,
-       admittance and temperature-coefficient benches. The linearity ends are
-       printed by the lin bench (``lin.deviation_25k_pct`` and
-       ``lin.deviation_100k_pct``), so their row is dropped.
+     - ``signoff lock`` and ``signoff/pending``, which held the rows of the
+       THD, admittance and temperature-coefficient benches until each bench
+       was built. The three benches now run in
+       ``signoff/floating_resistor.toml``, and signoff prints their rows: thd
+       (0.636% to 0.899%) and admittance (6.2 dB to 12.8 dB) are missed as
+       stretch rows at every corner, and tempco reads +5,270 ppm/K at tt. The
+       linearity ends are printed by the lin bench (``lin.deviation_25k_pct``
+       and ``lin.deviation_100k_pct``), so their row is dropped.
    * - R3-3
      - The filter bench was planned with off-chip capacitors of 0.9 nF and
        0.45 nF, which hid the tile's speed. On-chip capacitors put the cutoffs
@@ -335,17 +387,19 @@ Findings
        and corner.
      - The ac bench at 25, 50 and 100 kOhm at every corner, whose post script
        measures one MiM unit of 10 x 10 um in the same deck (180 fF at ff,
-       206 fF at tt, 234 fF at ss) and prints ``ac.f3db_ratio_min``, the least
-       f3dB over the cutoff of 68 and 34 such units. On the schematic it reads
-       0.056 (sf) to 2.64 (fs), and ``bias_speed`` stays open with the attempts
-       of the results page, Speed. Not built yet: the filter row.
+       206 fF at tt, 234 fF at ss in the run of 2026-12-25 at ad1007a) and
+       prints ``ac.f3db_ratio_min``, the least f3dB over the cutoff of 68 and
+       34 such units. On the schematic it reads 0.061 (sf) to 1.334 (fs), and
+       ``bias_speed`` stays open. The attempts on the 16-device circuit, which
+       read 0.056 to 2.64 in the run at ad1007a, are in "Floating resistor
+       results, Closing bias_speed". Not built yet: the filter row.
    * - R3-4
      - Magic's extraction of the signed-off A|BB|A pair gives the drain of A
        32.5 fF against 12.2 fF for B.
      - serious for the tile
      - The tile routes X, Y and the drains of M1 and M2 for equal capacitance
        and prints the high-frequency port asymmetry.
-     - ``ac.port_asymmetry_pct``, printed at every corner (-0.50% to -1.43% on
+     - ``ac.port_asymmetry_pct``, printed at every corner (-0.37% to -1.05% on
        the schematic, which has no wiring). Not built yet: the same figure on
        the extracted tile.
    * - R3-5
@@ -396,9 +450,11 @@ Findings
        ``tests/test_setting.py`` checks a reached target, targets out of reach
        at both ends, a crossing beside an uncounted point, two crossings, the
        nearest R by ratio in both orders and a sweep with no counted point, in
-       Python and in ngspice on stub cells. In the run of 2026-12-25 at
-       ac0716f the lin bench used 27.5 kOhm to 40.5 kOhm for 25 kOhm at four
-       corners and 68.8 kOhm for 100 kOhm at ff, and printed them. The ac, thd
+       Python and in ngspice on stub cells. The 25 kOhm setting is reached at
+       tt, ff and sf. At ss and fs, where the least counted R is 32.0 kOhm and
+       31.8 kOhm, the benches take that nearest counted R and print it. The
+       100 kOhm setting exists at every corner, because the highest counted R
+       is at least 127.8 kOhm. The ac, thd
        and tempco benches take their settings from the same search, and the ac
        bench prints the R it used beside each f3dB and cutoff
        (``ac.r_25k_kohm``, ``ac.r_100k_kohm``).
@@ -414,31 +470,125 @@ Findings
        and I_Y different poles in both orders and finds the same f3dB and
        flatness, with the asymmetry's sign turned. The project row
        ``ac_step_agreement`` reads f3dB at 50 kOhm again from the transform of
-       a 10 mV step in the same run, within ±10% at every corner (-0.68% to
-       +0.06% on the schematic).
+       a 10 mV step in the same run, within ±10% at every corner (-0.08% to
+       +0.54% on the schematic).
    * - R3-10
      - Faster bias pairs raise the supply at ff, VC = 0 and the held drive to
        155.8 uA (8/20) and 163.2 uA (2/4), above the 150 uA row.
      - serious
-     - Every bias candidate is checked against the supply at ff, held drive,
-       VC = 0, and a bias that adds current only at small a is preferred.
-     - ``make sizing`` models the supply at VC = 0 in the balanced and held
-       drives, and the supply row judges each attempt (132.7 uA at ff on the
-       sized schematic, 134.3 uA for the rival with cascoded mirrors). Of the
-       speed attempts in the results page, Speed, bias pairs at 2/4 draw
-       163.3 uA at ff and are not kept; 1/4 draws 140.1 uA.
+     - Every bias candidate is checked against the supply over the whole VC
+       sweep in all three drives, which the sizing models at the clamp in
+       place of VC = 0 (R4-2), and a bias that adds current only at small a
+       is preferred.
+     - ``make sizing`` models the supply at the clamp (107 uA at ff), and the
+       supply row judges each candidate over the whole sweep (103.6 uA at ff
+       on the schematic). On the 16-device circuit the sized schematic drew
+       132.7 uA at ff and the rival with cascoded mirrors 134.3 uA, and of the
+       speed attempts in "Floating resistor results, Closing bias_speed" the
+       bias pairs at 2/4 drew 163.3 uA at ff and were not kept, while 1/4 drew
+       140.1 uA (runs of 2026-12-25 that the results page names).
    * - R3-11
      - The THD drive was not named, and a held drive keeps the even harmonics
        that the balanced one cancels.
      - minor
      - THD is the worst of the three drives.
-     - The thd bench in all three drives, on both port currents, with its
-       coherent FFT compared with the harmonics that the DC sweep of the same
-       run predicts (within 4% at every corner). ``tests/test_thd_post.py``
-       picks the worst drive and port in both orders. A held drive is the
-       worst at every corner on the schematic (0.51% at ff to 3.84% at ss,
-       against 0.34% to 0.98% balanced), with the second harmonic above the
-       review's estimate of 0.4% at sf (2.66%).
+     - The thd bench in all three drives, on both port currents, prints its
+       coherent FFT beside the THD that the DC sweep of the same run predicts
+       (stretch row ``thd_quasistatic``). On the schematic the FFT reads
+       0.636% to 0.899% and lies above the prediction, 0.353% to 0.474%, at
+       every corner. ``tests/test_thd_post.py`` picks the worst drive and port
+       in both orders. On the 16-device circuit (run of 2026-12-25 at ad1007a)
+       the two agreed within 4% at every corner, a held drive was the worst at
+       every corner (0.51% at ff to 3.84% at ss, against 0.34% to 0.98%
+       balanced), and the second harmonic lay above the review's estimate of
+       0.4% at sf (2.66%).
+   * - R4-1
+     - The cascode bias followed VC, so below the tuning range the mirrors
+       starved and R rose again (890 kOhm from VC = 1.5 V down to 0 at tt),
+       and a target R appeared twice in the sweep.
+     - serious
+     - The cascodes are biased from ``vbp``, which M25 over the NMOS diode
+       M26 sets from VDD alone, and the clamp M33 (gate one M34 gate-source
+       voltage below VDD) holds ``vcs`` once VC falls below it, so a stops
+       growing. The project row ``monotonic`` holds R to never rising as VC
+       falls over the whole sweep. The setting search keeps the highest
+       counted crossing, and where R is flat it takes the highest VC among
+       equal nearest points.
+     - The tune bench's ``tune.r_rise_pct`` (``monotonic``, at most 1%) at
+       every corner: under 0.3% everywhere on the schematic, with every point
+       of the sweep counted. ``tests/test_tune_post.py`` has rises just past
+       and just inside 1%, and two unequal rises in both orders;
+       ``tests/test_setting.py`` has the flat run with ties in both orders
+       and a deck on a clamped stub. ``make sizing`` prints the clamp's
+       overdrive against the one where M1 and M2 leave saturation, and
+       ``tests/test_sizing.py`` fails a clamp just past it.
+   * - R4-2
+     - The replica's current grows with a, and the supply had no designed
+       limit (181 uA at ff at the sweep's worst in the review's check run).
+     - serious
+     - The clamp bounds a, and with it the port and replica currents, below
+       the tuning range. The sizing models the supply at the clamp, where the
+       whole sweep draws its most, in place of VC = 0 alone.
+     - The supply row over the full sweep in all three drives at every
+       corner: at most 103.6 uA at ff on the schematic. ``make sizing``
+       prints the supply at the clamp (107 uA at ff), and
+       ``tests/test_sizing.py`` compares it with the bench at every corner and
+       with a hand sum of its branches.
+   * - R4-3
+     - The area row is missed by the plan's own estimate.
+     - serious
+     - The sizing takes area as a constraint and prints its estimate, and the
+       row stays on the pending list until a sizing or the layout meets it.
+       The estimate rose with the gate area that the port-mismatch rows need
+       (Floating resistor results, The circuit that goes to layout, three
+       sizings from 28,000 um2 to 60,900 um2), so no sizing of this circuit
+       meets it on the estimate.
+     - The sizing's area estimate (60,900 um2 against 20,000 um2), then the
+       area row from LVS once the layout is drawn.
+   * - R4-4
+     - The mirror fault could miss its row, and its patch named a device that
+       had changed; both circuit faults were to be entered on a circuit that
+       missed the rows they must break.
+     - serious
+     - Both patches are written against the circuit that goes to layout, and
+       both are entered once their rows are met. The mirror fault makes M8,
+       the copy of the PMOS mirror in M1's chain, 0.9% narrower than its diode
+       M7, which is enough to move the port mismatch at -0.5 V past 2% as
+       mean ± 3 sigma and small enough that every sample keeps a setting.
+     - The fault entries ``m1_widened`` (``spec:offset/schematic``) and
+       ``mirror_missized`` (``spec:port_mismatch_neg/schematic``) of
+       ``signoff/floating_resistor.toml``, planted by ``signoff run``.
+   * - R4-5
+     - The replica's NMOS hop copied with unequal drain voltages, moving a by a
+       term with the thresholds in it.
+     - minor
+     - The hop is a stacked cascode: M31 sits on the diode M29 and sets the
+       gate of M32 over the copy M30, so M30's drain sits at M29's. The drain
+       of the replica M5 sits two NMOS gate-source voltages above VSS, near
+       that of the followers, whose drains are at VSS one port voltage below.
+     - The threshold_independence row at tt: -0.6% on the schematic (limit
+       ±2%).
+   * - R4-6
+     - The copies load the gate nodes with their drain junctions, which the
+       review runs could not see.
+     - minor
+     - None before layout: the schematic netlist carries no junction areas.
+       The copies are 20/20, half of the review's 40/16 in width.
+     - The ac, op, hand and thd rows on the extracted tile (step 7 of the
+       order of work).
+   * - R4-7
+     - The NMOS sink stacks are near their limit at ss and fs, and the
+       drain_headroom row covered only M1 and M2.
+     - minor
+     - The row now takes the least VDS - VDSAT of M1, M2, the PMOS mirror
+       devices and cascodes and the NMOS sink stack of the chain that carries
+       the conducting current, and the copies M27 and M3, at ±0.5 V in every
+       drive. The chain of the device that does not conduct carries under 2%
+       of the current and is not judged.
+     - The op bench's ``drain_margin_mv`` and its group figures at every
+       corner: the least is +112 mV at fs, on the X sink's cascode M24 with X
+       held. ``tests/test_op_post.py`` picks the least in both orders, leaves
+       a negative idle chain out and fails a copy at -1 mV.
 
 Second review cases
 -------------------
