@@ -609,9 +609,10 @@ areas are left at zero. The ideal source is acceptable only because this is a
 study. No signed-off block may keep an ideal element, and the schematic of the
 floating resistor will carry M15 with its bias.
 
-All four cases held for the plan. None of them can be fixed in a part that
-exists today, so each rule below goes into the description of the part named and
-the case stays on the pending list until that part is built.
+All four cases held for the plan. When the study was run, none of them could be
+fixed in a part that existed, so each rule below went into the description of
+the part named. Every part named is built now, and the table above gives the
+test that follows each rule (rows R2-1 to R2-4).
 
 Case 1, port agreement in the span rows
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -786,7 +787,8 @@ with N = 4. Equal pairs follow 1/K within 0.4%, and at both corners R is 0.94 of
 two corners, less than the 1.7 times the case estimated from the square law.
 None of the present rows would show this difference.
 
-In the sizing code of the floating resistor N stays 1 (M3 equal to M4 and M5
-equal to M6) and is not offered as a lever. The tune bench runs at sf and fs at
+In the sizing code of the floating resistor N stays 1 and is not offered as a
+lever: in the 16-device circuit M3 equalled M4 and M5 equalled M6, and in the
+circuit that goes to layout the replica M5 equals the followers M4 and M6. The tune bench runs at sf and fs at
 one fixed VDD - VC and requires R at sf over R at fs to lie within 2% of K at fs
 over K at sf, with K taken from the kit's operating point.
