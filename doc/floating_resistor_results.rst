@@ -161,6 +161,12 @@ slow PMOS the followers still starve (9.8 kHz at sf), and the larger PMOS
 mirrors lower f3dB at 50 kOhm by a fifth to a quarter against the 16-device
 circuit (523 kHz against 647 kHz at tt).
 
+The thd bench's FFT reads 0.64% to 0.90% where the DC sweep of the same run
+predicts 0.35% to 0.47%, so about half of the distortion at 10 kHz is not
+static, against a fifth for the rival with 120/12 mirrors. Its cause was not
+studied. The recorded run that the thd post's tests read is still one of the
+16-device circuit.
+
 Sizing runs
 ^^^^^^^^^^^
 
