@@ -262,6 +262,23 @@ def read_curve(path, vdd, bias):
 CASCODE_DROP = 0.4
 
 
+def run_sweeps(deck, corner, workdir, read):
+    """Run one deck of device sweeps in a folder of its own and return what read makes of its files"""
+    with tempfile.TemporaryDirectory(dir=workdir) as folder:
+        Path(folder, "sweeps.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            raise SizingError(f"ngspice is not on PATH, so corner {corner.name} cannot be characterised") from None
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"ngspice took over 300 s at corner {corner.name}") from None
+        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+        if result.returncode or errors:
+            raise SizingError(f"ngspice failed at corner {corner.name}: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+        return read(folder)
+
+
 def characterise(corner, sizes, workdir=None):
     """Sweep one probe of each device kind at this corner on the kit's models"""
     vdd = corner.vdd
@@ -290,21 +307,9 @@ def characterise(corner, sizes, workdir=None):
     deck = "\n".join([f"* device sweeps at {corner.name}", f".lib {library()} {corner.process}",
                       f".temp {corner.temp:g}", ".option reltol=1e-5", *lines,
                       ".control", *control, ".endc", ".end", ""])
-    with tempfile.TemporaryDirectory(dir=workdir) as folder:
-        Path(folder, "sweeps.sp").write_text(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise SizingError(f"ngspice is not on PATH, so corner {corner.name} cannot be characterised") from None
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"ngspice took over 300 s at corner {corner.name}") from None
-        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-        if result.returncode or errors:
-            raise SizingError(f"ngspice failed at corner {corner.name}: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
-        curves = {name: read_curve(Path(folder, f"{name}.txt"), vdd, bias) for name, *_, bias in PROBES}
-        capacitances = read_capacitances(Path(folder, "capacitances.txt"))
-    return Kit(corner, curves, sizes["w15"], capacitances)
+    return run_sweeps(deck, corner, workdir, lambda folder: Kit(
+        corner, {name: read_curve(Path(folder, f"{name}.txt"), vdd, bias) for name, *_, bias in PROBES}, sizes["w15"],
+        read_capacitances(Path(folder, "capacitances.txt"))))
 
 
 def read_capacitances(path):

@@ -3,9 +3,7 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
-import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,9 +17,9 @@ from outline_cells.mirror import InterdigitatedMirror  # noqa: E402
 from outline_cells.pair import CommonCentroidPair  # noqa: E402
 # the kit's probes, bounds and report helpers are the project's sizing module's own
 from floating_resistor.sizing import (  # noqa: E402
-    Corner, Curve, SizingError, bisect, control_for, corner_from_env, corners, drain_fails, filter_cutoff, first_drop,
-    largest, least, library, limits, pick, port_voltages, r_hand, snap, spread_fails, spread_line, threshold_mismatch,
-    vt_sigma)
+    bisect, control_for, Corner, corner_from_env, corners, Curve, drain_fails, filter_cutoff, first_drop,
+    largest, least, library, limits, pick, port_voltages, r_hand, run_sweeps, SizingError, snap, spread_fails,
+    spread_line, threshold_mismatch, vt_sigma)
 
 LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
 PROJECT = ROOT / "signoff" / "floating_resistor.toml"
@@ -116,21 +114,9 @@ def characterise(corner, sizes, workdir=None):
     deck = "\n".join([f"* device sweeps at {corner.name}", f".lib {library()} {corner.process}",
                       f".temp {corner.temp:g}", ".option reltol=1e-5", *lines,
                       ".control", *control, ".endc", ".end", ""])
-    with tempfile.TemporaryDirectory(dir=workdir) as folder:
-        Path(folder, "sweeps.sp").write_text(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise SizingError(f"ngspice is not on PATH, so corner {corner.name} cannot be characterised") from None
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"ngspice took over 300 s at corner {corner.name}") from None
-        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-        if result.returncode or errors:
-            raise SizingError(f"ngspice failed at corner {corner.name}: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
-        curves = {name: read_curve(Path(folder, f"{name}.txt"), vdd, bias) for name, *_, bias in PROBES}
-        capacitances = read_capacitances(Path(folder, "capacitances.txt"))
-    return Kit(corner, curves, sizes["w15"], capacitances)
+    return run_sweeps(deck, corner, workdir, lambda folder: Kit(
+        corner, {name: read_curve(Path(folder, f"{name}.txt"), vdd, bias) for name, *_, bias in PROBES}, sizes["w15"],
+        read_capacitances(Path(folder, "capacitances.txt"))))
 
 
 def read_capacitances(path):
