@@ -125,9 +125,14 @@ signoff: layouts netlists | $(VENV_STAMP)
 	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
-# Plot R against VC from the last sign-off run of the floating resistor
+# Plot R against VC from the last sign-off run of the floating resistor beside
+# the tune runs of the 16-device circuit and the rival, which run on the benches
+# of commit 7189e89 (Floating resistor results, The circuit that goes to layout)
+TUNE_RUN ?= build/signoff/floating_resistor/spec/tune
+STUDY_RUNS ?= build/studies
 doc/floating_resistor_tune.svg: tools/plot_tune.py | $(VENV_STAMP)
-	$(PYTHON) tools/plot_tune.py --out $@
+	$(PYTHON) tools/plot_tune.py --out $@ --panel "circuit that goes to layout=$(TUNE_RUN)" \
+	  --panel "16-device circuit=$(STUDY_RUNS)/base_tune" --panel "rival, cascoded mirrors=$(STUDY_RUNS)/rival_tune"
 
 # Plot abs(Y) against frequency at tt, ss and sf from the last sign-off run
 doc/floating_resistor_admittance.svg: tools/plot_admittance.py | $(VENV_STAMP)

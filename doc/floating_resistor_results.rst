@@ -167,6 +167,99 @@ static, against a fifth for the rival with 120/12 mirrors. Its cause was not
 studied. The recorded run that the thd post's tests read is still one of the
 16-device circuit.
 
+Beside the 16-device circuit and the rival
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. image:: floating_resistor_tune.svg
+
+The plot shows the small-signal R, the mean of the resistances seen at X and at
+Y, against VC over the whole sweep at the five corners, from the balanced
+sweeps of the tune bench. A line is thick where the tune bench counts the
+point (slopes and port currents within 2%) and thin where it does not. It is
+drawn with matplotlib by ``tools/plot_tune.py`` from three runs of
+2026-12-25 (``make doc/floating_resistor_tune.svg``):
+
+- the circuit that goes to layout, from ``signoff sim
+  signoff/floating_resistor.toml tune hand op tempco --schematic`` on the
+  schematic of commit 3c7f1b0, whose tune figures are those of the table
+  above;
+- the 16-device circuit, from ``signoff sim
+  studies/closing/sizing/base/floating_resistor.toml tune --schematic`` on the
+  benches of commit 7189e89 (the README of the base circuit says why that
+  commit), copied to ``build/studies/base_tune``;
+- the rival, from ``studies/closing/rival/run.sh tune`` on the same benches,
+  copied to ``build/studies/rival_tune``.
+
+Below the tuning range the 16-device circuit's R turns back up once M3 enters
+triode, and the rival's rises to hundreds of kOhm because its cascode bias
+starves the mirrors there. The clamp holds the new circuit flat down to
+VC = 0, and every point of its sweep is counted.
+
+The table puts each row's worst corner of the three circuits side by side.
+The 16-device circuit's and the rival's figures are those of "Rival floating
+resistor with cascoded mirrors" (Figures on the schematic, Speed and
+distortion), except span_low and monotonic, which are the tune runs of the plot
+above, and the area estimates, which are the sizing's ``area_estimate`` for
+each circuit. Their drain margins judge M1 and M2 only, as the op bench of
+their age did; the new circuit's judge the mirrors and copies as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row (limit), worst corner
+     - circuit that goes to layout
+     - 16-device circuit
+     - rival
+   * - span_low, kOhm (at most 25)
+     - 32.01 at ss, missed at ss and fs
+     - 40.45 at fs, missed at four corners
+     - 39.43 at fs, missed at three corners
+   * - span_high, kOhm (at least 100)
+     - 127.8 at ff
+     - 68.8 at ff, missed
+     - 136.6 at ff
+   * - linearity, % (at most 2)
+     - 1.91 at ss
+     - 14.44 at ss, missed at four corners
+     - 5.69 at fs, missed at ss and fs
+   * - offset, mV, mean ± 3 sigma (within 10)
+     - -5.81 at fs
+     - -11.3 at ff, missed
+     - -7.58 at fs
+   * - port_mismatch_pos, % (within 2)
+     - -1.84 at sf
+     - +2.32 at ff, missed
+     - +1.68 at ff
+   * - port_mismatch_neg, % (within 2)
+     - +1.47 at sf
+     - -2.29 at ff, missed
+     - -1.52 at ff
+   * - supply_current, uA (at most 150)
+     - 103.6 at ff
+     - 132.7 at ff
+     - 134.3 at ff
+   * - drain_headroom, mV (at least 0)
+     - 112 at fs
+     - -224 at ss, missed
+     - 142 at ss
+   * - monotonic, % (at most 1)
+     - 0.274 at fs
+     - 43.2 at ff, missed at every corner
+     - 6,429 at fs, missed at every corner
+   * - bias_speed (at least 30)
+     - 0.061 at sf, missed
+     - 0.056 at sf, missed
+     - 0.060 at sf, missed
+   * - thd, % (stretch, at most 0.3)
+     - 0.90 at sf, missed
+     - 3.84 at ss, missed
+     - 1.56 at fs, missed
+   * - area estimate, um2 (at most 20,000)
+     - 60,900, missed
+     - 18,200
+     - 27,300, missed
+
 Sizing runs
 ^^^^^^^^^^^
 
@@ -237,12 +330,8 @@ again.
 Tuning
 ------
 
-.. image:: floating_resistor_tune.svg
-
-The plot shows the small-signal R, the mean of the resistances seen at X and at
-Y, against VC at tt, ss and ff, from the balanced sweeps of the tune bench in the
-same run. It is drawn by ``tools/plot_tune.py`` from the run's files
-(``make doc/floating_resistor_tune.svg``). R rises with VC from the point where
+The middle panel of the plot in "Beside the 16-device circuit and the rival"
+shows this circuit's R against VC at the five corners. R rises with VC from the point where
 M3 and M5 leave triode up to VC = VDD, where M15's overdrive alone sets a. Below
 that point M3 is in triode, the gates of M1 and M2 no longer follow VC and R
 turns back up. The lowest R lies at that turn.

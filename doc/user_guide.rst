@@ -1080,6 +1080,24 @@ You run one bench alone at one corner while you design, for example
 and each run's deck, log and files are kept under ``build/signoff/``. The
 tempco bench runs at tt only, because its row is taken on the typical models.
 
+The posts that compare a bench with the sizing's equations (``hand.py``,
+``op.py``, ``tempco.py`` and ``ratio.py``) characterise the kit with the sizes
+of the netlist that the run simulated, which signoff writes into the run's
+folder as ``cells.spice``, and not with the committed
+``floating_resistor/sizing.toml``. A candidate netlist or a fault's patch is
+therefore held to its own equations. With M1 widened by 20% (the
+``m1_widened`` patch applied to a copy, ``signoff sim ... hand --schematic
+--corner tt,ss`` on 2026-12-25), ``hand.k_ua`` rose from 19.93 to
+24.31 uA/V2 at tt, 1.22 times, as W did, and ``hand.r_error_pct`` went to
+-9.6%, because R follows the mean K of M1 and M2 while the hand equation
+takes K of M1. The function
+``netlist_sizes`` in ``floating_resistor/sizing.py`` reads each size from one
+named device (W1 from XM1, W15 from XM15, and so on) and stops on a netlist
+that lacks the cell, a device, a W or an L, holds a size that is not a
+positive number, or gives M15 or M33 another length than M1. The extracted
+netlist renames the devices, so these posts read the schematic's names until
+the layout's issue gives them another way to find M1, M2 and M15.
+
 The drives are the three of the specification: balanced about VDD/2, Y held at
 VDD/2, and X held at VDD/2. The lin, offset, ports and op benches drive X and Y
 from one source ``vu`` (VX - VY) through two voltage-controlled sources about

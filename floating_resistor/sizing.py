@@ -908,6 +908,82 @@ def load_sizes(path=CHOSEN):
     return {key: float(data[key]) for key in SIZE_KEYS}
 
 
+# the device of the cell that each size is read from in a netlist; l1 is also the length of M15 and M33
+SIZE_DEVICES = {"w1": ("XM1", "w"), "l1": ("XM1", "l"), "wf": ("XM4", "w"), "lf": ("XM4", "l"),
+                "wnd": ("XM29", "w"), "lnd": ("XM29", "l"), "wndc": ("XM31", "w"), "lndc": ("XM31", "l"),
+                "wpc": ("XM3", "w"), "lpc": ("XM3", "l"), "wp": ("XM7", "w"), "lp": ("XM7", "l"),
+                "wpk": ("XM17", "w"), "lpk": ("XM17", "l"), "wn": ("XM9", "w"), "ln": ("XM9", "l"),
+                "wnk": ("XM19", "w"), "lnk": ("XM19", "l"), "w15": ("XM15", "w"), "w16": ("XM16A", "w"),
+                "l16": ("XM16A", "l"), "w33": ("XM33", "w"), "w34": ("XM34", "w"), "l34": ("XM34", "l"),
+                "w35": ("XM35A", "w"), "l35": ("XM35A", "l"), "w25": ("XM25", "w"), "l25": ("XM25", "l"),
+                "w26": ("XM26A", "w"), "l26": ("XM26A", "l")}
+SHARED_LENGTH = ("XM15", "XM33")
+
+
+def joined_lines(text):
+    """The lines of a SPICE netlist, each continuation line joined to the line it continues"""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def netlist_devices(path, cell="floating_resistor"):
+    """Each X device of the cell's subcircuit in a SPICE netlist, with its W and L in um, by upper-case name"""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror or error}") from None
+
+    devices, inside, found = {}, False, False
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            params = {key.lower(): value for key, _, value in (word.partition("=") for word in words[1:] if "=" in word)}
+            size = {}
+            for key in ("w", "l"):
+                try:
+                    size[key] = float(params[key])
+                except KeyError:
+                    raise SizingError(f"{path}: {words[0]} has no {key.upper()}") from None
+                except ValueError:
+                    raise SizingError(f"{path}: {words[0]} has {key.upper()} = {params[key]}, "
+                                      "not a number in um") from None
+                if not math.isfinite(size[key]) or size[key] <= 0:
+                    raise SizingError(f"{path}: {words[0]} has {key.upper()} = {params[key]}, not a positive size")
+            devices[words[0].upper()] = size
+    if not found:
+        raise SizingError(f"{path}: no subcircuit {cell}")
+    return devices
+
+
+def netlist_sizes(path, cell="floating_resistor"):
+    """The sizes, keyed as in SIZE_KEYS, that the cell's devices have in the netlist a bench simulates"""
+    devices = netlist_devices(path, cell)
+    missing = sorted({device for device, _ in SIZE_DEVICES.values()} - set(devices))
+    if missing:
+        raise SizingError(f"{path}: {cell} has no {', '.join(missing)}")
+    sizes = {key: devices[device][side] for key, (device, side) in SIZE_DEVICES.items()}
+
+    # refuse a netlist whose M15 or M33 is not as long as M1, which the sizing's kit assumes
+    for device in SHARED_LENGTH:
+        if devices[device]["l"] != sizes["l1"]:
+            raise SizingError(f"{path}: {device} has L = {devices[device]['l']:g}, not the L of XM1, "
+                              f"{sizes['l1']:g}")
+    return sizes
+
+
 def corner_from_env(environ=os.environ):
     """The corner that signoff runs a bench at, from its SIGNOFF_ variables"""
     try:
@@ -929,8 +1005,9 @@ def run_post(name, figures, errors, argv=sys.argv):
         print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        sizes = load_sizes()
-        print(f"{name}: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+        sizes = netlist_sizes(Path(folder, "cells.spice"))
+        print(f"{name}: characterising the kit at {os.environ.get('SIGNOFF_CORNER', '?')} with the sizes of the"
+              " run's netlist", flush=True)
         results = figures(folder, characterise(corner_from_env(), sizes), sizes["w15"])
     except (SizingError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -116,6 +116,7 @@ def test_bad_case_stops(case, tt_kit, monkeypatch, capsys):
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_DIR", str(HAND_CASES / case))
     monkeypatch.setattr(sizing, "characterise", lambda corner, sizes: tt_kit)
+    monkeypatch.setattr(sizing, "netlist_sizes", lambda path: sizing.load_sizes(ROOT / sizing.CHOSEN))
     code = hand.main()
     output = capsys.readouterr()
     print(f"{case}: exit {code}, {output.err.strip()}")

@@ -64,7 +64,7 @@ def test_broken_netlist_fails(tmp_path, schematic):
     (tmp_path / "cells.spice").write_text(broken)
     result = run(tmp_path)
     assert result.returncode == 1
-    assert "failed" in result.stderr and "r_ratio" not in result.stdout
+    assert "no subcircuit floating_resistor" in result.stderr and "r_ratio" not in result.stdout
 
 
 def test_other_corners_print_nothing(tmp_path):

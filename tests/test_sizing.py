@@ -511,3 +511,54 @@ def test_speed_ratio_just_past_the_row(designed, monkeypatch):
         _, found = sizing.study(kits["fs"], sizes, {**bounds, "speed": bound})
         print(f"bound {bound:.4f}: {[fail for fail in found if fail.startswith('bias_speed')]}")
         assert any(fail.startswith("bias_speed") for fail in found) == fails
+
+
+def test_netlist_sizes_match_committed():
+    # read the cell netlist that signoff wrote for the recorded hand run
+    sizes = sizing.netlist_sizes(CASES / "hand_run" / "cells.spice")
+    print(sizes)
+    assert list(sizing.SIZE_DEVICES) == list(sizing.SIZE_KEYS)
+    assert sizes == sizing.load_sizes(ROOT / sizing.CHOSEN)
+
+
+def test_netlist_sizes_follow_the_netlist():
+    # take W of M1 from a continuation line, where the case widened it to 4.2 um
+    sizes = sizing.netlist_sizes(SIZING_CASES / "netlist_continued.spice")
+    print(f"w1 = {sizes['w1']:g}, l1 = {sizes['l1']:g}")
+    assert sizes["w1"] == 4.2 and sizes["l1"] == 17.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_no_m15.spice", r"floating_resistor has no XM15$"),
+    ("netlist_garbled_w.spice", r"XM7 has W = 36O, not a number in um"),
+    ("netlist_no_l.spice", r"XM9 has no L$"),
+    ("netlist_zero_w.spice", r"XM25 has W = 0, not a positive size"),
+    ("netlist_m15_short.spice", r"XM15 has L = 8, not the L of XM1, 17"),
+    ("netlist_no_subckt.spice", r"no subcircuit floating_resistor"),
+    ("netlist_missing.spice", r"netlist_missing\.spice: No such file"),
+])
+def test_netlist_sizes_refuse(case, message):
+    with pytest.raises(sizing.SizingError, match=message) as raised:
+        sizing.netlist_sizes(SIZING_CASES / case)
+    print(raised.value)
+
+
+def test_run_post_reads_the_run_netlist(tmp_path, monkeypatch, capsys):
+    # give the post a run whose netlist has M1 at 4.2 um, and one without a netlist
+    seen = []
+    monkeypatch.setattr(sizing, "characterise", lambda corner, sizes: seen.append(sizes["w1"]) or "kit")
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "5",
+                        "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    (tmp_path / "cells.spice").write_text((SIZING_CASES / "netlist_continued.spice").read_text())
+    code = sizing.run_post("hand", lambda folder, kit, w15: {"w15_um": w15}, (RuntimeError,),
+                           argv=["hand.py", str(tmp_path)])
+    first = capsys.readouterr()
+    (tmp_path / "cells.spice").unlink()
+    missing = sizing.run_post("hand", lambda folder, kit, w15: {"w15_um": w15}, (RuntimeError,),
+                              argv=["hand.py", str(tmp_path)])
+    second = capsys.readouterr()
+    print(first.out, first.err, second.out, second.err)
+    assert code == 0 and seen == [4.2] and "w15_um = 13" in first.out
+    assert missing == 1 and "cells.spice" in second.err and second.out.count("=") == 0

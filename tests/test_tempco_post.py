@@ -16,7 +16,7 @@ TEMPCO_CASES = CASES / "tempco"
 RUN = TEMPCO_CASES / "run_tt"
 SIGNOFF = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "5", "SIGNOFF_TEMP": "27"}
 
-# Recorded run at tt: the bench gave 5249 ppm/K and the hand equation 5306 ppm/K, 1.1% apart, so 10% holds
+# Recorded run at tt: the bench gave 5270 ppm/K and the hand equation 5331 ppm/K, 1.1% apart, so 10% holds
 # the two together with room for the kit's probes and still catches a factor of 2 in either
 HAND_TOLERANCE = 0.10
 
@@ -135,7 +135,7 @@ def test_typical_run():
     result = printed(completed.stdout)
 
     # read back the bench's own figures from its table
-    assert result["tc_ppm_per_k"] == pytest.approx(5249.19, abs=0.05)
+    assert result["tc_ppm_per_k"] == pytest.approx(5270.44, abs=0.05)
     assert result["r_27c_kohm"] == pytest.approx(50, rel=1e-4)
     assert result["r_0c_kohm"] < result["r_27c_kohm"] < result["r_70c_kohm"]
     assert 4.0 < result["vc_v"] < 5.0

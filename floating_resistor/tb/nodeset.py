@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from floating_resistor import sizing  # noqa: E402
+
 NETLIST = ROOT / "build" / "netlist" / "floating_resistor.spice"
 LIMITS = ROOT / "signoff" / "floating_resistor.limits.toml"
 OUTPUT = ROOT / "floating_resistor" / "tb" / "nodeset.spice"
@@ -35,16 +38,8 @@ def inner_nets(path=NETLIST, cell=CELL):
     except OSError as error:
         raise NodesetError(f"{path}: {error.strerror}; run make netlists") from None
 
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     nets, inside, ports = set(), False, None
-    for line in lines:
+    for line in sizing.joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

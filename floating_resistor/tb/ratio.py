@@ -73,7 +73,7 @@ def main():
     try:
         if not cells.is_file():
             raise BenchError(f"{cells} is missing")
-        sizes = sizing.load_sizes()
+        sizes = sizing.netlist_sizes(cells)
         print(f"ratio: R and K at sf and fs, {VDD:g} V, {TEMP} C, VDD - VC = {DRIVE:g} V", flush=True)
         with tempfile.TemporaryDirectory(dir=folder) as work, ThreadPoolExecutor(max_workers=2) as pool:
             runs = {process: pool.submit(resistance, process, cells, work) for process in ("sf", "fs")}

@@ -114,7 +114,7 @@ def all_figures(folder):
     result = figures(folder, corner.temp)
 
     # characterise the kit at each temperature, once the bench's files are accepted
-    sizes = sizing.load_sizes()
+    sizes = sizing.netlist_sizes(Path(folder, "cells.spice"))
     kits = {}
     for temp in TEMPS:
         print(f"tempco: characterising the kit at {corner.process}, {corner.vdd:g} V, {temp:g} C", flush=True)

@@ -55,9 +55,11 @@ You run the unit tests, the library's GDS check on every built primitive
 
 `make netlists` writes only the xschem netlists of the floating resistor and
 its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
-`make doc/floating_resistor_tune.svg` redraws the plot of R against VC, and
+`make doc/floating_resistor_tune.svg` redraws the plot of R against VC from the
+last sign-off run beside the tune runs of the 16-device circuit and the rival
+in `build/studies` (the results page says how those are made), and
 `make doc/floating_resistor_admittance.svg` the plot of abs(Y) against
-frequency, from the last sign-off run.
+frequency from the last sign-off run.
 After each sign-off run `make test` prints every bench figure at every corner,
 the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo benches,
 and the seconds that each bench took.

@@ -31,6 +31,6 @@ The benches are the project's own, so you make their decks with `make netlists` 
     python3 studies/closing/sizing/candidate.py base
     signoff sim studies/closing/sizing/base/floating_resistor.toml tune lin op --schematic --out build/signoff/base
 
-or with `python3 studies/closing/sizing/run.py base`, which also keeps the figures in `build/closing`. Note that the posts of the tune, hand, op and tempco benches characterise the kit with the project's `floating_resistor/sizing.toml` and not with the sizes here. Their figures are those of the base only while that file holds the same sizes.
+or with `python3 studies/closing/sizing/run.py base`, which also keeps the figures in `build/closing`. Note that on the benches that this circuit runs on (below), the posts of the tune, hand, op and tempco benches characterise the kit with the project's `floating_resistor/sizing.toml` of that commit and not with the sizes here, so their hand figures are those of the base only while that file holds the same sizes. The project's present posts read the sizes of the netlist the run simulated.
 
 The project's benches now carry the nodeset of the circuit that goes to layout (`floating_resistor/tb/nodeset.spice`), which names inner nets this circuit lacks, and ngspice stops on a nodeset of a net that does not exist. To run this circuit or the rival on the benches, you check out the benches and posts of commit 7189e89, the last one before the nodeset, as the figures of the results page were made on benches of that age or older.

@@ -12,7 +12,7 @@ and, for the candidates worth sampling, `--benches offset,ports --samples 30 -j 
 
     signoff sim studies/closing/sizing/NAME/floating_resistor.toml ports offset --schematic --samples 30 --seed 2 -j 8
 
-Note that the hand and op post scripts characterise the kit with the committed `sizing.toml`, and so does the K ratio of the threshold-independence post. For a candidate with another W1 the hand bench's own `hand.r_error_pct` is therefore wrong (z4 prints +9.4 % at tt, because K is taken for W1 = 3.95 um). `run.py` recomputes the hand error and M15's current against the candidate's own sizes with the sizing code's functions, and the tables give those as "own sizes". The K ratio of M1 between fs and sf hardly depends on W, so the threshold-independence figures can be used as printed.
+Note that the hand and op post scripts characterise the kit with the committed `sizing.toml`, and so does the K ratio of the threshold-independence post. For a candidate with another W1 the hand bench's own `hand.r_error_pct` is therefore wrong (z4 prints +9.4 % at tt, because K is taken for W1 = 3.95 um). `run.py` recomputes the hand error and M15's current against the candidate's own sizes with the sizing code's functions, and the tables give those as "own sizes". The K ratio of M1 between fs and sf hardly depends on W, so the threshold-independence figures can be used as printed. The project's posts now read the sizes of the netlist that the run simulated (User guide, Floating resistor benches), but this study runs on the benches of its own age, which read the committed file.
 
 The other tools are `hand.py` (the sizing code's inequalities at a candidate's sizes), `probe.py` (VDS - VDSAT of every device at the 50 kOhm setting), `mirror.py` (the copy error of one mirror chain against its current) and `mirror_grid.py` (the same over a grid of mirror sizes, 784 chains at the five corners). The folders `ideal_1v3` and `ideal_1v0` hold handwritten netlists with M7 to M14 replaced by exact current copies and the drains of M1 and M2 held 1.3 V and 1.0 V below VDD.
 

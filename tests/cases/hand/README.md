@@ -63,6 +63,10 @@ script must stop with exit 1 and a message on stderr.
 
 `tests/cases/hand_run` holds the files of one ngspice run of the hand bench at
 the typical corner (5 V, 27 C), as ngspice wrote them, with VC swept over the
-upper 2 V of the supply in 2 mV steps. The test runs the post script on it with
+upper 2 V of the supply in 2 mV steps, and `cells.spice`, the netlist of the
+cell that signoff wrote for that run, from which the post reads the sizes it
+characterises the kit with. The run was made by `signoff sim
+signoff/floating_resistor.toml tune hand op tempco --schematic` on the circuit
+that goes to layout. The test runs the post script on it with
 the tt kit and asserts that r_error_pct lies within -15% to 15% and
 r_ac_gap_pct within -1% to 1%.

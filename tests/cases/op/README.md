@@ -60,8 +60,11 @@ Every case that stops must give exit 1 and a message on stderr.
 ## Typical run
 
 `tests/cases/op_run` holds the seven files of one ngspice run of the
-operating-point bench on the schematic at the typical corner (5 V, 27 C), as
-ngspice wrote them: M15 at VC = 4.5 V, and M1, M2, both mirror chains and the
+operating-point bench on the schematic at the typical corner (5 V, 27 C), made
+by `signoff sim signoff/floating_resistor.toml tune hand op tempco
+--schematic` on the circuit that goes to layout, and `cells.spice`, the
+netlist of the cell that signoff wrote for that run, from which the post reads
+the sizes it characterises the kit with. The files are as ngspice wrote them: M15 at VC = 4.5 V, and M1, M2, both mirror chains and the
 copies at the 50 kOhm setting. The test runs the post script on it with the tt
 kit and asserts that m15_id_error_pct lies within -2% to 2%, that
 drain_margin_mv is the least of the four group figures and that the port

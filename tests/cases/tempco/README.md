@@ -49,10 +49,12 @@ with exit 1 and a message on stderr that names the file.
 ## Typical run
 
 `run_tt` holds the `.txt` files of one run of the bench through
-`signoff sim signoff/floating_resistor.toml tempco --schematic --corner tt`
-(5 V, 27 C), as ngspice wrote them. The setting is VC = 4.6047 V, and R is
-43.18, 50.00 and 61.55 kOhm at 0, 27 and 70 C, so tc is 5249 ppm/K. The
-test runs the post script on it with the tt kit characterised at the three
-temperatures. The hand equation gives 5306 ppm/K there, and the test asserts
-that the two coefficients agree within 10%, which a factor of 2 in either
-breaks.
+`signoff sim signoff/floating_resistor.toml tune hand op tempco --schematic`
+on the circuit that goes to layout at tt (5 V, 27 C), as ngspice wrote them,
+and `cells.spice`, the netlist of the cell that signoff wrote for that run,
+from which the post reads the sizes it characterises the kit with. The
+setting is VC = 4.6068 V, and R is 43.16, 50.00 and 61.61 kOhm at 0, 27 and
+70 C, so tc is 5270 ppm/K. The test runs the post script on it with the tt
+kit characterised at the three temperatures. The hand equation gives
+5331 ppm/K there, and the test asserts that the two coefficients agree within
+10%, which a factor of 2 in either breaks.
