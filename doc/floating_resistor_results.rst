@@ -17,7 +17,7 @@ The sizes are M1 and M2 3.95/17, M3 to M6 2/20, the PMOS mirrors 30/18, the NMOS
 mirrors 1.15/18, M15 39/17 and M16 0.42/20 (W/L in um).
 
 The circuit that goes to layout
-------------------------------
+-------------------------------
 
 The project's cell is now the circuit of "Floating resistor tile: architecture,
 The circuit that goes to layout": the followers biased through PMOS copies of a
