@@ -6,7 +6,6 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -63,30 +62,19 @@ def inner_nets(path=NETLIST, cell=CELL):
 
 
 def corners(path=LIMITS):
-    """The specification's corners as (name, process, vdd, temp)"""
+    """The specification's corners as (name, process, vdd, temp), read by the sizing's own reader"""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise NodesetError(f"{path}: {error}") from None
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append((str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise NodesetError(f"{path}: corner {entry!r} lacks a name, process, vdd or temp") from None
-    if not found:
-        raise NodesetError(f"{path}: no [[corner]] entries")
-    return found
+        return [(corner.name, corner.process, corner.vdd, corner.temp) for corner in sizing.corners(path).values()]
+    except sizing.SizingError as error:
+        raise NodesetError(str(error)) from None
 
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NodesetError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise NodesetError(f"{path}: the kit's model library is missing")
-    return path
+    """The kit's model library, found by the sizing's own lookup"""
+    try:
+        return sizing.library()
+    except sizing.SizingError as error:
+        raise NodesetError(str(error)) from None
 
 
 def parse_parameters(text, names=tuple(PARAMETERS.values()), corner_factor=1.0, source="parameters"):
