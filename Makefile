@@ -24,6 +24,7 @@ RUN_XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) $(XSCHEM)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SCHEMATIC := floating_resistor/floating_resistor.sch floating_resistor/floating_resistor.sym
 BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildcard floating_resistor/tb/*.sch))
+BENCH_INCLUDES := floating_resistor/tb/setting.spice floating_resistor/tb/nodeset.spice
 
 # Let xschem find the project's own symbol in the cell folder, and open no TCP
 # port for waveform viewers in batch
@@ -47,7 +48,7 @@ $(VENV_STAMP): pyproject.toml
 
 layouts: $(LAYOUTS)
 
-netlists: build/netlist/floating_resistor.spice $(BENCH_NETLISTS)
+netlists: build/netlist/floating_resistor.spice $(BENCH_NETLISTS) build/tb/sallen_key.spice
 
 pictures: doc/floating_resistor_schematic.svg
 
@@ -81,7 +82,11 @@ build/netlist/floating_resistor.spice: $(CELL_SCHEMATIC)
 	$(call xschem_netlist,$(XSCHEM_TCL); set lvs_netlist 1)
 
 # Every bench copies the setting search and the nodeset in, so it rebuilds with them
-build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC) floating_resistor/tb/setting.spice floating_resistor/tb/nodeset.spice
+build/tb/%.spice: floating_resistor/tb/%.sch $(CELL_SCHEMATIC) $(BENCH_INCLUDES)
+	$(call xschem_netlist,$(XSCHEM_TCL))
+
+# The system testbench takes the same setting search and nodeset from the cell's benches
+build/tb/sallen_key.spice: sallen_key/sallen_key.sch $(CELL_SCHEMATIC) $(BENCH_INCLUDES)
 	$(call xschem_netlist,$(XSCHEM_TCL))
 
 # Fit the benches' nodeset to the cell's operating point at every corner. It

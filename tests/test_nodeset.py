@@ -203,6 +203,21 @@ def test_bench_deck_carries_the_nodeset(bench):
     assert sorted(named) == nets, f"{deck.name} sets {sorted(named)}, the netlist has {nets}; {RERUN}"
 
 
+def test_sallen_key_deck_sets_every_tile():
+    # give the setting tile and both filter tiles the nodeset, each under its own name
+    nets = present_nets()
+    deck = ROOT / "build" / "tb" / "sallen_key.spice"
+    if not deck.is_file():
+        pytest.fail(f"{deck.relative_to(ROOT)} is missing; run make netlists")
+    lines = [line for line in deck.read_text().splitlines() if line.lower().startswith(".nodeset")]
+    print(f"sallen_key: {len(lines)} .nodeset lines")
+    assert len(lines) == 3
+    for line, instance in zip(lines, ("xdut", "xr1", "xr2")):
+        named = re.findall(rf"v\({instance}\.(\w+)\)=", line)
+        print(f"  {instance}: {len(named)} nets")
+        assert sorted(named) == nets, f"{instance} sets {sorted(named)}, the netlist has {nets}; {RERUN}"
+
+
 # the generator's own runs
 
 def runnable():

@@ -374,3 +374,32 @@ def test_ac_deck_steps_and_measures_a_unit():
     assert "xcunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1" in lines
     control = lines[lines.index(".control"):]
     assert control.index("alterparam hold = 1") < control.index("ac dec 40 10 100meg") < control.index("tran 2n 50u 0 2n")
+
+
+def test_sallen_key_deck_wires_the_filter():
+    # put R1 and R2 in series on one VC, C1 to the buffer's output, C2 to ground, and the buffer on C2
+    lines = statements(built(ROOT / "build" / "tb" / "sallen_key.spice"))
+    print("\n".join(line for line in lines if line[0] in "xeiv"))
+    assert "xr1 in a vc vdd 0 floating_resistor" in lines
+    assert "xr2 a b vc vdd 0 floating_resistor" in lines
+    assert "xdut x y vc vdd 0 floating_resistor" in lines
+    assert "xc1 a out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=68 m=68" in lines
+    assert "xc2 b 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=34 m=34" in lines
+    assert "ebuf out 0 b 0 1" in lines
+
+    # measure copies of C1 and C2 at their own bias on sources of their own
+    assert "xcm1 c1t mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=68 m=68" in lines
+    assert "xcm2 c2t 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=34 m=34" in lines
+    found = sources_in(lines, {"vin", "itest", "vcap1", "vcap2", *SETTING_SOURCES})
+    assert found == {**SETTING_SOURCES, "vin": ("in", "0", "dc {vdd/2} ac 1"), "itest": ("b", "0", "0"),
+                     "vcap1": ("c1t", "0", "dc {vdd/2} ac 1"), "vcap2": ("c2t", "0", "dc {vdd/2} ac 1")}
+
+    # find the setting search ahead of the filter's own files
+    control = [line for line in lines[lines.index(".control"):] if line not in (".control", ".endc")]
+    assert sum(line.startswith("dc vvc 0 $vc_top 0.01") for line in control) == 3
+    settings = control.index("wrdata setting_{$target}k.txt vc r_kohm reached r_check_kohm")
+    steps = control.index("wrdata filter_r_{$target}k.txt v_in v_a v_b i_in")
+    sweep = control.index("wrdata filter_ac_{$target}k.txt h c1 c2")
+    assert settings < steps < sweep
+    assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)
+    assert not any(re.match(r"\.param\b.*\bvdd\s*=", line) for line in lines)
