@@ -30,7 +30,7 @@ BENCH_INCLUDES := floating_resistor/tb/setting.spice floating_resistor/tb/nodese
 # port for waveform viewers in batch
 XSCHEM_TCL := set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/floating_resistor
 
-.PHONY: all venv layouts netlists nodeset pictures sizing test unit check signoff bench clean distclean
+.PHONY: all venv layouts netlists nodeset pictures sizing test unit check signoff filter-lag bench clean distclean
 
 all: venv layouts netlists
 
@@ -142,6 +142,14 @@ doc/floating_resistor_tune.svg: tools/plot_tune.py | $(VENV_STAMP)
 # Plot abs(Y) against frequency at tt, ss and sf from the last sign-off run
 doc/floating_resistor_admittance.svg: tools/plot_admittance.py | $(VENV_STAMP)
 	$(PYTHON) tools/plot_admittance.py --out $@
+
+# Plot the Sallen-Key gain at tt against lcapy from the last sign-off run, and
+# print each corner's cutoff error beside the ac bench's f3dB and a one-pole lag
+doc/sallen_key_filter.svg: tools/plot_filter.py tools/filter_lag.py sallen_key/filter.py | $(VENV_STAMP)
+	$(PYTHON) tools/plot_filter.py --out $@
+
+filter-lag: | $(VENV_STAMP)
+	$(PYTHON) tools/filter_lag.py
 
 bench: layouts | $(VENV_STAMP)
 	$(PYTHON) tools/bench.py $(RECIPES)

@@ -329,7 +329,9 @@ Findings
        at 25, 50 and 100 kOhm at every corner, which reads 9.81 kHz at
        100 kOhm at sf on the schematic. The project row ``bias_speed`` now
        asks for 30 times the cutoff of the on-chip filter (rows R3-3 and
-       R3-6). Not built yet: the Sallen-Key system bench.
+       R3-6). The Sallen-Key bench ``filter`` runs the same three settings
+       at every corner and reads a cutoff error of -51.6% at 100 kOhm at sf
+       (run of 2026-12-25 at 3037fb0).
    * - R2-4
      - A bias pair ratio N above 1 brings the thresholds back into R. Every
        corner row searches for its own setting and the hand and model rows
@@ -392,7 +394,10 @@ Findings
        34 such units. On the schematic it reads 0.061 (sf) to 1.334 (fs), and
        ``bias_speed`` stays open. The attempts on the 16-device circuit, which
        read 0.056 to 2.64 in the run at ad1007a, are in "Floating resistor
-       results, Closing bias_speed". Not built yet: the filter row.
+       results, Closing bias_speed". The filter row binds at every corner on
+       C1 and C2 measured in the Sallen-Key bench's own deck and reads +27.9%
+       to +31.9% at four corners and -51.6% at sf (run of 2026-12-25 at
+       3037fb0), so it stands open in ``signoff/pending``.
    * - R3-4
      - Magic's extraction of the signed-off A|BB|A pair gives the drain of A
        32.5 fF against 12.2 fF for B.
@@ -428,15 +433,30 @@ Findings
      - The project row ``bias_speed`` (``ac.f3db_ratio_min`` at least 30 at every
        corner), and ``tests/test_ac_post.py``, whose one-pole cases put the least
        ratio at each of the three settings in turn. The sizing names the row
-       where its estimate falls short (``make sizing``). Not built yet: the
-       filter bench beside the ac bench at the same setting and corner.
+       where its estimate falls short (``make sizing``). ``make filter-lag``
+       sets the filter bench's cutoff error beside the ac bench's f3dB at the
+       same setting and corner, and beside lcapy with each tile lagging as
+       one pole at that f3dB ("Floating resistor results, The Sallen-Key
+       filter", run of 2026-12-25 at 3037fb0): the tile falls 3 dB at 0.06 to
+       2.3 times the cutoff and the filter row reads +3.5% to +31.9% and
+       -51.6%. ``test_lag_model_against_the_speed_section`` in
+       ``tests/test_filter_post.py`` repeats the plan's shifts for a lag at
+       2 to 30 times the cutoff within 0.15 points, and the stretch row
+       ``filter_peak`` prints the peak of a row met by accident (14.3 dB at
+       tt and 100 kOhm, where the error is +3.5%).
    * - R3-7
      - The MiM unit moves by +13.6% and -12.7% at the capacitor corners, so a
        reference built from nominal capacitance is off by 12% to 14.5%.
      - serious
      - The lcapy function uses the capacitances of the same corner, measured
        in the same deck.
-     - Not built yet: the filter post script's case with corner capacitance.
+     - The case ``corner_capacitance`` of ``tests/test_filter_post.py``, a
+       MiM unit 13.6% high whose reference follows the measured capacitance
+       where a nominal one would be 12% off, and
+       ``test_recorded_run_against_the_library_capacitance``, which holds the
+       deck's C1 and C2 at tt within 0.5% of the library's 68 and 34 units.
+       The Sallen-Key bench measures C1 = 15.92 pF at ss and 12.24 pF at ff
+       against 14.01 pF at tt (run of 2026-12-25 at 3037fb0).
    * - R3-8
      - The 25 and 100 kOhm settings do not exist at every corner, and a 20 mV
        grid moves R by about 9% at 100 kOhm.

@@ -3,8 +3,9 @@ Floating resistor results
 
 This page compares what the sizing predicts for the floating resistor with what
 its benches measure on the schematic, at the five corners of the
-specification. Its first section is the circuit that goes to layout, and the
-sections after it are the 16-device circuit's. The figures of the sections Tuning and Checks on the
+specification. Its first section is the circuit that goes to layout and its
+second the Sallen-Key filter built from it, and the sections after those are the
+16-device circuit's. The figures of the sections Tuning and Checks on the
 measurements come from one ``make check sizing signoff`` run on 2026-12-25 at
 commit ba335c5: the sizing's report (``python3 -m floating_resistor.sizing``, then named ``outline_cells.sizing``) and
 ``signoff run signoff/floating_resistor.toml``, which ended in SIGNOFF OPEN.
@@ -326,6 +327,133 @@ to six digits with and without it. The whole sign-off run above took 78.6
 minutes of processor time, 2,640 s of simulation in the spec check, 78% of it
 in the 300 Monte Carlo samples, and the two fault entries simulate their rows
 again.
+
+The Sallen-Key filter
+---------------------
+
+The system bench puts two tiles of the circuit that goes to layout into the
+reference's maximally flat Sallen-Key lowpass on 68 and 34 MiM units of
+10 x 10 um, with the bench's own ideal buffer (User guide, Sallen-Key system
+bench). The figures of this section come from one ``signoff run
+signoff/floating_resistor.toml`` on 2026-12-25 at commit 3037fb0, which ended
+in SIGNOFF OPEN with both circuit faults caught, and the lag column from
+``make filter-lag`` on the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - C1, pF (68 units)
+     - 14.011
+     - 15.916
+     - 12.238
+     - 14.011
+     - 14.011
+   * - C2, pF (34 units)
+     - 7.006
+     - 7.958
+     - 6.119
+     - 7.006
+     - 7.006
+   * - R used for 25 kOhm, kOhm
+     - 25.0
+     - 32.0
+     - 25.0
+     - 25.0
+     - 31.8
+   * - cutoff error at 25 kOhm, %
+     - +31.9
+     - +31.7
+     - +28.9
+     - +30.3
+     - +27.6
+   * - cutoff error at 50 kOhm, %
+     - +27.9
+     - +31.6
+     - +21.8
+     - +8.6
+     - +29.3
+   * - cutoff error at 100 kOhm, %
+     - +3.5
+     - +19.6
+     - -10.0
+     - -51.6
+     - +19.1
+   * - filter row, ``filter.fc_error_pct`` (within 5)
+     - +31.9
+     - +31.7
+     - +28.9
+     - -51.6
+     - +29.3
+   * - largest peak, dB
+     - 14.3
+     - 7.4
+     - 23.4
+     - 11.5
+     - 4.6
+
+The row is missed at every corner. The reference takes the capacitors that the
+same deck measured, which move by +13.6% at ss and -12.7% at ff (design review,
+R3-7). At tt the deck reads 14.011 pF for C1, 0.26% below the 14.047 pF that the
+library's ``capacitance()`` gives for 68 units, the gap between the two forms of
+the kit's model that the user guide names under MiM unit-capacitor array. R1 and
+R2, measured in the filter by the current step, lie within 0.42% of the R that
+the setting used.
+
+The miss comes from the tile's own bandwidth. The table below sets each
+setting's error beside the f3dB of abs(Y) that the ac bench measured in the same
+run at the same setting and corner, and beside the error of the lcapy filter in
+which each tile's admittance falls as one pole at that f3dB.
+
+======  =======  ============  ========  =============  =============  =========
+Corner  Setting  f3dB of       f3dB /    Error,         Error, one-    Peak (dB)
+                 abs(Y) (kHz)  cutoff    simulated (%)  pole lag (%)
+======  =======  ============  ========  =============  =============  =========
+tt      25k      1296.3        2.017     +31.9          +35.7          2.76
+tt      50k      523.2         1.628     +27.9          +30.8          4.24
+tt      100k     130.0         0.807     +3.5           +5.3           14.33
+ss      25k      1036.1        2.344     +31.7          +37.7          1.88
+ss      50k      579.1         2.047     +31.6          +36.0          2.69
+ss      100k     172.1         1.214     +19.6          +21.2          7.41
+ff      25k      1235.0        1.679     +28.9          +31.6          3.97
+ff      50k      482.7         1.312     +21.8          +24.0          6.14
+ff      100k     106.8         0.580     -10.0          -7.9           23.43
+sf      25k      1140.7        1.775     +30.3          +33.0          3.65
+sf      50k      292.1         0.909     +8.6           +10.1          11.48
+sf      100k     9.8           0.061     -51.6          -68.3          5.68
+fs      25k      1124.3        2.219     +27.6          +37.1          1.65
+fs      50k      607.9         1.891     +29.3          +34.5          2.89
+fs      100k     214.3         1.332     +19.1          +24.5          4.63
+======  =======  ============  ========  =============  =============  =========
+
+The tile falls 3 dB at 0.06 to 2.3 times the cutoff, where the Speed section of
+the plan expects a shift of about 30% or more, and the one-pole model follows
+the simulated error within 1.5 to 9.5 points at every setting but one. The
+exception is 100 kOhm at sf, where the tile lies a decade and more below the
+cutoff and its admittance is no longer one pole. The filter row therefore waits
+for bias_speed, which asks for 30 times the cutoff and reads 0.061 at sf
+(Closing bias_speed), and it stands open with its figure in ``signoff/pending``.
+
+A tile slower than the cutoff can also meet the row by accident. At tt and
+100 kOhm the error is +3.5%, inside the row, while the gain peaks 14.3 dB near
+120 kHz: each tile lags as an inductor would, and the filter's half-power point
+happens to fall near lcapy's. The stretch row ``filter_peak`` prints the
+largest peak at each corner, 4.6 dB to 23.4 dB in this run, so that such a pass
+is seen.
+
+.. image:: sallen_key_filter.svg
+   :alt: Sallen-Key gain against frequency at tt at the three settings, simulated,
+         from lcapy of the same R and C, and from lcapy with each tile lagging
+         as one pole
+
+The plot is drawn by ``tools/plot_filter.py`` (``make doc/sallen_key_filter.svg``)
+from the same run.
 
 Tuning
 ------

@@ -1164,7 +1164,8 @@ at least 0 at every corner, design review rows O3 and R4-7), ``monotonic``
 (``tune.r_rise_pct`` at most 1% at every corner, design review row R4-1), and
 stretch rows that print
 the hand error, the nominal offset and port mismatch, the f3dB of each setting,
-the port asymmetry, the quasi-static THD and the hand temperature coefficient. The
+the port asymmetry, the quasi-static THD, the hand temperature coefficient and
+the Sallen-Key filter's largest peak (``filter_peak``). The
 cell has no layout yet, so every row is judged on the schematic and also stands
 open for the layout. ``make signoff`` runs both configurations and then prints
 every figure of every bench at each corner. The measured figures and their
@@ -1179,6 +1180,109 @@ port-mismatch row at -0.5 V. Each entry simulates only the row it must break,
 over its 30 samples at every corner. ``studies/fault_effects/run.sh`` plants each
 in a copy of the project and runs the offset and ports benches on the nominal
 schematic at every corner beside the clean design.
+
+Sallen-Key system bench
+-----------------------
+
+The system bench ``sallen_key/sallen_key.sch`` builds the reference's
+maximally flat Sallen-Key lowpass from two tiles and on-chip capacitors, so
+that you see how the cutoff follows VC and how far the tile's own speed moves
+it. The filter sits at VDD/2, so both tiles work at mid common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Instance
+     - Role
+   * - ``xr1``, ``xr2``
+     - R1 (X on the input, Y on node ``a``) and R2 (X on ``a``, Y on node
+       ``b``), both on one VC
+   * - ``c1``
+     - 68 units of ``sky130_fd_pr__cap_mim_m3_1`` of 10 x 10 um from ``a`` to
+       the output, top plate on ``a`` and bottom plate on the output, which
+       is driven
+   * - ``c2``
+     - 34 units from ``b`` to ground, bottom plate on ground
+   * - ``ebuf``
+     - the unity-gain buffer from ``b`` to the output. It is the bench's own
+       ideal voltage-controlled source and is part of no block.
+   * - ``vin``
+     - VDD/2 with 1 V of ac on the input
+   * - ``itest``
+     - a current source on ``b`` that is 0 except while R1 and R2 are measured
+   * - ``xdut``
+     - a third tile, driven as in the other benches, on which the setting
+       search of ``floating_resistor/tb/setting.spice`` finds VC for 25, 50
+       and 100 kOhm
+   * - ``cm1``, ``cm2``
+     - copies of C1 and C2 at the same bias, each on its own source with 1 V of
+       ac, whose current gives the capacitance at the corner
+
+At each setting the deck steps ``itest`` to minus, zero and plus 10 mV / R of
+the target, which draws that current through R1 and R2 in series, and writes
+the node voltages and the input current to ``filter_r_25k.txt`` and so on. It
+then runs an ac sweep from 1 kHz to 100 MHz at 100 points a decade and writes
+the gain abs(V_out / V_in) and both measured capacitances to
+``filter_ac_25k.txt``. The nodeset is copied in three times, once for each
+tile under its own instance name.
+
+``sallen_key/filter.py`` reads these files and prints, for each setting:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - ``r_25k_kohm``
+     - R that the setting used, the target or the nearest counted R
+   * - ``r1_25k_kohm``, ``r2_25k_kohm``
+     - each tile's R from the current step, R1 over the input current and R2
+       over the step itself
+   * - ``fc_sim_25k_khz``
+     - where the simulated gain first falls to half power (3.01 dB below its
+       value at 1 kHz), interpolated in log f and dB
+   * - ``fc_lcapy_25k_khz``
+     - the same point of the transfer function that lcapy builds from R1, R2,
+       C1, C2 and an ideal buffer, found by bisection
+   * - ``fc_error_25k_pct``
+     - 100 (fc_sim / fc_lcapy - 1)
+   * - ``peak_25k_db``
+     - the largest rise of the simulated gain above its value at 1 kHz
+
+and ``fc_error_pct``, the error of largest magnitude over the three settings
+with its sign, ``peak_db``, the largest peak, and ``c1_pf`` and ``c2_pf`` at
+the 50 kOhm setting. The half-power point is where the closed form
+1 / (2 pi R sqrt(C1 C2)) of the maximally flat filter lies, and
+``tests/test_filter_post.py`` holds lcapy to that closed form within 1e-9. The
+lcapy reference takes the R and C that the same run measured at the corner, so
+the filter row judges the tile alone. The script stops with a message when a
+file is missing or garbled, when a setting disagrees with its sweeps, when R1
+or R2 lies more than 5% from the setting's R, when the gain at 1 kHz is not
+unity within 1%, when C1 / C2 is not 2 within 1%, or when the gain does not
+fall to half power inside the sweep.
+
+You run the bench alone at one corner with
+
+.. code-block:: sh
+
+   signoff sim signoff/floating_resistor.toml filter --schematic --corner tt
+
+which prints every figure and keeps the deck, its log and its files under
+``build/signoff/``. A corner takes about 30 s. After a sign-off run,
+``make doc/sallen_key_filter.svg`` draws the gain at the three settings at tt
+beside lcapy's, and ``make filter-lag`` prints at every corner and setting the
+cutoff error beside the f3dB of abs(Y) that the ac bench measured and the error
+that lcapy gives when each tile's admittance falls as one pole at that f3dB.
+Both read ``build/signoff/floating_resistor/spec`` unless you give ``--runs``.
+To see the lag table of one corner while you design, you run both benches
+together and point the tool at their folder:
+
+.. code-block:: sh
+
+   signoff sim signoff/floating_resistor.toml ac filter --schematic --corner tt
+   .venv/bin/python tools/filter_lag.py --runs build/signoff/floating_resistor.sim.ac+filter/spec --corners tt
 
 Open items
 ----------
@@ -1204,9 +1308,11 @@ capacitances read about 6% above those of the schematic (874.65 fF against
 The floating resistor misses these rows on the schematic, and each stands in
 ``signoff/pending`` with its figure: span_low at ss and fs (32.0 kOhm and
 31.8 kOhm, where the clamp stops the overdrive before M1 and M2 leave
-saturation), bias_speed (0.061 at sf, where f3dB at 100 kOhm is 9.8 kHz) and
-area (60,900 um2 by the sizing's estimate). The page "Floating resistor
-results" gives the attempts to close them. Of the stretch rows, thd (0.64% to
+saturation), bias_speed (0.061 at sf, where f3dB at 100 kOhm is 9.8 kHz),
+filter (-51.6% at sf and +27.6% to +31.9% elsewhere, because the tile falls
+3 dB at 0.06 to 2.3 times the filter's cutoff) and area (60,900 um2 by the
+sizing's estimate). The page "Floating resistor results" gives the attempts to
+close them and sets the filter's errors beside the tile's f3dB. Of the stretch rows, thd (0.64% to
 0.90%), admittance (6.2 dB to 12.8 dB) and the linearity at 25 and 100 kOhm are
 missed at every corner, and tempco prints +5,270 ppm/K at tt. The port
 mismatch at +0.5 V meets its row with 0.16% to spare at sf, inside what a new
@@ -1219,6 +1325,8 @@ without junction areas, so ac and transient benches on the schematic see no
 junction capacitance. The operating-point bench reads its devices by name and
 the nodeset names the cell's inner nets, which the extracted netlist will not
 keep unless the layout labels them. The ac bench measures its MiM unit on a
-kit capacitor of its own, which signoff notes as a kit device that is in no
-layout. The studies of the 16-device circuit and its rival run only on the
+kit capacitor of its own, and the Sallen-Key bench its C1 and C2 and their
+copies, which signoff notes as kit devices that are in no layout. The
+Sallen-Key bench's buffer is an ideal voltage-controlled source of the bench,
+so the filter row judges the tile and not a buffer. The studies of the 16-device circuit and its rival run only on the
 benches of commit 7189e89 or older, because the nodeset names nets they lack.

@@ -24,6 +24,9 @@ symbol, and judged on the schematic at five corners by its tune, hand,
 operating-point, linearity, offset, port-mismatch, admittance (`ac`) and
 distortion (`thd`) benches, the offset and port-mismatch ones over 30 Monte
 Carlo samples at each corner, and at tt by its temperature bench (`tempco`).
+The Sallen-Key system bench (`filter`) builds a maximally flat lowpass from two
+tiles and 68 and 34 on-chip MiM units and compares its cutoff at 25, 50 and
+100 kOhm with the lcapy transfer function of the same R and C, at every corner.
 Its layout is not built yet.
 `signoff/pending` lists every part and row that is still open, and CI prints it.
 
@@ -59,7 +62,9 @@ its testbenches, and `make pictures` redraws the schematic's picture in `doc/`.
 last sign-off run beside the tune runs of the 16-device circuit and the rival
 in `build/studies` (the results page says how those are made), and
 `make doc/floating_resistor_admittance.svg` the plot of abs(Y) against
-frequency from the last sign-off run.
+frequency from the last sign-off run. `make doc/sallen_key_filter.svg` redraws
+the Sallen-Key filter's gain at tt against lcapy from the same run, and
+`make filter-lag` prints each corner's cutoff error beside the tile's f3dB.
 After each sign-off run `make test` prints every bench figure at every corner,
 the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo benches,
 and the seconds that each bench took.
@@ -78,11 +83,12 @@ commands above and prints the open items and the time of each stage. `make clean
 |---|---|
 | `outline_cells/` | the library: geometry, Tcl writer, Magic runner, primitives, GDS check |
 | `floating_resistor/` | the floating resistor's xschem schematic and symbol, its sizing, and its testbenches with their post scripts in `tb/` |
+| `sallen_key/` | the Sallen-Key system testbench and its post script |
 | `primitives/` | a recipe and a hand-written schematic for each test instance, and their benches in `tb/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `studies/` | short simulation studies of the plan, the 16-device circuit and its rival, and the attempts to close their sizing |
 | `tests/` | unit tests, with inputs written here in `cases/` and planted faults in `faults/` |
-| `tools/` | bench timings, the figure table printed after sign-off, and the tuning and admittance plots |
+| `tools/` | bench timings, the figure table printed after sign-off, the tuning, admittance and filter plots, and the filter's lag table |
 | `doc/` | the user guide, the floating resistor's results and the design review table |
 
 The user guide is `doc/user_guide.rst`, `doc/floating_resistor_results.rst`
