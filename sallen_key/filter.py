@@ -184,6 +184,8 @@ def figures(folder):
         name = f"filter_ac_{target}k.txt"
         data = read_table(Path(folder, name), AC_HEADER, 10)
         frequency, gain = data[:, 0], data[:, 1]
+        if np.any(gain <= 0):
+            raise FilterError(f"{name}: the gain is not positive at {frequency[np.argmax(gain <= 0)]:g} Hz")
         if abs(gain[0] - 1) > GAIN_LIMIT:
             raise FilterError(f"{name}: the gain at {frequency[0]:g} Hz is {gain[0]:.4g}, not 1 within 1%")
         c1, c2 = capacitances(frequency, data[:, 2], data[:, 3], name)

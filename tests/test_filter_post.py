@@ -6,6 +6,7 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
@@ -29,6 +30,7 @@ BAD_CASES = {
     "bad_garbled_line": r"filter_ac_50k\.txt: line 7 is not numeric: '1\.1220184543e\+04  9\.99999",
     "bad_header": r"filter_r_25k\.txt: header is not 'i-sweep v_in v_a v_b i_in'",
     "bad_two_steps": r"filter_r_100k\.txt: 2 points, fewer than 3",
+    "bad_negative_gain": r"filter_ac_100k\.txt: the gain is not positive at 954993 Hz",
     "bad_r_just_past": r"filter_r_50k\.txt: R1 is 52\.55 kOhm, \+5\.1% from the setting's 50 kOhm",
     "bad_gain": r"filter_ac_25k\.txt: the gain at 10000 Hz is 1\.011, not 1 within 1%",
     "bad_ratio": r"filter_ac_25k\.txt: C1 / C2 is 1\.0000, not 68 / 34 within 1%",
@@ -168,6 +170,13 @@ def test_peaked_case_against_the_lag_model():
     assert figures["fc_sim_50k_khz"] * 1e3 == pytest.approx(lagged, rel=PEAKED_TOLERANCE)
     assert figures["peak_50k_db"] > 3 and figures["peak_db"] == figures["peak_50k_db"]
 
+    # take the peak of the case's closed form on a grid a hundred times finer,
+    # which the case's own grid misses by under 0.02 dB
+    fine = np.geomspace(cases.FREQUENCY[0], cases.FREQUENCY[-1], 30001)
+    want = 20 * math.log10(np.max(cases.response(fine, r, r, c1, c2, cases.LAGS["peaked"][50] * fc)))
+    print(f"peak {figures['peak_50k_db']:.4f} dB, closed form {want:.4f} dB")
+    assert figures["peak_50k_db"] == pytest.approx(want, abs=0.02)
+
 
 def test_greatest_peak_in_both_orders():
     # a lag at twice the cutoff peaks higher than one at five times, at 25 or at 100 kOhm
@@ -212,6 +221,17 @@ def test_recorded_run_against_the_library_capacitance():
     assert array.unit_counts() == {"A": 68, "B": 34}
     assert figures["c1_pf"] == pytest.approx(groups["A"] / 1e3, rel=0.005)
     assert figures["c2_pf"] == pytest.approx(groups["B"] / 1e3, rel=0.005)
+
+
+def test_recorded_run_resistances_against_the_setting_tile():
+    # R1 and R2 from the filter's current step against R that the setting tile measured at +-0.1 V
+    figures = filter_post.figures(RUN)
+    for target in (25, 50, 100):
+        check = filter_post.setting.read_named(RUN / f"setting_{target}k.txt")["r_check_kohm"]
+        print(f"{target} kOhm: R1 {figures[f'r1_{target}k_kohm']:.4f}, R2 {figures[f'r2_{target}k_kohm']:.4f},"
+              f" setting tile {check:.4f} kOhm")
+        assert figures[f"r1_{target}k_kohm"] == pytest.approx(check, rel=0.005)
+        assert figures[f"r2_{target}k_kohm"] == pytest.approx(check, rel=0.005)
 
 
 def test_cases_match_generator(tmp_path):

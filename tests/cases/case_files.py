@@ -3,6 +3,8 @@
 import importlib.util
 import shutil
 
+import numpy as np
+
 
 def load(name, path):
     """Another folder's make_cases.py as a module"""
@@ -67,3 +69,10 @@ def remove(name):
     def damage(folder):
         (folder / name).unlink()
     return damage
+
+
+def wrdata_table(header, columns):
+    """Columns under their names as ngspice's wrdata writes them, one leading space a field"""
+    rows = np.column_stack(columns)
+    lines = ["".join(f" {value: .10e}" for value in row) + " " for row in rows]
+    return "\n".join(["".join(f" {name:<17}" for name in header)] + lines) + "\n"

@@ -9,7 +9,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 
 sys.path.insert(0, str(HERE.parent))
-from case_files import edit_field, fresh, load, remove, replace_line  # noqa: E402
+from case_files import edit_field, fresh, load, remove, replace_line, wrdata_table  # noqa: E402
 
 setting_cases = load("setting_cases_for_ac", HERE.parent / "setting" / "make_cases.py")
 
@@ -33,15 +33,6 @@ GOOD = {
 LOW_FREQUENCY = {"low_frequency_just_under": 0.0499, "low_frequency_just_past": 0.0501}
 # Pole of both step currents in Hz: a time constant of a fifth of the record leaves the tail moving
 UNSETTLED_POLE = 1 / (2 * math.pi * STEP_END / 5)
-
-
-def line(values):
-    return "".join(f" {value: .10e}" for value in values) + " "
-
-
-def table(header, columns):
-    rows = np.column_stack(columns)
-    return "\n".join(["".join(f" {name:<17}" for name in header)] + [line(row) for row in rows]) + "\n"
 
 
 def magnitude(conductance, pole):
@@ -84,10 +75,10 @@ def write(folder, poles, low_frequency_error=0.0, step_poles=None):
         if target == 50:
             y_x = y_x * (1 + low_frequency_error)
         (folder / f"ac_{target}k.txt").write_text(
-            table(["frequency", "y_x", "y_y"], [FREQUENCY, y_x, magnitude(conductance, pole_y)]))
-    (folder / "ac_cap.txt").write_text(table(["frequency", "c_unit"], [FREQUENCY, np.full(FREQUENCY.size, C_UNIT)]))
+            wrdata_table(["frequency", "y_x", "y_y"], [FREQUENCY, y_x, magnitude(conductance, pole_y)]))
+    (folder / "ac_cap.txt").write_text(wrdata_table(["frequency", "c_unit"], [FREQUENCY, np.full(FREQUENCY.size, C_UNIT)]))
     columns = step_columns(1 / 50e3, step_poles or HAND[50])
-    (folder / "ac_step_50k.txt").write_text(table(["time", "v_x", "i_x", "i_y"], columns))
+    (folder / "ac_step_50k.txt").write_text(wrdata_table(["time", "v_x", "i_x", "i_y"], columns))
 
 
 def bad_cases():

@@ -9,7 +9,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 
 sys.path.insert(0, str(HERE.parent))
-from case_files import drop_line, edit_field, fresh, load, remove, replace_line  # noqa: E402
+from case_files import drop_line, edit_field, fresh, load, remove, replace_line, wrdata_table  # noqa: E402
 
 setting_cases = load("setting_cases_for_filter", HERE.parent / "setting" / "make_cases.py")
 
@@ -44,19 +44,10 @@ LAGS = {
     "peaked_most_at_25k": {25: 2.0, 100: 5.0},
     "peaked_most_at_100k": {25: 5.0, 100: 2.0},
 }
-# a cutoff 1000 times too high lies above the sweep's 100 MHz
+# a cutoff 1000 times too high lies above the top of the sweep
 NEVER_FALLS = 999.0
 # R1 at 50 kOhm as a share off the setting's R
 R_OFF = {"r_just_under": 0.049, "bad_r_just_past": 0.051}
-
-
-def line(values):
-    return "".join(f" {value: .10e}" for value in values) + " "
-
-
-def table(header, columns):
-    rows = np.column_stack(columns)
-    return "\n".join(["".join(f" {name:<17}" for name in header)] + [line(row) for row in rows]) + "\n"
 
 
 def response(frequency, r1, r2, c1, c2, lag_hz=None):
@@ -106,13 +97,13 @@ def write(folder, errors, shares=(1.0, 1.0), unit=C_UNIT, lags=None, gain_error=
     for target, error in errors.items():
         r1, r2 = (share * setting_r(target) for share in shares)
         c1, c2 = C1_UNITS * unit, c2_units * unit
-        (folder / f"filter_r_{target}k.txt").write_text(table(R_HEADER, r_steps(r1, r2, target)))
+        (folder / f"filter_r_{target}k.txt").write_text(wrdata_table(R_HEADER, r_steps(r1, r2, target)))
         if target in lags:
             gain = response(FREQUENCY, r1, r2, c1, c2, lags[target] * half_power(r1, r2, c1, c2))
         else:
             gain = response(FREQUENCY / (1 + error), r1, r2, c1, c2)
         columns = [FREQUENCY, (1 + gain_error) * gain, np.full(FREQUENCY.size, c1), np.full(FREQUENCY.size, c2)]
-        (folder / f"filter_ac_{target}k.txt").write_text(table(AC_HEADER, columns))
+        (folder / f"filter_ac_{target}k.txt").write_text(wrdata_table(AC_HEADER, columns))
 
 
 def bad_cases():
@@ -124,6 +115,7 @@ def bad_cases():
         "bad_garbled_line": edit_field("filter_ac_50k.txt", 7, 1, lambda field: field.replace("e", "S"), WIDTH),
         "bad_header": replace_line("filter_r_25k.txt", 1, "".join(f" {name:<17}" for name in R_HEADER[:4])),
         "bad_two_steps": drop_line("filter_r_100k.txt", 3),
+        "bad_negative_gain": edit_field("filter_ac_100k.txt", 200, 1, lambda field: "-" + field.lstrip("-"), WIDTH),
     }
 
 
@@ -138,7 +130,7 @@ def write_cases(out):
         folder = fresh(out, case)
         write(folder, HAND)
         r = setting_r(50)
-        (folder / "filter_r_50k.txt").write_text(table(R_HEADER, r_steps((1 + share) * r, r, 50)))
+        (folder / "filter_r_50k.txt").write_text(wrdata_table(R_HEADER, r_steps((1 + share) * r, r, 50)))
     write(fresh(out, "bad_gain"), HAND, gain_error=0.011)
     write(fresh(out, "bad_ratio"), HAND, c2_units=2 * C2_UNITS)
     write(fresh(out, "bad_never_falls"), {**HAND, 50: NEVER_FALLS})

@@ -49,6 +49,7 @@ The post script must stop with exit 1 and a message on stderr.
 | `bad_garbled_line` | `e` replaced by `S` in `h` on line 7 of `filter_ac_50k.txt` |
 | `bad_header` | the header of `filter_r_25k.txt` names four columns |
 | `bad_two_steps` | the third line of `filter_r_100k.txt` removed |
+| `bad_negative_gain` | the gain on line 200 of `filter_ac_100k.txt` made negative |
 
 `tests/cases/filter_run` is a run of the bench on the schematic at tt, kept for
 the comparison of the measured MiM capacitors with the library's.
