@@ -35,10 +35,7 @@ class FilterError(RuntimeError):
 
 def read_table(path, header, least):
     """A wrdata file as an array of its columns, whose first column must rise"""
-    data = setting.read_table(path, header, least, FilterError)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise FilterError(f"{Path(path).name}: the {header[0]} column does not rise")
-    return data
+    return setting.read_rising_table(path, header, least, FilterError)
 
 
 def resistances(folder, target):
@@ -67,17 +64,10 @@ def resistances(folder, target):
     return r1, r2
 
 
-def at_frequency(frequency, values, where, name):
-    """A curve's value at one frequency, interpolated in log f"""
-    if not frequency[0] <= where <= frequency[-1]:
-        raise FilterError(f"{name}: the sweep covers {frequency[0]:g} Hz to {frequency[-1]:g} Hz, not {where:g} Hz")
-    return float(np.interp(math.log(where), np.log(frequency), values))
-
-
 def capacitances(frequency, c1, c2, name):
     """C1 and C2 in farads at CAP_AT, with their ratio checked against 68 to 34"""
-    c1_value = at_frequency(frequency, c1, CAP_AT, name)
-    c2_value = at_frequency(frequency, c2, CAP_AT, name)
+    c1_value = setting.at_frequency(frequency, c1, CAP_AT, name, FilterError)
+    c2_value = setting.at_frequency(frequency, c2, CAP_AT, name, FilterError)
     for label, value in (("C1", c1_value), ("C2", c2_value)):
         if not value > 0:
             raise FilterError(f"{name}: {label} reads {value:g} F")

@@ -32,17 +32,12 @@ class AcError(RuntimeError):
 
 def read_table(path, header, least=10):
     """A wrdata file as an array of its columns, whose first column must rise"""
-    data = setting.read_table(path, header, least, AcError)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise AcError(f"{Path(path).name}: the {header[0]} column does not rise")
-    return data
+    return setting.read_rising_table(path, header, least, AcError)
 
 
 def at_frequency(frequency, values, where, name):
     """A curve's value at one frequency, interpolated in log f"""
-    if not frequency[0] <= where <= frequency[-1]:
-        raise AcError(f"{name}: the sweep covers {frequency[0]:g} Hz to {frequency[-1]:g} Hz, not {where:g} Hz")
-    return float(np.interp(math.log(where), np.log(frequency), values))
+    return setting.at_frequency(frequency, values, where, name, AcError)
 
 
 def f3db(frequency, magnitude, name):

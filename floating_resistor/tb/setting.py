@@ -80,6 +80,21 @@ def read_table(path, header, least, error=SettingError):
     return np.array(rows)
 
 
+def read_rising_table(path, header, least, error=SettingError):
+    """A wrdata file as by read_table, whose first column must also rise"""
+    data = read_table(path, header, least, error)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{Path(path).name}: the {header[0]} column does not rise")
+    return data
+
+
+def at_frequency(frequency, values, where, name, error=SettingError):
+    """A curve's value at one frequency, interpolated in log f, raising `error` outside the sweep"""
+    if not frequency[0] <= where <= frequency[-1]:
+        raise error(f"{name}: the sweep covers {frequency[0]:g} Hz to {frequency[-1]:g} Hz, not {where:g} Hz")
+    return float(np.interp(math.log(where), np.log(frequency), values))
+
+
 def read_named(path):
     """A wrdata file of one operating point as a dict, by its header's names"""
     path = Path(path)
