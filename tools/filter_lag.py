@@ -28,7 +28,8 @@ def rows(runs, corner):
 
     The lag model is the lcapy filter of the same R and C with each tile's
     admittance falling as one pole at the f3dB that the ac bench measured at the
-    same setting and corner.
+    same setting and corner. Each row also holds both lcapy transfer functions,
+    for the plot.
     """
     for bench in ("ac", "filter"):
         if not Path(runs, bench, corner).is_dir():
@@ -46,11 +47,14 @@ def rows(runs, corner):
         r1, r2 = filter_figures[f"r1_{target}k_kohm"] * 1e3, filter_figures[f"r2_{target}k_kohm"] * 1e3
         f3db = ac_figures[f"f3db_{target}k_khz"] * 1e3
         fc = filter_figures[f"fc_lcapy_{target}k_khz"] * 1e3
-        lagged = sallen_key.lcapy_cutoff(sallen_key.lcapy_transfer(r1, r2, c1, c2, lag_hz=f3db), fc)
+        transfer = sallen_key.lcapy_transfer(r1, r2, c1, c2)
+        lagged_transfer = sallen_key.lcapy_transfer(r1, r2, c1, c2, lag_hz=f3db)
+        lagged = sallen_key.lcapy_cutoff(lagged_transfer, fc)
         result.append({
             "corner": corner, "setting": target, "r_kohm": r_filter, "f3db_khz": f3db / 1e3, "fc_khz": fc / 1e3,
             "ratio": f3db / fc, "error_pct": filter_figures[f"fc_error_{target}k_pct"],
             "lag_error_pct": 100 * (lagged / fc - 1), "peak_db": filter_figures[f"peak_{target}k_db"],
+            "transfer": transfer, "lagged_transfer": lagged_transfer,
         })
     return result
 

@@ -20,24 +20,21 @@ COLOURS = {25: "#1f5fa8", 50: "#b03a2e", 100: "#2e8b57"}
 
 
 def curves(runs, corner):
-    """Each setting's simulated gain, the lcapy gains with and without the lag, and the table's rows"""
+    """Each setting's simulated gain, the lcapy gains with and without the lag, the table's rows and the worst error"""
     folder = Path(runs, "filter", corner)
-    figures = sallen_key.figures(folder)
     rows = {row["setting"]: row for row in filter_lag.rows(runs, corner)}
-    c1, c2 = figures["c1_pf"] * 1e-12, figures["c2_pf"] * 1e-12
     result = {}
     for target in sallen_key.SETTINGS:
         data = sallen_key.read_table(Path(folder, f"filter_ac_{target}k.txt"), sallen_key.AC_HEADER, 10)
         frequency = data[:, 0]
-        r1, r2 = figures[f"r1_{target}k_kohm"] * 1e3, figures[f"r2_{target}k_kohm"] * 1e3
-        plain = sallen_key.magnitude(sallen_key.lcapy_transfer(r1, r2, c1, c2), frequency)
-        lagged = sallen_key.magnitude(
-            sallen_key.lcapy_transfer(r1, r2, c1, c2, lag_hz=rows[target]["f3db_khz"] * 1e3), frequency)
+        plain = sallen_key.magnitude(rows[target]["transfer"], frequency)
+        lagged = sallen_key.magnitude(rows[target]["lagged_transfer"], frequency)
         result[target] = (frequency, data[:, 1] / data[0, 1], plain / plain[0], lagged / lagged[0])
-    return result, rows, figures
+    worst, _ = sallen_key.worst({target: row["error_pct"] for target, row in rows.items()})
+    return result, rows, worst
 
 
-def draw(corner, sweeps, rows, figures, out, source):
+def draw(corner, sweeps, rows, worst, out, source):
     plt.rcParams["svg.hashsalt"] = "plot_filter"
     figure, axis = plt.subplots(figsize=(7.2, 4.4))
     for target, (frequency, simulated, plain, lagged) in sweeps.items():
@@ -49,7 +46,7 @@ def draw(corner, sweeps, rows, figures, out, source):
         axis.semilogx(frequency, 20 * np.log10(plain), "--", color=colour, linewidth=1.0)
         axis.semilogx(frequency, 20 * np.log10(lagged), ":", color=colour, linewidth=1.2)
     axis.axhline(-3.01, color="#888", linewidth=0.8)
-    axis.set_title(f"{corner}: Sallen-Key gain, worst cutoff error {figures['fc_error_pct']:+.1f}%", fontsize=10)
+    axis.set_title(f"{corner}: Sallen-Key gain, worst cutoff error {worst:+.1f}%", fontsize=10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_xlim(1e4, 1e7)
@@ -73,11 +70,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"plot_filter: reading {args.corner} from {args.runs}", flush=True)
     try:
-        sweeps, rows, figures = curves(args.runs, args.corner)
+        sweeps, rows, worst = curves(args.runs, args.corner)
     except (filter_lag.LagError, ac.AcError, sallen_key.FilterError, setting.SettingError) as error:
         print(f"plot_filter: {args.corner}: {error}", file=sys.stderr)
         return 1
-    draw(args.corner, sweeps, rows, figures, args.out, args.runs)
+    draw(args.corner, sweeps, rows, worst, args.out, args.runs)
     print(f"plot_filter: wrote {args.out}")
     return 0
 
