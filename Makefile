@@ -24,13 +24,13 @@ RUN_XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) $(XSCHEM)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SCHEMATIC := floating_resistor/floating_resistor.sch floating_resistor/floating_resistor.sym
 BENCH_NETLISTS := $(patsubst floating_resistor/tb/%.sch,build/tb/%.spice,$(wildcard floating_resistor/tb/*.sch))
-BENCH_INCLUDES := floating_resistor/tb/setting.spice floating_resistor/tb/nodeset.spice
+BENCH_INCLUDES := floating_resistor/tb/setting.spice floating_resistor/tb/nodeset.spice floating_resistor/tb/window.spice
 
 # Let xschem find the project's own symbol in the cell folder, and open no TCP
 # port for waveform viewers in batch
 XSCHEM_TCL := set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/floating_resistor
 
-.PHONY: all venv layouts netlists nodeset pictures sizing test unit check signoff filter-lag bench clean distclean
+.PHONY: all venv layouts netlists nodeset window pictures sizing test unit check signoff filter-lag bench clean distclean
 
 all: venv layouts netlists
 
@@ -96,6 +96,13 @@ build/tb/sallen_key.spice: sallen_key/sallen_key.sch $(CELL_SCHEMATIC) $(BENCH_I
 nodeset: build/netlist/floating_resistor.spice | $(VENV_STAMP)
 	$(PYTHON) floating_resistor/tb/nodeset.py
 
+# Centre the Monte Carlo benches' setting search on each corner's nominal
+# 50 kOhm setting, read from the lin bench of the last sign-off run. You run it
+# after a change that moves the setting, and make netlists after it.
+# window.spice is committed, so it is made on request and not by all.
+window: | $(VENV_STAMP)
+	$(PYTHON) floating_resistor/tb/window.py
+
 # Draw the schematic on a white sheet for the user guide. The picture is
 # committed, so it is made on request and not by all.
 doc/floating_resistor_schematic.svg: floating_resistor/floating_resistor.sch
@@ -119,7 +126,8 @@ check: layouts | $(VENV_STAMP)
 	done; exit $$status
 
 # Run every configuration whole; a FAIL stops the test. Then print each
-# bench's figures at every corner and the time that each bench took.
+# bench's figures at every corner and the time that each bench took, and
+# stop when a missed stretch row does not stand in signoff/pending.
 signoff: layouts netlists | $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -129,6 +137,7 @@ signoff: layouts netlists | $(VENV_STAMP)
 	  $(PYTHON) tools/figures.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
+	$(PYTHON) tools/stretch_pending.py signoff/pending $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # Plot R against VC from the last sign-off run of the floating resistor beside
 # the tune runs of the 16-device circuit and the rival, which run on the benches

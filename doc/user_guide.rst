@@ -1123,6 +1123,44 @@ deck wrote and stops when the two disagree by more than 5 mV of VC or on whether
 the target was reached. A run with no counted point has no setting, so its bench
 prints no figure and its rows fail as unmeasured.
 
+The offset and ports benches, which run the Monte Carlo samples, search only a
+window of VC. Each sets the variable ``setting_window`` to 0.2 V, and the
+search then sweeps VC on the same 10 mV grid from 0.2 V below to 0.2 V above
+the net ``setting_centre``, cut at 0 V and VDD. That net comes from
+``floating_resistor/tb/window.spice``, which xschem copies into the netlist
+outside the control block. Its one behavioural source holds the nominal
+50 kOhm setting of the corner as a plane in VDD, the kit's threshold shifts of
+the 5 V nfet and pfet and the temperature, fitted through the five corners of
+the specification so that it gives each corner's setting exactly. Inside the
+window the rule is the one above, except that no nearest R is taken: a window
+that holds no counted crossing of 50 kOhm stops the run with the message
+``setting: VC = ... V to ... V, the window about the nominal setting, holds no
+counted crossing of 50 kOhm``, and its rows fail as unmeasured. The deck
+prints ``setting_window_centre_v``, ``setting_window_from_v`` and
+``setting_window_to_v`` and writes them to ``setting_window.txt``. The posts
+``offset.py`` and ``ports.py`` refuse a run without that file, whose sweeps do
+not cover the window exactly or whose setting was not reached, and print
+``setting_shift_mv``, the sample's setting less the centre. A sample's setting
+lies within 30 mV of the nominal one (one sigma about 10 mV), and the fault
+``m1_widened``, which raises the mean K of M1 and M2 by a tenth, moves it by up
+to 97.5 mV at fs, so the window holds the faulted samples too and their rows
+are measured rather than lost. Where R is monotonic in VC, as the row
+``monotonic`` holds it, the window's crossing is the one that the whole sweep
+would find. The search in the window costs about a quarter of the search over
+the whole supply (Floating resistor results, Setting search of the samples).
+
+The centre is fitted by ``floating_resistor/tb/window.py`` (``make window``)
+from the ``setting_50k.txt`` of each corner's lin bench in the last sign-off
+run, which searches the whole supply. After a change that moves the
+50 kOhm setting you run ``signoff run signoff/floating_resistor.toml`` (or
+``signoff sim ... lin --schematic``), then ``make window`` and
+``make netlists``, and copy the five ``setting_50k.txt`` files of that run to
+``tests/fixtures/window_run/``. ``tests/test_window.py`` fits the centre again
+from those files and compares it with ``window.spice``, and evaluates the
+committed source in ngspice with the kit's parameters of each corner. The
+script refuses a corner whose run did not reach 50 kOhm, corners that do not
+fix the five coefficients, and a fit that misses a corner by more than 1 mV.
+
 Every bench also carries ``floating_resistor/tb/nodeset.spice``, which xschem
 copies into the netlist outside the control block. Its ``.nodeset`` line gives
 ngspice a first guess of every inner net of the cell for each DC solution. The
@@ -1145,7 +1183,8 @@ The offset and ports benches run 30 Monte Carlo samples at each corner for the
 offset and port-mismatch rows, and once without mismatch for the stretch rows
 ``offset_nominal``, ``port_mismatch_pos_nominal`` and ``port_mismatch_neg_nominal``,
 which print the nominal figures at every corner. Each sample finds its own
-setting, as you would tune VC on a given chip.
+setting in the window about the corner's nominal one, as you would tune VC on
+a given chip.
 
 A point of the VC sweep counts towards the span when the small-signal
 resistances seen at X and at Y, each from its port currents at ±0.1 V, agree
@@ -1154,6 +1193,13 @@ in each of the three drives. R at a point is the mean of the two resistances.
 When no point counts, ``r_min_kohm`` and ``r_max_kohm`` are left out, so the span
 rows fail as unmeasured. A missing or garbled file stops every post script with
 a message and a non-zero exit, and no figure is printed.
+
+The post scripts are tested on synthetic runs in ``tests/cases/``, which a
+``make_cases.py`` beside them writes. Each test that compares the committed
+files with the generator's output allows every number to differ by 1e-7 of the
+larger magnitude (or 1e-18 near zero), because the last digits of a
+generator's numbers can differ from one CPU to another, and requires every word,
+line and count of numbers to be equal (``tests/case_compare.py``).
 
 ``signoff/floating_resistor.toml`` includes the locked limits and adds the
 project's rows: ``bias_speed`` (``ac.f3db_ratio_min`` at least 30 at every
@@ -1312,9 +1358,16 @@ saturation), bias_speed (0.061 at sf, where f3dB at 100 kOhm is 9.8 kHz),
 filter (-51.6% at sf and +27.6% to +31.9% elsewhere, because the tile falls
 3 dB at 0.06 to 2.3 times the filter's cutoff) and area (60,900 um2 by the
 sizing's estimate). The page "Floating resistor results" gives the attempts to
-close them and sets the filter's errors beside the tile's f3dB. Of the stretch rows, thd (0.64% to
-0.90%), admittance (6.2 dB to 12.8 dB) and the linearity at 25 and 100 kOhm are
-missed at every corner, and tempco prints +5,270 ppm/K at tt. The port
+close them and sets the filter's errors beside the tile's f3dB. Of the
+stretch rows, thd (0.64% to 0.90%), admittance (6.2 dB to 12.8 dB) and the
+linearity at 100 kOhm (5.0% to 17.6%) are missed at every corner, the linearity
+at 25 kOhm (1.07% to 38.7%) at every corner but ff, and tempco prints
++5,270 ppm/K at tt. Each missed stretch row stands in ``signoff/pending`` as an
+``unmet:stretch`` row with its figure and reason. After both configurations
+``make signoff`` runs ``tools/stretch_pending.py``, which reads the notes of the
+spec check in each run's ``report.json`` and stops when a stretch row that a
+run misses has no such row, when a listed row is no longer missed, or when a
+note of a stretch row cannot be read. The port
 mismatch at +0.5 V meets its row with 0.16% to spare at sf, inside what a new
 draw of 30 samples can move. The faults ``m1_widened`` and ``mirror_missized``
 are entries of the configuration. The mirror fault's 0.9% lies between the

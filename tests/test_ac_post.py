@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 sys.path.insert(0, str(CASES))
@@ -164,8 +165,7 @@ def test_damaged_case_fails(case):
 def test_cases_match_generator(tmp_path):
     print("writing the cases again into a temporary folder", flush=True)
     cases.write_cases(tmp_path)
-    for folder in sorted(path for path in tmp_path.iterdir() if path.is_dir()):
-        for written in sorted(folder.iterdir()):
-            committed = AC_CASES / folder.name / written.name
-            assert committed.is_file(), f"{committed} is not committed"
-            assert committed.read_text() == written.read_text(), f"{committed} differs from make_cases.py"
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.glob("*/*") if path.is_file())
+    committed = sorted(path.relative_to(AC_CASES) for path in AC_CASES.glob("*/*") if path.is_file())
+    assert written == committed
+    compare_trees(AC_CASES, tmp_path, written)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from case_compare import compare_text
 from conftest import CASES, ROOT
 
 BASE = ROOT / "studies" / "closing" / "base"
@@ -278,7 +279,7 @@ def test_table_without_nominal_run(records):
 
 def test_gap_case_matches_generator():
     generator = load("closing_make_gap", CLOSING / "make_gap.py")
-    assert (CLOSING / "gap_nominal.json").read_text() == generator.gap_record()
+    compare_text((CLOSING / "gap_nominal.json").read_text(), generator.gap_record(), "gap_nominal.json")
 
 
 def test_sweep_line(records):

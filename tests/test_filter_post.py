@@ -9,6 +9,7 @@ import tomllib
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 sys.path.insert(0, str(CASES))
@@ -237,8 +238,7 @@ def test_recorded_run_resistances_against_the_setting_tile():
 def test_cases_match_generator(tmp_path):
     print("writing the cases again into a temporary folder", flush=True)
     cases.write_cases(tmp_path)
-    for folder in sorted(path for path in tmp_path.iterdir() if path.is_dir()):
-        for written in sorted(folder.iterdir()):
-            committed = FILTER_CASES / folder.name / written.name
-            assert committed.is_file(), f"{committed} is not committed"
-            assert committed.read_text() == written.read_text(), f"{committed} differs from make_cases.py"
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.glob("*/*") if path.is_file())
+    committed = sorted(path.relative_to(FILTER_CASES) for path in FILTER_CASES.glob("*/*") if path.is_file())
+    assert written == committed
+    compare_trees(FILTER_CASES, tmp_path, written)

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "hand.py"
@@ -139,13 +140,12 @@ def test_typical_run():
 
 
 def test_cases_match_generator(tmp_path):
-    # write every synthetic case afresh and compare it byte for byte
+    # write every synthetic case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(HAND_CASES) for path in HAND_CASES.rglob("*.txt"))
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (HAND_CASES / path).read_bytes(), path
+    compare_trees(HAND_CASES, tmp_path, written)
 
 
 def test_sweep_short_of_the_ac_points_fails():

@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "lin.py"
@@ -154,10 +155,9 @@ def test_typical_run(tmp_path):
 
 
 def test_cases_match_generator(tmp_path):
-    # write every case afresh and compare it byte for byte
+    # write every case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(LIN_CASES) for path in LIN_CASES.rglob("*.txt"))
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (LIN_CASES / path).read_bytes(), path
+    compare_trees(LIN_CASES, tmp_path, written)

@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "offset.py"
@@ -13,6 +14,7 @@ OFFSET_CASES = CASES / "offset"
 
 # Cases that must stop and the message each must give
 BAD_CASES = {
+    "bad_no_window": r"setting_window\.txt is missing",
     "bad_no_zero": r"I_X keeps one sign from -0\.1 V to 0\.1 V",
     "bad_falling": r"I_X does not rise with VX - VY over the sweep",
 }
@@ -60,7 +62,7 @@ def test_bad_case_stops(case, monkeypatch, capsys):
     assert code == 1
     assert re.search(rf"^offset: {BAD_CASES[case]}", output.err)
     assert printed(output.out) == {}
-    with pytest.raises(offset.OffsetError, match=BAD_CASES[case]):
+    with pytest.raises((offset.OffsetError, offset.setting.SettingError), match=BAD_CASES[case]):
         offset.figures(OFFSET_CASES / case)
 
 
@@ -71,14 +73,20 @@ def test_main_prints_every_figure(monkeypatch, capsys):
     print(output.out)
     assert code == 0, output.err
     assert printed(output.out) == pytest.approx({"vos_mv": -2.7, "vos_balanced_mv": 1.3, "vos_y_held_mv": -2.7,
-                                                 "vos_x_held_mv": 0.4}, abs=1e-5)
+                                                 "vos_x_held_mv": 0.4, "setting_shift_mv": 40.0}, abs=1e-5)
+
+
+def test_setting_shift_is_the_setting_above_the_centre():
+    # the square-law run reaches 50 kOhm at 4.5 V, and its window is centred at 4.46 V
+    result = offset.figures(OFFSET_CASES / "hand")
+    assert cases.setting_cases.WINDOW[0] == 4.46
+    assert result["setting_shift_mv"] == pytest.approx(40.0, abs=1e-6)
 
 
 def test_cases_match_generator(tmp_path):
-    # write every case afresh and compare it byte for byte
+    # write every case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(OFFSET_CASES) for path in OFFSET_CASES.rglob("*.txt"))
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (OFFSET_CASES / path).read_bytes(), path
+    compare_trees(OFFSET_CASES, tmp_path, written)

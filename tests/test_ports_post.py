@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "ports.py"
@@ -13,6 +14,7 @@ PORTS_CASES = CASES / "ports"
 
 # Cases that must stop and the message each must give
 BAD_CASES = {
+    "bad_no_window": r"setting_window\.txt is missing",
     "bad_no_point": r"the run has no single point at VX - VY = 0\.5 V",
     "bad_zero_current": r"I_X is zero at VX - VY = 0\.5 V",
 }
@@ -57,6 +59,12 @@ def test_mismatch_by_drive_and_worst(case):
         assert result[f"mismatch_{sense}_pct"] == pytest.approx(worst, abs=1e-9), sense
 
 
+def test_setting_shift_is_the_setting_above_the_centre():
+    # the square-law run reaches 50 kOhm at 4.5 V, and its window is centred at 4.46 V
+    result = ports.figures(PORTS_CASES / "hand")
+    assert result["setting_shift_mv"] == pytest.approx(40.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("case", sorted(BAD_CASES))
 def test_bad_case_stops(case, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
@@ -66,15 +74,14 @@ def test_bad_case_stops(case, monkeypatch, capsys):
     assert code == 1
     assert re.search(rf"^ports: {BAD_CASES[case]}", output.err)
     assert printed(output.out) == {}
-    with pytest.raises(ports.PortsError, match=BAD_CASES[case]):
+    with pytest.raises((ports.PortsError, ports.setting.SettingError), match=BAD_CASES[case]):
         ports.figures(PORTS_CASES / case)
 
 
 def test_cases_match_generator(tmp_path):
-    # write every case afresh and compare it byte for byte
+    # write every case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(PORTS_CASES) for path in PORTS_CASES.rglob("*.txt"))
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (PORTS_CASES / path).read_bytes(), path
+    compare_trees(PORTS_CASES, tmp_path, written)

@@ -344,9 +344,10 @@ def test_setting_decks_sources_and_files(bench):
     # find the setting search once, ahead of the bench's own files
     control = [line for line in lines[lines.index(".control"):] if line not in (".control", ".endc")]
     assert ".param hold=0" in lines
-    assert sum(line.startswith("dc vvc 0 $vc_top 0.01") for line in control) == 3
+    assert sum(line.startswith("dc vvc $vc_from $vc_to 0.01") for line in control) == 3
     assert sum(line.startswith("wrdata tune_") for line in control) == 5
-    assert sum(line.startswith("wrdata setting_") for line in control) == 1
+    assert sum(line.startswith("wrdata setting_{$target}k.txt") for line in control) == 1
+    assert sum(line.startswith("wrdata setting_window.txt") for line in control) == 1
     writes = [index for index, line in enumerate(control) if line.startswith(f"wrdata {bench}_")]
     assert writes and min(writes) > control.index("wrdata setting_{$target}k.txt vc r_kohm reached r_check_kohm")
     assert not any(line.startswith((".lib", ".include", ".inc ")) for line in lines)
@@ -396,7 +397,7 @@ def test_sallen_key_deck_wires_the_filter():
 
     # find the setting search ahead of the filter's own files
     control = [line for line in lines[lines.index(".control"):] if line not in (".control", ".endc")]
-    assert sum(line.startswith("dc vvc 0 $vc_top 0.01") for line in control) == 3
+    assert sum(line.startswith("dc vvc $vc_from $vc_to 0.01") for line in control) == 3
     settings = control.index("wrdata setting_{$target}k.txt vc r_kohm reached r_check_kohm")
     steps = control.index("wrdata filter_r_{$target}k.txt v_in v_a v_b i_in")
     sweep = control.index("wrdata filter_ac_{$target}k.txt h c1 c2")

@@ -9,11 +9,13 @@ import subprocess
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "setting.py"
 SETTING_CASES = CASES / "setting"
 LIN_DECK = ROOT / "build" / "tb" / "lin.spice"
+OFFSET_DECK = ROOT / "build" / "tb" / "offset.spice"
 TARGETS = (25, 50, 100)
 
 
@@ -130,20 +132,62 @@ def test_read_refuses_a_setting_off_the_rule():
         setting.read(SETTING_CASES / "bad_moved", 50)
 
 
-def run_stub(folder, stub):
-    """Run the lin bench's deck with a stub cell in place of the floating resistor"""
-    if not LIN_DECK.exists():
-        pytest.fail(f"{LIN_DECK.relative_to(ROOT)} is missing: run make netlists before the tests")
-    deck = re.sub(r"^\.subckt floating_resistor .*?^\.ends\n", "", LIN_DECK.read_text(), flags=re.M | re.S | re.I)
+def read_window_case(case):
+    return setting.read(SETTING_CASES / case, 50, window=True)
+
+
+def test_read_windowed_run():
+    # 50 kOhm at 4.5 V inside the window 4.0 V to 5.0 V, centred at 4.46 V
+    found = read_window_case("window_square_law")
+    print(found)
+    assert found == {"vc": pytest.approx(4.5, abs=1e-9), "r_kohm": pytest.approx(50, rel=1e-9), "reached": True,
+                     "centre": pytest.approx(cases.WINDOW[0], abs=1e-12)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bad_window_no_crossing", r"setting_50k\.txt: the window 2\.0000 V to 3\.0000 V holds no counted crossing of 50 kOhm"),
+    ("bad_window_missing", r"setting_window\.txt is missing"),
+    ("bad_window_grid", r"the sweeps run from 0\.0000 V to 5\.0000 V, not over the window 4\.0000 V to 5\.0000 V"),
+    ("square_law", r"setting_window\.txt is missing"),
+])
+def test_read_refuses_a_bad_window(case, message):
+    with pytest.raises(setting.SettingError, match=message):
+        read_window_case(case)
+
+
+def test_window_without_crossing_reads_without_the_window():
+    # the same run is a good nearest setting to a bench without a window
+    found = setting.read(SETTING_CASES / "bad_window_no_crossing", 50)
+    assert found["vc"] == pytest.approx(3.0, abs=1e-9)
+    assert not found["reached"]
+
+
+def strip_cell(path):
+    """A bench deck without the floating resistor and its nodeset, for a stub cell"""
+    if not path.exists():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make netlists before the tests")
+    deck = re.sub(r"^\.subckt floating_resistor .*?^\.ends\n", "", path.read_text(), flags=re.M | re.S | re.I)
     assert not re.search(r"^\.subckt", deck, re.M | re.I), "the deck holds a second cell"
     # drop the cell's nodeset, whose nets and kit parameters the stub lacks
-    deck = re.sub(r"^\.nodeset .*\n", "", deck, flags=re.M | re.I)
+    return re.sub(r"^\.nodeset .*\n", "", deck, flags=re.M | re.I)
+
+
+def run_stub(folder, stub, deck_path=LIN_DECK, centre=None):
+    """Run a bench's deck with a stub cell in place of the floating resistor
+
+    With centre, the window's centre is that many volts, in place of the
+    corner's nominal setting, whose kit parameters the run lacks.
+    """
+    deck = strip_cell(deck_path)
+    if centre is not None:
+        deck, count = re.subn(r"^bsetting_centre .*$", f"bsetting_centre setting_centre 0 v={centre}", deck, flags=re.M)
+        assert count == 1, "the deck holds no window centre"
     title, body = deck.split("\n", 1)
     (folder / "deck.sp").write_text(f"{title}\n.param vdd=5.0\n{(SETTING_CASES / stub).read_text()}{body}")
 
     # keep the user's own ngspice start-up file out of the run
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"running ngspice on the lin deck with {stub} in {folder}", flush=True)
+    print(f"running ngspice on {deck_path.name} with {stub} in {folder}", flush=True)
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
     found = {name: float(value) for name, value in re.findall(r"^(setting_\w+) = (\S+)$", completed.stdout, re.M)}
@@ -289,11 +333,98 @@ def test_deck_without_counted_point_gives_no_setting(tmp_path):
 
 
 def test_cases_match_generator(tmp_path):
-    # write every case afresh and compare it byte for byte
+    # write every case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
     committed = sorted(path.relative_to(SETTING_CASES) for path in SETTING_CASES.rglob("*")
                        if path.is_file() and path.suffix in (".txt", ".spice"))
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (SETTING_CASES / path).read_bytes(), path
+    compare_trees(SETTING_CASES, tmp_path, written)
+
+
+def half_window():
+    """The half-width of the offset bench's window, as its deck sets it"""
+    found = re.search(r"^set setting_window = (\S+)$", strip_cell(OFFSET_DECK), re.M)
+    assert found, "the offset deck sets no window"
+    return float(found[1])
+
+
+def window_of(centre, vdd=5.0):
+    # the deck snaps both ends to the 10 mV grid and cuts them at 0 V and VDD
+    half = half_window()
+    return max(0.0, round((centre - half) / 0.01) * 0.01), min(vdd, round((centre + half) / 0.01) * 0.01)
+
+
+def test_windowed_deck_finds_the_full_search_crossing(tmp_path):
+    # 50 kOhm of the linear stub lies at 3.5714 V, 21.4 mV above the centre
+    completed, found = run_stub(tmp_path, "stub_linear.spice", OFFSET_DECK, centre=3.55)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    low, high = window_of(3.55)
+    g0, g1 = cases.LINEAR["g0"], cases.LINEAR["g1"]
+    assert found["setting_window_centre_v"] == pytest.approx(3.55, abs=1e-12)
+    assert (found["setting_window_from_v"], found["setting_window_to_v"]) == pytest.approx((low, high), abs=1e-9)
+    assert found["setting_points_counted"] == round((high - low) / 0.01) + 1
+    assert found["setting_50k_vc"] == pytest.approx((1 / 50e3 - g0) / g1, abs=1e-5)
+    assert found["setting_50k_reached"] == 1
+    check_against_rule(tmp_path, found, 50)
+
+    # sweep only the window, and read it as the post does
+    grid = setting.tune.read_run(str(tmp_path))["tune_balanced_0.1.txt"][:, 0]
+    assert grid[0] == pytest.approx(low, abs=1e-9) and grid[-1] == pytest.approx(high, abs=1e-9)
+    chosen = setting.read(tmp_path, 50, window=True)
+    assert chosen["centre"] == pytest.approx(3.55, abs=1e-12)
+    assert 1e3 * (chosen["vc"] - chosen["centre"]) == pytest.approx(21.4, abs=0.1)
+
+
+def test_windowed_deck_takes_the_crossing_inside_its_window(tmp_path):
+    # the vee stub crosses 50 kOhm at 0.2846 V and 4.5154 V; a window at 0.3 V holds only the lower one
+    assert window_of(0.3)[1] < 4.5
+    completed, found = run_stub(tmp_path, "stub_vee.spice", OFFSET_DECK, centre=0.3)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    g0, g1, corner = cases.VEE["g0"], cases.VEE["g1"], cases.VEE["corner"]
+    assert found["setting_50k_vc"] == pytest.approx(corner - (1 / 50e3 - g0) / g1, abs=1e-5)
+    assert found["setting_50k_reached"] == 1
+
+
+@pytest.mark.parametrize("stub, centre", [("stub_linear.spice", 2.0), ("stub_vee.spice", 4.95), ("stub_linear.spice", 0.03)],
+                         ids=["below_the_crossing", "cut_at_vdd", "cut_at_zero"])
+def test_window_without_crossing_stops_the_deck(tmp_path, stub, centre):
+    # the linear stub crosses 50 kOhm at 3.5714 V and the vee stub at 0.2846 V and 4.5154 V, outside each window
+    low, high = window_of(centre)
+    assert (high < 3.5714 or low > 3.5714) if stub == "stub_linear.spice" else 0.2846 < low and high < 5.0 + 1e-9
+    completed, found = run_stub(tmp_path, stub, OFFSET_DECK, centre=centre)
+    print(completed.stdout[-600:])
+    assert completed.returncode != 0
+    assert (found["setting_window_from_v"], found["setting_window_to_v"]) == pytest.approx((low, high), abs=1e-9)
+    assert found["setting_points_counted"] == round((high - low) / 0.01) + 1
+    assert re.search(rf"^setting: VC = {low:g} V to {high:g} V, the window about the nominal setting, holds no"
+                     r" counted crossing of 50 kOhm$", completed.stdout, re.M)
+    assert not list(tmp_path.glob("setting_50k.txt"))
+    assert not list(tmp_path.glob("offset_*.txt"))
+
+
+def test_window_cut_at_both_ends():
+    # a centre within the half-width of either end keeps the window inside the supply
+    half = half_window()
+    assert window_of(0.03)[0] == 0.0 and window_of(4.95)[1] == 5.0
+    assert window_of(0.03)[1] == pytest.approx(0.03 + half) and window_of(4.95)[0] == pytest.approx(4.95 - half)
+
+
+def test_window_without_counted_point_stops_the_deck(tmp_path):
+    # the linear stub's ports differ by 5% above 4.765 V, so a window that starts above it counts no point
+    centre = 4.77 + half_window()
+    assert window_of(centre)[0] > 4.765
+    completed, found = run_stub(tmp_path, "stub_linear.spice", OFFSET_DECK, centre=centre)
+    assert completed.returncode != 0
+    assert found["setting_points_counted"] == 0
+    assert "setting: no VC point is counted, so no setting exists" in completed.stdout
+    assert not list(tmp_path.glob("setting_50k.txt"))
+
+
+def test_lin_deck_searches_the_whole_supply(tmp_path):
+    # a bench without the variable setting_window prints no window and sweeps from 0 V to VDD
+    completed, found = run_stub(tmp_path, "stub_linear.spice")
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert not any(name.startswith("setting_window") for name in found)
+    grid = setting.tune.read_run(str(tmp_path))["tune_balanced_0.1.txt"][:, 0]
+    assert (grid[0], grid[-1], len(grid)) == (0.0, 5.0, 501)

@@ -8,6 +8,7 @@ import sys
 
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "tempco.py"
@@ -165,11 +166,10 @@ def test_deck_measures_at_the_setting():
 
 
 def test_cases_match_generator(tmp_path):
-    # write every synthetic case afresh and compare it byte for byte
+    # write every synthetic case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(TEMPCO_CASES) for path in TEMPCO_CASES.rglob("*.txt")
                        if RUN not in path.parents)
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (TEMPCO_CASES / path).read_bytes(), path
+    compare_trees(TEMPCO_CASES, tmp_path, written)

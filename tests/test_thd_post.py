@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "thd.py"
@@ -184,11 +185,10 @@ def test_deck_records_whole_periods():
 
 
 def test_cases_match_generator(tmp_path):
-    # write every synthetic case afresh and compare it byte for byte; run_tt is recorded
+    # write every synthetic case afresh and compare its numbers within the stated tolerance; run_tt is recorded
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(THD_CASES) for path in THD_CASES.rglob("*.txt")
                        if RUN not in path.parents)
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (THD_CASES / path).read_bytes(), path
+    compare_trees(THD_CASES, tmp_path, written)

@@ -10,6 +10,7 @@ import tomllib
 import numpy as np
 import pytest
 
+from case_compare import compare_trees
 from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "floating_resistor" / "tb" / "tune.py"
@@ -305,11 +306,10 @@ def test_no_folder_gives_usage():
 
 
 def test_cases_match_generator(tmp_path):
-    # write every synthetic case afresh and compare it byte for byte
+    # write every synthetic case afresh and compare its numbers within the stated tolerance
     cases.write_cases(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
     committed = sorted(path.relative_to(TUNE_CASES) for path in TUNE_CASES.rglob("*.txt")
                        if path.parent.name != "typical_tt")
     assert written == committed
-    for path in written:
-        assert (tmp_path / path).read_bytes() == (TUNE_CASES / path).read_bytes(), path
+    compare_trees(TUNE_CASES, tmp_path, written)

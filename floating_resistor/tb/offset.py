@@ -31,12 +31,13 @@ def zero_crossing(u, current):
 
 
 def figures(folder):
-    setting.read(folder, 50)
+    chosen = setting.read(folder, 50, window=True)
     result = {}
     for drive in lin.DRIVES:
         u, current, _ = lin.read_sweep(Path(folder, f"offset_{drive}.txt"))
         result[f"vos_{drive}_mv"] = 1e3 * zero_crossing(u, current)
-    return {"vos_mv": lin.worst(list(result.values())), **result}
+    return {"vos_mv": lin.worst(list(result.values())), **result,
+            "setting_shift_mv": 1e3 * (chosen["vc"] - chosen["centre"])}
 
 
 def main(argv=None):

@@ -56,6 +56,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set settings = ( 50 )
+* search 0.2 V either side of the corner's nominal setting, since M1 made 20% wider moves it by up to 0.1 V at ss
+set setting_window = 0.2
 [read_data_nonewline [file dirname [xschem get schname]]/setting.spice]
 .endc
 )"}
@@ -80,4 +82,6 @@ foreach hold 0 1 -1
 end
 .endc"}
 C {code_shown.sym} 480 -360 0 0 {name=nodeset only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/nodeset.spice]
+)"}
+C {code_shown.sym} 480 -460 0 0 {name=window only_toplevel=false value="tcleval([read_data_nonewline [file dirname [xschem get schname]]/window.spice]
 )"}

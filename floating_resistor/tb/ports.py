@@ -28,7 +28,7 @@ def mismatch(u, i_x, i_y, at):
 
 
 def figures(folder):
-    setting.read(folder, 50)
+    chosen = setting.read(folder, 50, window=True)
     result = {}
     for drive in lin.DRIVES:
         u, i_x, i_y = lin.read_sweep(Path(folder, f"ports_{drive}.txt"), least=2)
@@ -36,7 +36,8 @@ def figures(folder):
         result[f"mismatch_{drive}_neg_pct"] = mismatch(u, i_x, i_y, -U)
     worst = {sense: lin.worst([value for name, value in result.items() if name.endswith(f"_{sense}_pct")])
              for sense in ("pos", "neg")}
-    return {"mismatch_pos_pct": worst["pos"], "mismatch_neg_pct": worst["neg"], **result}
+    return {"mismatch_pos_pct": worst["pos"], "mismatch_neg_pct": worst["neg"], **result,
+            "setting_shift_mv": 1e3 * (chosen["vc"] - chosen["centre"])}
 
 
 def main(argv=None):

@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tune  # noqa: E402
 
 COLUMNS = ("vc", "r_kohm", "reached", "r_check_kohm")
+WINDOW_COLUMNS = ("window_centre", "window_from", "window_to")
+WINDOW_FILE = "setting_window.txt"
 VC_TOLERANCE = 0.005
 CHECK_LIMIT = 0.01
 TIE_TOLERANCE = 1e-4
@@ -115,8 +117,33 @@ def read_named(path):
     return dict(zip(names, values))
 
 
-def read(folder, target_kohm):
-    """The setting that the deck found for one target, checked against the rule on its own sweeps"""
+def read_window(folder):
+    """The window of VC that a Monte Carlo bench searched, checked against its sweeps' grid"""
+    row = read_named(Path(folder, WINDOW_FILE))
+    missing = [column for column in WINDOW_COLUMNS if column not in row]
+    if missing:
+        raise SettingError(f"{WINDOW_FILE} has no column {', '.join(missing)}")
+    centre, low, high = (row[column] for column in WINDOW_COLUMNS)
+    if not low < high:
+        raise SettingError(f"{WINDOW_FILE}: the window runs from {low:.4f} V to {high:.4f} V")
+
+    # every sweep must cover the window and no more
+    try:
+        grid = tune.read_run(str(folder))[tune.sweep_names()[0]][:, 0]
+    except tune.TuneError as error:
+        raise SettingError(str(error)) from None
+    if abs(grid[0] - low) > tune.GRID_TOLERANCE or abs(grid[-1] - high) > tune.GRID_TOLERANCE:
+        raise SettingError(f"the sweeps run from {grid[0]:.4f} V to {grid[-1]:.4f} V,"
+                           f" not over the window {low:.4f} V to {high:.4f} V")
+    return {"centre": centre, "from": low, "to": high}
+
+
+def read(folder, target_kohm, window=False):
+    """The setting that the deck found for one target, checked against the rule on its own sweeps
+
+    With window, the deck searched a window of VC about the corner's nominal
+    setting, which must hold a counted crossing of the target.
+    """
     name = f"setting_{target_kohm:g}k.txt"
     row = read_named(Path(folder, name))
     missing = [column for column in COLUMNS if column not in row]
@@ -133,7 +160,16 @@ def read(folder, target_kohm):
     if reached != bool(row["reached"]) or abs(vc - row["vc"]) > VC_TOLERANCE:
         raise SettingError(f"{name}: the deck set VC = {row['vc']:.4f} V ({'reached' if row['reached'] else 'nearest'}),"
                            f" the rule on its sweeps gives {vc:.4f} V ({'reached' if reached else 'nearest'})")
-    return {"vc": row["vc"], "r_kohm": row["r_kohm"], "reached": bool(row["reached"])}
+    chosen = {"vc": row["vc"], "r_kohm": row["r_kohm"], "reached": bool(row["reached"])}
+    if not window:
+        return chosen
+
+    # a windowed search has no nearest R to fall back on
+    bounds = read_window(folder)
+    if not chosen["reached"]:
+        raise SettingError(f"{name}: the window {bounds['from']:.4f} V to {bounds['to']:.4f} V holds no counted"
+                           f" crossing of {target_kohm:g} kOhm")
+    return {**chosen, "centre": bounds["centre"]}
 
 
 

@@ -4,25 +4,49 @@
 * hold, and lists the targets in kOhm in the variable settings. For each target
 * T the lines leave VC in the vector vc_setting_T of the plot named by the
 * variable sweep_slopes, and print and write to setting_Tk.txt the VC, the R it
-* gives, 1 if that R is T, and R measured again at that VC.
+* gives, 1 if that R is T, and R measured again at that VC. A bench that sets
+* the variable setting_window sweeps VC only that many volts either side of
+* the net setting_centre, which window.spice holds at the corner's nominal
+* 50 kOhm setting, and stops when the window holds no counted crossing.
 
 * measure the supply and the top of the VC sweep
 op
 let vdd_v = v(vdd)
 set vc_top = $&vdd_v
 
+* sweep VC over the supply, or over the window on the 10 mV grid inside it
+set vc_from = 0
+set vc_to = $vc_top
+if $?setting_window
+  let window_centre = v(setting_centre)
+  let window_from = 0.01 * floor((window_centre - $setting_window) / 0.01 + 0.5)
+  let window_to = 0.01 * floor((window_centre + $setting_window) / 0.01 + 0.5)
+  if window_from lt 0
+    let window_from = 0
+  end
+  if window_to gt vdd_v
+    let window_to = vdd_v
+  end
+  set vc_from = $&window_from
+  set vc_to = $&window_to
+  echo "setting_window_centre_v = $&window_centre"
+  echo "setting_window_from_v = $&window_from"
+  echo "setting_window_to_v = $&window_to"
+  wrdata setting_window.txt window_centre window_from window_to
+end
+
 * sweep VC with both ports moved by +-0.1 V for the slopes
 alterparam hold = 0
 reset
 alter vu dc = 0.1
-dc vvc 0 $vc_top 0.01
+dc vvc $vc_from $vc_to 0.01
 let i_x = -i(ex)
 let i_y = i(ey)
 let i_dd = -i(vsup)
 wrdata tune_balanced_0.1.txt i_x i_y i_dd
 set sweep_plus = $curplot
 alter vu dc = -0.1
-dc vvc 0 $vc_top 0.01
+dc vvc $vc_from $vc_to 0.01
 let i_x = -i(ex)
 let i_y = i(ey)
 let i_dd = -i(vsup)
@@ -44,7 +68,7 @@ foreach hold 0 1 -1
   reset
   foreach u 0.5 -0.5
     alter vu dc = $u
-    dc vvc 0 $vc_top 0.01
+    dc vvc $vc_from $vc_to 0.01
     let i_x = -i(ex)
     let i_y = i(ey)
     let i_dd = -i(vsup)
@@ -91,6 +115,14 @@ foreach target $settings
       end
     end
     let k = k - 1
+  end
+
+  * stop where the window holds no counted crossing
+  if vc_found lt 0
+    if $?setting_window
+      echo "setting: VC = $vc_from V to $vc_to V, the window about the nominal setting, holds no counted crossing of $target kOhm"
+      quit 1
+    end
   end
 
   * or else the highest counted point within 1e-4 of the least abs(ln(R / T))

@@ -37,7 +37,7 @@ def write(folder, offsets, falling=()):
     """The square-law run, then a straight I_X through zero at each drive's offset"""
     if folder.exists():
         shutil.rmtree(folder)
-    setting_cases.write_run(folder)
+    setting_cases.write_run(folder, window=setting_cases.WINDOW)
     for drive, offset in zip(DRIVES, offsets):
         sense = -1 if drive in falling else 1
         i_x = sense * CONDUCTANCE * (GRID - offset / 1e3)
@@ -54,6 +54,11 @@ def write_cases(out):
     write(out / "bad_no_zero", (1.3, BEYOND_MV, 0.4))
     print("writing bad_falling", flush=True)
     write(out / "bad_falling", OFFSETS["hand"], falling=("x_held",))
+
+    # drop the file of the window that the deck searched
+    print("writing bad_no_window", flush=True)
+    write(out / "bad_no_window", OFFSETS["hand"])
+    (out / "bad_no_window" / "setting_window.txt").unlink()
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ def write(folder, mismatches, points=POINTS, dead=None):
     """The square-law run, then I_X and I_Y at -0.5 V and +0.5 V in each drive"""
     if folder.exists():
         shutil.rmtree(folder)
-    setting_cases.write_run(folder)
+    setting_cases.write_run(folder, window=setting_cases.WINDOW)
     for drive in DRIVES:
         positive, negative = mismatches[drive]
         u = points[drive] if isinstance(points, dict) else points
@@ -58,6 +58,11 @@ def write_cases(out):
     write(out / "bad_no_point", MISMATCHES["hand"], points=short)
     print("writing bad_zero_current", flush=True)
     write(out / "bad_zero_current", MISMATCHES["hand"], dead="y_held")
+
+    # drop the file of the window that the deck searched
+    print("writing bad_no_window", flush=True)
+    write(out / "bad_no_window", MISMATCHES["hand"])
+    (out / "bad_no_window" / "setting_window.txt").unlink()
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Setting search test cases"""
 
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -20,6 +21,13 @@ K = tune_cases.K
 VDD = tune_cases.VDD
 OVERDRIVE = tune_cases.OVERDRIVE
 MOVED_V = 0.1
+
+# Windows of the Monte Carlo benches as (centre, from, to) in V: one about the
+# 50 kOhm setting at 4.5 V, whose centre lies 40 mV below it, and one that
+# holds no crossing of 50 kOhm
+WINDOW = (4.46, 4.0, 5.0)
+WINDOW_WITHOUT_CROSSING = (2.5, 2.0, 3.0)
+WINDOW_NAMES = ["window_centre", "window_from", "window_to"]
 
 # Stub cells for ngspice, G in S against VC in V
 LINEAR = {"g0": 50e-6, "g1": -8.4e-6, "mismatch_above": 4.765, "mismatch": -0.05}
@@ -45,21 +53,50 @@ def square_law_setting(target_kohm):
     return VDD, 1 / (2 * K * OVERDRIVE) / 1e3, 0.0
 
 
-def setting_text(vc, r_kohm, reached):
-    header = "".join(f" {name:<17}" for name in NAMES)
-    row = "".join(f"{value: .10e} " for value in (vc, r_kohm, reached, r_kohm))
+def windowed_setting(target_kohm, low, high):
+    """The square-law run's setting inside a window, or the window's end nearest the target"""
+    vc, r_kohm, reached = square_law_setting(target_kohm)
+    if reached and low <= vc <= high:
+        return vc, r_kohm, reached
+    ends = [(end, 1 / (2 * K * (VDD - end + OVERDRIVE)) / 1e3) for end in (low, high)]
+    vc, r_kohm = min(ends, key=lambda end: abs(math.log(end[1] / target_kohm)))
+    return vc, r_kohm, 0.0
+
+
+def row_text(names, values):
+    header = "".join(f" {name:<17}" for name in names)
+    row = "".join(f"{value: .10e} " for value in values)
     return f"{header}\n{row}\n"
 
 
-def write_run(folder, moved=None):
-    """The eight tune sweeps and the three settings of the square-law run"""
+def setting_text(vc, r_kohm, reached):
+    return row_text(NAMES, (vc, r_kohm, reached, r_kohm))
+
+
+def write_run(folder, moved=None, window=None, sweep_window=None):
+    """The eight tune sweeps and the three settings of the square-law run
+
+    With window, the sweeps cover only that window (or sweep_window, to plant a
+    run whose sweeps and window disagree), and only the 50 kOhm setting is written.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    tune_cases.write(folder, tune_cases.sweeps())
-    for target in TARGETS_KOHM:
-        vc, r_kohm, reached = square_law_setting(target)
-        if target == moved:
-            vc -= MOVED_V
-        (folder / f"setting_{target}k.txt").write_text(setting_text(vc, r_kohm, reached))
+    sweeps = tune_cases.sweeps()
+    if window is None:
+        tune_cases.write(folder, sweeps)
+        for target in TARGETS_KOHM:
+            vc, r_kohm, reached = square_law_setting(target)
+            if target == moved:
+                vc -= MOVED_V
+            (folder / f"setting_{target}k.txt").write_text(setting_text(vc, r_kohm, reached))
+        return
+
+    # keep the points inside the window
+    _, low, high = sweep_window or window
+    inside = {name: sweep[(sweep[:, 0] >= low - 1e-9) & (sweep[:, 0] <= high + 1e-9)] for name, sweep in sweeps.items()}
+    tune_cases.write(folder, inside)
+    (folder / "setting_window.txt").write_text(row_text(WINDOW_NAMES, window))
+    vc, r_kohm, reached = windowed_setting(50, *window[1:])
+    (folder / "setting_50k.txt").write_text(setting_text(vc, r_kohm, reached))
 
 
 def stub(name, current_x, current_y=None):
@@ -109,6 +146,20 @@ def write_cases(out):
         if folder.exists():
             shutil.rmtree(folder)
         write_run(folder, moved)
+
+    # windowed runs: good, without a crossing, without the window's file, and
+    # with sweeps over the whole supply
+    windowed = {"window_square_law": {"window": WINDOW},
+                "bad_window_no_crossing": {"window": WINDOW_WITHOUT_CROSSING},
+                "bad_window_missing": {"window": WINDOW},
+                "bad_window_grid": {"window": WINDOW, "sweep_window": (VDD / 2, 0.0, VDD)}}
+    for case, arguments in windowed.items():
+        print(f"writing {case}", flush=True)
+        folder = out / case
+        if folder.exists():
+            shutil.rmtree(folder)
+        write_run(folder, **arguments)
+    (out / "bad_window_missing" / "setting_window.txt").unlink()
     for name, text in stubs().items():
         print(f"writing {name}", flush=True)
         (out / name).write_text(text)

@@ -67,7 +67,11 @@ the Sallen-Key filter's gain at tt against lcapy from the same run, and
 `make filter-lag` prints each corner's cutoff error beside the tile's f3dB.
 After each sign-off run `make test` prints every bench figure at every corner,
 the mean, sigma and mean ± 3 sigma of every figure of the Monte Carlo benches,
-and the seconds that each bench took.
+and the seconds that each bench took, and stops when a stretch row that the run
+misses does not stand in `signoff/pending` as `unmet:stretch:NAME`.
+The Monte Carlo benches search their setting in a window about each corner's
+nominal 50 kOhm setting, which `make window` fits from the lin bench of the
+last sign-off run into `floating_resistor/tb/window.spice`.
 `make bench` prints, for each primitive, the time to write its Tcl, build it with
 Magic and sign it off alone, and how those times grow from a 1:1 to a 1:8 mirror.
 

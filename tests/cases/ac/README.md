@@ -11,7 +11,8 @@ from the top of the repository with
     python tests/cases/ac/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 Each port current is a one-pole admittance G / (1 + j f / fp), with G = 1/R of
 the setting that the square-law run gives (25 and 50 kOhm reached, 100 kOhm out

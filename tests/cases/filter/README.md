@@ -11,7 +11,8 @@ the top of the repository with
     python tests/cases/filter/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 R1 and R2 are the setting's R (25 and 50 kOhm reached, 100 kOhm out of reach
 at 83.3 kOhm), C1 and C2 are 68 and 34 units of 206 fF, and the gain is the

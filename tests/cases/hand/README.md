@@ -15,7 +15,8 @@ repository with
     python tests/cases/hand/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 The resistor follows the hand equation, so its conductance is linear in VC:
 

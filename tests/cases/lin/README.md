@@ -9,7 +9,8 @@ rewrite them from the top of the repository with
     python tests/cases/lin/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 The sweeps follow the square law at each setting's overdrive a (2.5 V, 1.25 V
 and 0.75 V at 25, 50 and 100 kOhm), with u = VX - VY,

@@ -19,7 +19,8 @@ repository with
     python tests/cases/op/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 The cases sit at VC = 4.5 V and VDD = 5 V, where the sizing designs M15 for
 0.48730 uA at tt with the committed sizes. If the sizes or the kit change, you

@@ -6,7 +6,8 @@ repository with
     python tests/cases/setting/make_cases.py
 
 and `test_cases_match_generator` in `tests/test_setting.py` fails if the
-committed files differ from what the script writes. The cases of the lin,
+committed files differ from what the script writes in a word, a line or
+a number beyond 1e-7 of its magnitude (`tests/case_compare.py`). The cases of the lin,
 offset and ports benches take their run from the same script.
 
 ## Square-law run
@@ -26,11 +27,27 @@ crossing is exact.
 `bad_moved` is the same run with the 50 kOhm setting moved 0.1 V down to
 4.4 V, which the reader must refuse.
 
+## Windowed runs
+
+The Monte Carlo benches search a window of VC and write `setting_window.txt`
+(`window_centre`, `window_from`, `window_to`) and the 50 kOhm setting alone.
+These runs keep the square-law sweeps' points inside the window.
+
+| Folder | Window (centre; from, to) | Expected of `setting.read(..., window=True)` |
+|---|---|---|
+| `window_square_law` | 4.46 V; 4.0 V to 5.0 V | 50 kOhm reached at 4.5 V, 40 mV above the centre |
+| `bad_window_no_crossing` | 2.5 V; 2.0 V to 3.0 V | stops: the nearest R, 22.7 kOhm at 3.0 V, is no crossing |
+| `bad_window_missing` | `window_square_law` without `setting_window.txt` | stops |
+| `bad_window_grid` | 4.46 V; 4.0 V to 5.0 V, with sweeps from 0 V to 5 V | stops: the sweeps do not cover the window exactly |
+
+The offset and ports cases take `window_square_law`'s run.
+
 ## Stub cells
 
 Each `stub_*.spice` file is a test-only `floating_resistor` subcircuit of
 behavioural sources, with I_X = G(VC) (VX - VY) into X. The test puts it in
-place of the cell in `build/tb/lin.spice` and runs the deck in ngspice without
+place of the cell in `build/tb/lin.spice`, or in `build/tb/offset.spice` with
+the window's centre set to a number, and runs the deck in ngspice without
 models.
 
 | File | G and I_Y | Expected |

@@ -14,7 +14,8 @@ from the top of the repository with
     python tests/cases/tempco/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 Every row of a table is at VC = 4.5 V, and the post script computes
 tc = 1e6 (R(70 C) - R(0 C)) / (R(27 C) 70 K). It must agree R at 27 C with the

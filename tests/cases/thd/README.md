@@ -6,7 +6,8 @@ every folder but `run_tt`. You rewrite them from the top of the repository with
     python tests/cases/thd/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 A written case holds the square-law run of `tests/cases/setting` (eight tune
 sweeps and three settings), and for each drive the record `thd_<drive>.txt`

@@ -15,7 +15,8 @@ from the top of the repository with
     python tests/cases/tune/make_cases.py
 
 and `test_cases_match_generator` fails if the committed files differ from what
-the script writes.
+the script writes in a word, a line or a number beyond 1e-7 of its magnitude
+(`tests/case_compare.py`).
 
 The sweeps follow the square law with a mirror gain error e. With
 a = VDD - VC + Vov and u = VX - VY,
