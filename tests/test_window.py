@@ -62,12 +62,12 @@ def test_fit_recovers_a_plane():
 
 def test_fit_refuses_corners_that_leave_a_coefficient_free():
     rows = ROWS[:4] + [ROWS[0]]
-    with pytest.raises(window.WindowError, match="do not fix the five coefficients"):
+    with pytest.raises(window.WindowError, match="do not fix the 5 coefficients"):
         window.fit(rows, plane(rows))
 
 
 def test_fit_refuses_a_count_that_does_not_match():
-    with pytest.raises(window.WindowError, match="4 settings do not match 5 corners"):
+    with pytest.raises(window.WindowError, match=r"4 values do not match 5 corners of \(vdd, dvtn, dvtp, temp\)"):
         window.fit(ROWS, plane(ROWS)[:4])
 
 
@@ -81,7 +81,7 @@ def test_residual_limit(first, moved_mv, refused):
     if first:
         rows, values = rows[::-1], values[::-1]
     if refused:
-        with pytest.raises(window.WindowError, match=r"misses a corner by 1\.10 mV, more than 1 mV"):
+        with pytest.raises(window.WindowError, match=r"misses a corner by 1\.1 mV, more than 1 mV"):
             window.fit(rows, values)
     else:
         _, residual = window.fit(rows, values)

@@ -177,21 +177,25 @@ def operating_point(corner, nets, netlist=NETLIST, models=None, spiceinit=SPICEI
     return volts
 
 
-def fit(rows, values, limit=RESIDUAL_LIMIT):
-    """The coefficients of c0 + c1 vdd + c2 dvtn + c3 dvtp over one net's corners, and the largest residual
+def fit(rows, values, limit=RESIDUAL_LIMIT, names=("vdd", "dvtn", "dvtp"), digits=None):
+    """The coefficients of a plane in names, c0 + c1 vdd + c2 dvtn + c3 dvtp by default, and the largest residual
 
-    rows holds (vdd, dvtn, dvtp) of each corner and values the net's voltage there.
+    rows holds the values of names at each corner and values the net's voltage
+    there. With digits, the coefficients are rounded as they will be written
+    before the worst corner is judged.
     """
     rows = np.asarray(rows, dtype=float)
     values = np.asarray(values, dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 3 or len(values) != len(rows):
-        raise NodesetError(f"{len(values)} voltages do not match {len(rows)} corners of (vdd, dvtn, dvtp)")
+    if rows.ndim != 2 or rows.shape[1] != len(names) or len(values) != len(rows):
+        raise NodesetError(f"{len(values)} values do not match {len(rows)} corners of ({', '.join(names)})")
     # refuse corners that leave a coefficient free
     design = np.column_stack([np.ones(len(rows)), rows])
     if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise NodesetError("the corners do not fix the four coefficients")
+        raise NodesetError(f"the corners do not fix the {design.shape[1]} coefficients")
     # fit by least squares and judge the worst corner
     coefficients = np.linalg.lstsq(design, values, rcond=None)[0]
+    if digits is not None:
+        coefficients = np.array([float(f"{value:.{digits}g}") for value in coefficients])
     residual = float(np.max(np.abs(design @ coefficients - values)))
     if not residual <= limit:
         raise NodesetError(f"the fit misses a corner by {residual * 1e3:.1f} mV, more than {limit * 1e3:g} mV")

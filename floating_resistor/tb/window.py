@@ -4,8 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nodeset  # noqa: E402
 import setting  # noqa: E402
@@ -38,25 +36,11 @@ def nominal_setting(folder, target_kohm=TARGET_KOHM):
 
 
 def fit(rows, values, limit=RESIDUAL_LIMIT):
-    """c0 + c1 vdd + c2 dvtn + c3 dvtp + c4 temp through every corner, and the largest residual
-
-    rows holds (vdd, dvtn, dvtp, temp) of each corner and values its nominal setting.
-    """
-    rows = np.asarray(rows, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 4 or len(values) != len(rows):
-        raise WindowError(f"{len(values)} settings do not match {len(rows)} corners of (vdd, dvtn, dvtp, temp)")
-    design = np.column_stack([np.ones(len(rows)), rows])
-    if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise WindowError("the corners do not fix the five coefficients")
-
-    # round the coefficients as they are written, then judge the worst corner
-    coefficients = np.linalg.lstsq(design, values, rcond=None)[0]
-    coefficients = np.array([float(f"{value:.{DIGITS}g}") for value in coefficients])
-    residual = float(np.max(np.abs(design @ coefficients - values)))
-    if not residual <= limit:
-        raise WindowError(f"the fit misses a corner by {residual * 1e3:.2f} mV, more than {limit * 1e3:g} mV")
-    return coefficients, residual
+    """c0 + c1 vdd + c2 dvtn + c3 dvtp + c4 temp through every corner, by the nodeset's fit, and the largest residual"""
+    try:
+        return nodeset.fit(rows, values, limit, names=("vdd", "dvtn", "dvtp", "temp"), digits=DIGITS)
+    except nodeset.NodesetError as error:
+        raise WindowError(str(error)) from None
 
 
 def expression(coefficients):
