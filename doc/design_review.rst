@@ -291,7 +291,14 @@ Findings
        16-device circuit, the runs of the floating resistor took 803 s of
        simulation, of which the 300 samples of the offset and ports benches
        took 668 s (83%), about 2.2 s a sample, and its whole ``signoff run``
-       took 105 s on 8 cores.
+       took 105 s on 8 cores. On the circuit that goes to layout each sample
+       repeated the search over the whole supply, and the samples took
+       1,868.9 s of 2,469.5 s (``.ci/run`` at commit 4f78fec). Each sample now
+       searches 0.2 V either side of its corner's nominal setting and stops
+       when that window holds no counted crossing, so in the ``.ci/run`` of a
+       clean clone at commit 014089d on 2 cores the samples took 395.8 s of
+       917.2 s, with the same settings and figures, and the whole job
+       1,157 s (Floating resistor results, Setting search of the samples).
    * - R2-1
      - The circuit is symmetric under swapping X and Y, so the resistances
        seen at X and at Y are equal and the 2% condition can never reject a
@@ -378,7 +385,15 @@ Findings
        (0.636% to 0.899%) and admittance (6.2 dB to 12.8 dB) are missed as
        stretch rows at every corner, and tempco reads +5,270 ppm/K at tt. The
        linearity ends are printed by the lin bench (``lin.deviation_25k_pct``
-       and ``lin.deviation_100k_pct``), so their row is dropped.
+       and ``lin.deviation_100k_pct``), so their row is dropped. Every stretch
+       row that a run misses stands in ``signoff/pending`` as
+       ``unmet:stretch:NAME`` with its figure and reason: thd, admittance,
+       linearity_25k (1.07% to 38.7%) and linearity_100k (5.0% to 17.6%) in
+       the ``.ci/run`` at commit 014089d. After both configurations
+       ``make signoff`` runs ``tools/stretch_pending.py``, which stops when a
+       missed stretch row has no such row, a listed one is no longer missed,
+       or a stretch row's note in ``report.json`` cannot be read; its cases
+       are in ``tests/test_stretch_pending.py``.
    * - R3-3
      - The filter bench was planned with off-chip capacitors of 0.9 nF and
        0.45 nF, which hid the tile's speed. On-chip capacitors put the cutoffs
@@ -477,7 +492,13 @@ Findings
        is at least 127.8 kOhm. The ac, thd
        and tempco benches take their settings from the same search, and the ac
        bench prints the R it used beside each f3dB and cutoff
-       (``ac.r_25k_kohm``, ``ac.r_100k_kohm``).
+       (``ac.r_25k_kohm``, ``ac.r_100k_kohm``). The offset and ports benches,
+       whose samples need only 50 kOhm, run the same rule in a window of
+       ±0.2 V about the corner's nominal setting and take no nearest R there:
+       a window without a counted crossing stops the run. 50 kOhm is reached
+       at every corner, and the windowed search gave every one of the 310 runs
+       the setting that the whole supply gave (stub cases in
+       ``tests/test_setting.py``, ``tests/test_window.py``).
    * - R3-9
      - abs(Y) named no current and no drive, and three readings differ by up
        to 47% in the 3 dB frequency.

@@ -328,6 +328,55 @@ minutes of processor time, 2,640 s of simulation in the spec check, 78% of it
 in the 300 Monte Carlo samples, and the two fault entries simulate their rows
 again.
 
+Setting search of the samples
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each offset and ports run searches its 50 kOhm setting from 0.2 V below to
+0.2 V above the corner's nominal setting, and no longer over the whole supply
+(User guide, Floating resistor benches). Two runs of ``.ci/run`` on clean clones
+with an empty HOME on 2026-12-25 compare the two searches on the same
+schematic and the same seeds: at commit 4f78fec, which searched 0 V to VDD on
+8 cores, and at commit 014089d, which searched the window on 2 cores. In all
+310 runs of the two benches (five nominal runs and 150 samples each) the window
+gave the same VC as the whole supply to every printed digit, and every figure
+in ``spec/values.csv`` of the two runs, nominal and mean ± 3 sigma, is equal.
+The samples' settings lie from 28.4 mV below to 25.8 mV above the centre. The
+fault ``m1_widened``, whose wider M1 raises the mean K of M1 and M2, moves them
+21.8 mV to 97.5 mV above it, most at ss and fs, where a is largest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (``tools/bench_times.py`` and the run's log)
+     - whole supply, 4f78fec
+     - ±0.1 V, trial
+     - ±0.2 V, 014089d
+   * - Monte Carlo samples, s of simulation
+     - 1,868.9
+     - 313.0
+     - 395.8
+   * - all runs of the spec check, s of simulation
+     - 2,469.5
+     - 856.1
+     - 917.2
+   * - fault entries, s of wall time
+     - 236 on 8 cores
+     - 56 on 8 cores
+     - 264 on 2 cores
+   * - ``.ci/run``, s
+     - 880 on 8 cores
+     -
+     - 1,157 on 2 cores
+
+The trial with a window of 0.1 V, a ``signoff run`` of the same schematic on
+the working tree before commit 014089d, found the same settings, but the
+samples of ``m1_widened`` came within 2.5 mV of the window's upper end at fs,
+so a slightly larger error would have lost their setting and left the row
+unmeasured. The window was therefore made 0.2 V. Each ngspice run takes about
+one core, so the seconds of simulation compare across the 8 and 2 cores of the
+runs, and the wall times do not.
+
 The Sallen-Key filter
 ---------------------
 

@@ -1140,11 +1140,11 @@ prints ``setting_window_centre_v``, ``setting_window_from_v`` and
 ``setting_window_to_v`` and writes them to ``setting_window.txt``. The posts
 ``offset.py`` and ``ports.py`` refuse a run without that file, whose sweeps do
 not cover the window exactly or whose setting was not reached, and print
-``setting_shift_mv``, the sample's setting less the centre. A sample's setting
-lies within 30 mV of the nominal one (one sigma about 10 mV), and the fault
-``m1_widened``, which raises the mean K of M1 and M2 by a tenth, moves it by up
-to 97.5 mV at fs, so the window holds the faulted samples too and their rows
-are measured rather than lost. Where R is monotonic in VC, as the row
+``setting_shift_mv``, the sample's setting less the centre. In the
+``.ci/run`` at commit 014089d a sample's setting lies within 30 mV of the
+nominal one (one sigma about 10 mV), and the fault ``m1_widened``, which raises
+the mean K of M1 and M2, moves it by up to 97.5 mV at fs, so the window holds
+the faulted samples too and their rows are measured rather than lost. Where R is monotonic in VC, as the row
 ``monotonic`` holds it, the window's crossing is the one that the whole sweep
 would find. The search in the window costs about a quarter of the search over
 the whole supply (Floating resistor results, Setting search of the samples).
