@@ -1152,10 +1152,12 @@ the whole supply (Floating resistor results, Setting search of the samples).
 The centre is fitted by ``floating_resistor/tb/window.py`` (``make window``)
 from the ``setting_50k.txt`` of each corner's lin bench in the last sign-off
 run, which searches the whole supply. After a change that moves the
-50 kOhm setting you run ``signoff run signoff/floating_resistor.toml`` (or
-``signoff sim ... lin --schematic``), then ``make window`` and
-``make netlists``, and copy the five ``setting_50k.txt`` files of that run to
-``tests/fixtures/window_run/``. ``tests/test_window.py`` fits the centre again
+50 kOhm setting you run ``signoff run signoff/floating_resistor.toml``, then
+``make window`` and ``make netlists``, and copy the five ``setting_50k.txt``
+files of that run to ``tests/fixtures/window_run/``. A run of the lin bench
+alone, ``signoff sim signoff/floating_resistor.toml lin --schematic``, leaves
+its folders in ``build/signoff/floating_resistor.sim.lin/spec/lin``, which you
+give to the script with ``--run``. ``tests/test_window.py`` fits the centre again
 from those files and compares it with ``window.spice``, and evaluates the
 committed source in ngspice with the kit's parameters of each corner. The
 script refuses a corner whose run did not reach 50 kOhm, corners that do not

@@ -17,19 +17,16 @@ def test_equal_text_passes():
 
 
 @pytest.mark.parametrize("order", ["committed first", "written first"])
-def test_number_just_inside_the_tolerance_passes(order):
-    # 0.9e-7 of the larger magnitude, in either order
-    near = TABLE.replace("2.5000000000e-06", shifted(2.5e-6, 0.9e-7))
-    first, second = (TABLE, near) if order == "committed first" else (near, TABLE)
-    compare_text(first, second)
-
-
-@pytest.mark.parametrize("order", ["committed first", "written first"])
-def test_number_just_past_the_tolerance_fails(order):
-    far = TABLE.replace("2.5000000000e-06", shifted(2.5e-6, 1.1e-7))
-    first, second = (TABLE, far) if order == "committed first" else (far, TABLE)
-    with pytest.raises(CaseMismatch, match=r"line 2: .* beyond 1e-07 relative"):
+@pytest.mark.parametrize("relative, passes", [(0.9e-7, True), (1.1e-7, False)], ids=["just_inside", "just_past"])
+def test_relative_tolerance(order, relative, passes):
+    # move one number by about 1e-7 of the larger magnitude, in either order
+    moved = TABLE.replace("2.5000000000e-06", shifted(2.5e-6, relative))
+    first, second = (TABLE, moved) if order == "committed first" else (moved, TABLE)
+    if passes:
         compare_text(first, second)
+    else:
+        with pytest.raises(CaseMismatch, match=r"line 2: .* beyond 1e-07 relative"):
+            compare_text(first, second)
 
 
 def test_numbers_near_zero_use_the_absolute_tolerance():

@@ -4,6 +4,7 @@ import importlib.util
 import math
 import os
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -428,3 +429,20 @@ def test_lin_deck_searches_the_whole_supply(tmp_path):
     assert not any(name.startswith("setting_window") for name in found)
     grid = setting.tune.read_run(str(tmp_path))["tune_balanced_0.1.txt"][:, 0]
     assert (grid[0], grid[-1], len(grid)) == (0.0, 5.0, 501)
+
+
+@pytest.mark.parametrize("end", ["window_from", "window_to"])
+@pytest.mark.parametrize("moved, refused", [(0.9e-6, False), (1.1e-6, True)], ids=["just_under", "just_past"])
+def test_window_must_match_the_sweeps_within_the_grid_tolerance(tmp_path, end, moved, refused):
+    # move one end of the window file off the sweeps' first or last point by about the tolerance of 1e-6 V
+    folder = tmp_path / "run"
+    shutil.copytree(SETTING_CASES / "window_square_law", folder)
+    row = setting.read_named(folder / "setting_window.txt")
+    row[end] += moved
+    names = list(cases.WINDOW_NAMES)
+    (folder / "setting_window.txt").write_text(cases.row_text(names, [row[name] for name in names]))
+    if refused:
+        with pytest.raises(setting.SettingError, match="not over the window"):
+            setting.read(folder, 50, window=True)
+    else:
+        assert setting.read(folder, 50, window=True)["reached"]
