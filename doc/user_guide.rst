@@ -1144,10 +1144,11 @@ not cover the window exactly or whose setting was not reached, and print
 ``.ci/run`` at commit 014089d a sample's setting lies within 30 mV of the
 nominal one (one sigma about 10 mV), and the fault ``m1_widened``, which raises
 the mean K of M1 and M2, moves it by up to 97.5 mV at fs, so the window holds
-the faulted samples too and their rows are measured rather than lost. Where R is monotonic in VC, as the row
-``monotonic`` holds it, the window's crossing is the one that the whole sweep
-would find. The search in the window costs about a quarter of the search over
-the whole supply (Floating resistor results, Setting search of the samples).
+the faulted samples too and their rows are measured rather than lost. Where R
+is monotonic in VC, as the row ``monotonic`` holds it, the window's crossing is
+the one that the whole sweep would find. The samples take about a fifth of the
+simulation time that they took with the search over the whole supply (Floating
+resistor results, Setting search of the samples).
 
 The centre is fitted by ``floating_resistor/tb/window.py`` (``make window``)
 from the ``setting_50k.txt`` of each corner's lin bench in the last sign-off
