@@ -142,7 +142,7 @@ def test_read_windowed_run():
     found = read_window_case("window_square_law")
     print(found)
     assert found == {"vc": pytest.approx(4.5, abs=1e-9), "r_kohm": pytest.approx(50, rel=1e-9), "reached": True,
-                     "centre": pytest.approx(cases.WINDOW[0], abs=1e-12)}
+                     "centre": pytest.approx(cases.WINDOW[0], abs=1e-12), "shift_mv": pytest.approx(40.0, abs=1e-9)}
 
 
 @pytest.mark.parametrize("case, message", [
@@ -374,7 +374,7 @@ def test_windowed_deck_finds_the_full_search_crossing(tmp_path):
     assert grid[0] == pytest.approx(low, abs=1e-9) and grid[-1] == pytest.approx(high, abs=1e-9)
     chosen = setting.read(tmp_path, 50, window=True)
     assert chosen["centre"] == pytest.approx(3.55, abs=1e-12)
-    assert 1e3 * (chosen["vc"] - chosen["centre"]) == pytest.approx(21.4, abs=0.1)
+    assert chosen["shift_mv"] == pytest.approx(21.4, abs=0.1)
 
 
 def test_windowed_deck_takes_the_crossing_inside_its_window(tmp_path):

@@ -37,7 +37,7 @@ def figures(folder):
         u, current, _ = lin.read_sweep(Path(folder, f"offset_{drive}.txt"))
         result[f"vos_{drive}_mv"] = 1e3 * zero_crossing(u, current)
     return {"vos_mv": lin.worst(list(result.values())), **result,
-            "setting_shift_mv": 1e3 * (chosen["vc"] - chosen["centre"])}
+            "setting_shift_mv": chosen["shift_mv"]}
 
 
 def main(argv=None):

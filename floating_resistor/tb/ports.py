@@ -37,7 +37,7 @@ def figures(folder):
     worst = {sense: lin.worst([value for name, value in result.items() if name.endswith(f"_{sense}_pct")])
              for sense in ("pos", "neg")}
     return {"mismatch_pos_pct": worst["pos"], "mismatch_neg_pct": worst["neg"], **result,
-            "setting_shift_mv": 1e3 * (chosen["vc"] - chosen["centre"])}
+            "setting_shift_mv": chosen["shift_mv"]}
 
 
 def main(argv=None):

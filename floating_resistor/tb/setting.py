@@ -49,15 +49,27 @@ def find(vc, resistance, counted, target):
     return vc[nearest], resistance[nearest], False
 
 
-def from_sweeps(folder, target):
-    """The setting that the rule gives on a run's tune sweeps"""
+def read_run(folder):
+    """A run's tune sweeps, raising SettingError on a bad file"""
     try:
-        run = tune.read_run(str(folder))
+        return tune.read_run(str(folder))
     except tune.TuneError as error:
         raise SettingError(str(error)) from None
+
+
+def grid_of(run):
+    return run[tune.sweep_names()[0]][:, 0]
+
+
+def on_sweeps(run, target):
+    """The setting that the rule gives on tune sweeps already read"""
     r_x, r_y = tune.slopes(run)
-    vc = run[tune.sweep_names()[0]][:, 0]
-    return find(vc, (r_x + r_y) / 2, tune.counted(run), target)
+    return find(grid_of(run), (r_x + r_y) / 2, tune.counted(run), target)
+
+
+def from_sweeps(folder, target):
+    """The setting that the rule gives on a run's tune sweeps"""
+    return on_sweeps(read_run(folder), target)
 
 
 def read_table(path, header, least, error=SettingError):
@@ -117,7 +129,7 @@ def read_named(path):
     return dict(zip(names, values))
 
 
-def read_window(folder):
+def read_window(folder, grid):
     """The window of VC that a Monte Carlo bench searched, checked against its sweeps' grid"""
     row = read_named(Path(folder, WINDOW_FILE))
     missing = [column for column in WINDOW_COLUMNS if column not in row]
@@ -127,11 +139,7 @@ def read_window(folder):
     if not low < high:
         raise SettingError(f"{WINDOW_FILE}: the window runs from {low:.4f} V to {high:.4f} V")
 
-    # every sweep must cover the window and no more
-    try:
-        grid = tune.read_run(str(folder))[tune.sweep_names()[0]][:, 0]
-    except tune.TuneError as error:
-        raise SettingError(str(error)) from None
+    # the sweeps, which share one grid, must cover the window and no more
     if abs(grid[0] - low) > tune.GRID_TOLERANCE or abs(grid[-1] - high) > tune.GRID_TOLERANCE:
         raise SettingError(f"the sweeps run from {grid[0]:.4f} V to {grid[-1]:.4f} V,"
                            f" not over the window {low:.4f} V to {high:.4f} V")
@@ -156,7 +164,8 @@ def read(folder, target_kohm, window=False):
                            f" more than 1% from {row['r_kohm']:.3f} kOhm")
 
     # repeat the search on the sweeps the deck wrote
-    vc, r, reached = from_sweeps(folder, target_kohm * 1e3)
+    run = read_run(folder)
+    vc, r, reached = on_sweeps(run, target_kohm * 1e3)
     if reached != bool(row["reached"]) or abs(vc - row["vc"]) > VC_TOLERANCE:
         raise SettingError(f"{name}: the deck set VC = {row['vc']:.4f} V ({'reached' if row['reached'] else 'nearest'}),"
                            f" the rule on its sweeps gives {vc:.4f} V ({'reached' if reached else 'nearest'})")
@@ -165,11 +174,11 @@ def read(folder, target_kohm, window=False):
         return chosen
 
     # a windowed search has no nearest R to fall back on
-    bounds = read_window(folder)
+    bounds = read_window(folder, grid_of(run))
     if not chosen["reached"]:
         raise SettingError(f"{name}: the window {bounds['from']:.4f} V to {bounds['to']:.4f} V holds no counted"
                            f" crossing of {target_kohm:g} kOhm")
-    return {**chosen, "centre": bounds["centre"]}
+    return {**chosen, "centre": bounds["centre"], "shift_mv": 1e3 * (chosen["vc"] - bounds["centre"])}
 
 
 
