@@ -224,9 +224,10 @@ Findings
        every corner together, and at ss and fs it names a 25 kOhm setting that
        needs more overdrive than the clamp allows (clamp R 30.2 kOhm and
        28.4 kOhm). The tune bench measures span_low on the schematic, met at
-       tt (22.5 kOhm), ff (17.4 kOhm) and sf (21.4 kOhm) and missed at ss
-       (32.0 kOhm) and fs (31.8 kOhm), and the lin bench the linearity at
-       50 kOhm, met at every corner (1.91% at worst). The three recorded
+       the tt, ff and sf corners (22.5, 17.4 and 21.4 kOhm) and missed at ss
+       (32.0 kOhm) and fs (31.8 kOhm) and at 70 C at every process, and the
+       lin bench the linearity at 50 kOhm, met at every corner (1.91% at
+       worst). The three recorded
        attempts on the 16-device circuit (sizing, the low end with M3 in
        triode, and a rival with cascoded mirrors) are in "Floating resistor
        results, Closing the sizing", and span_low stands in

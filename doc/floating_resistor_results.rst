@@ -48,7 +48,7 @@ Sizing the floating resistor.
      - 17.44
      - 21.38
      - 31.81
-     - missed at ss, fs
+     - missed at ss, fs, and at 70 C at tt and ff
    * - span_high, kOhm (at least 100)
      - 185.2
      - 294.4

@@ -790,6 +790,11 @@ a copy of M26) sinks M34's current. As VC falls, M33 takes over from M15 and
 holds ``vcs``, so the overdrive a stops growing. Below the tuning range R stays
 flat and the supply stays bounded.
 
+After power-up the tile does not conduct until the replica's current has
+charged the gates of the PMOS copies. Near the top of the range with a slow,
+cold PMOS (sf) this takes milliseconds, and a VC step up to VDD takes
+milliseconds too.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 14 74
@@ -817,6 +822,19 @@ The ports are netlisted in this order. Every device is a
 ``sky130_fd_pr__nfet_g5v0d10v5`` or ``sky130_fd_pr__pfet_g5v0d10v5`` instance
 whose width and length you set in um with its ``W`` and ``L`` attributes. Keep
 ``nf`` and ``mult`` at 1, because the layout draws each device as one finger.
+
+R holds its value only while each port leaves room for its sensing device's
+gate: VX + VTn + a must stay below VDD by the saturation voltage of the PMOS
+copy. The specification's rows are judged with X and Y about VDD/2, and R rises
+steeply as the ports move above that.
+
+Drive VC through a low-pass filter: a VC step faster than 2 us over the whole
+supply lifts vcs above VDD through M15's gate and puts more than 5.5 V across
+M16a's gate oxide. The 2 us comes from one ngspice transient on the schematic
+of commit c84c6ea on 2026-12-26, at ff and 5.5 V, at 0 C and 70 C, with VC
+taken from 0 V to 5.23 V, the 50 kOhm setting at ff and 0 C, by edges of 1, 2
+and 5 us, the kit's one-finger junction areas on every device and 5 fF on every
+inner net.
 
 ``make netlists`` runs xschem in batch with the kit's ``xschemrc`` and writes
 ``build/netlist/floating_resistor.spice``, the cell alone as one ``.subckt``
@@ -1357,16 +1375,17 @@ capacitances read about 6% above those of the schematic (874.65 fF against
 The floating resistor misses these rows on the schematic, and each stands in
 ``signoff/pending`` with its figure: span_low at ss and fs (32.0 kOhm and
 31.8 kOhm, where the clamp stops the overdrive before M1 and M2 leave
-saturation), bias_speed (0.061 at sf, where f3dB at 100 kOhm is 9.8 kHz),
-filter (-51.6% at sf and +27.6% to +31.9% elsewhere, because the tile falls
-3 dB at 0.06 to 2.3 times the filter's cutoff) and area (60,900 um2 by the
-sizing's estimate). The page "Floating resistor results" gives the attempts to
-close them and sets the filter's errors beside the tile's f3dB. Of the
-stretch rows, thd (0.64% to 0.90%), admittance (6.2 dB to 12.8 dB) and the
-linearity at 100 kOhm (5.0% to 17.6%) are missed at every corner, the linearity
-at 25 kOhm (1.07% to 38.7%) at every corner but ff, and tempco prints
-+5,270 ppm/K at tt. Each missed stretch row stands in ``signoff/pending`` as an
-``unmet:stretch`` row with its figure and reason. After both configurations
+saturation) and at 70 C at every other process, bias_speed (0.061 at sf,
+where f3dB at 100 kOhm is 9.8 kHz), filter (-51.6% at sf and +27.6% to +31.9%
+elsewhere, because the tile falls 3 dB at 0.06 to 2.3 times the filter's
+cutoff) and area (60,900 um2 by the sizing's estimate). The page "Floating
+resistor results" gives the attempts to close them and sets the filter's
+errors beside the tile's f3dB. Of the stretch rows, thd (0.64% to 0.90%),
+admittance (6.2 dB to 12.8 dB) and the linearity at 100 kOhm (5.0% to 17.6%)
+are missed at every corner, the linearity at 25 kOhm (1.07% to 38.7%) at every
+corner but ff, and tempco prints +5,270 ppm/K at tt. Each missed stretch row
+stands in ``signoff/pending`` as an ``unmet:stretch`` row with its figure and
+reason. After both configurations
 ``make signoff`` runs ``tools/stretch_pending.py``, which reads the notes of the
 spec check in each run's ``report.json`` and stops when a stretch row that a
 run misses has no such row, when a listed row is no longer missed, or when a
